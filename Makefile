@@ -1,0 +1,27 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup tran test pytest signoff pending
+
+# MAIN JOB: the whole modulator at the typical corner
+tran: setup
+	signoff sim signoff/vouch_notch.toml tran --corner tt
+
+# TESTS: product-code tests, then sign-off of every configuration
+test: setup pytest signoff pending
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending

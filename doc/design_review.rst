@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed twice before the circuit was built, by hand analysis and with an ideal
+difference-equation model; no circuit was simulated in either round. The table keeps each failing
+case, its severity, what was done about it, and the test or run that covers it. "Not built yet"
+names the part that will carry the check; such cases also stand in ``signoff/pending``.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - DR-1
+     - serious
+     - With k = 10/41 and ±k·FS/4 dither a -6 dBFS tone at code 55 peaks at 0.71 V diff, beyond
+       the ±0.6 V linear range at 1.08 V; clipping cut the ideal SNDR there from 93 to 67 dB.
+     - k = 8/41 and dither ±FS/8: ideal peaks 0.28 V (code 0), 0.35 V (code 32), 0.51 V
+       (code 55). ``vouch_notch.loop.peak_swing`` reproduces them.
+     - ``tests/test_loop.py`` (swing per code, ideal model); model bench with a swing limit not
+       built yet; OTA linear range in ``benches/ota_step.sp``
+   * - DR-2
+     - serious
+     - C_β,P ties OUT_Q to X_P, so the two OTAs settle as one coupled pair; at gm = 0.6 mS the
+       notch moved by +9.8 kHz at code 55.
+     - OTAs sized for the pair (about 1.3 mS at ss_hot); the OTA benches run both paths live at
+       code 55.
+     - rows ota_settle and ota_pm (``benches/ota_step.sp``, ``benches/ota_ac.sp``)
+   * - DR-3
+     - serious
+     - Divide-by-2 and pol reset apart: in 2 of 4 start states B leads the pol pair and the notch
+       moves to about fs/2 - f0.
+     - One synchronous 2-bit counter, RSTN synchronised to CLK, held at 0 in reset so A is active
+       with pol + in the first slot.
+     - row startup_order (``benches/startup.sp``): every counter state, several release times;
+       tran starts from reset
+   * - DR-4
+     - serious
+     - The STF is a delay, so the tone rows and the self-test pass with a β bit open or flipped.
+     - The model bench will measure the charge each valid code transfers through vn_capbank and
+       vn_sc, and the notch row uses it.
+     - notch row, not built yet (model bench); planted β-decode fault with it
+   * - DR-5
+     - serious
+     - An error at X reaches the input ×13 and the chopper images f0 + 1 kHz into the band.
+     - OTA input-referred PSRR ≥ 54 dB from VDDA and VDDD; spur run with the tone on both
+       supplies.
+     - spur row, not built yet (model bench)
+   * - DR-6
+     - serious
+     - The 544-clock whole-circuit run was planned at 20-45 min a corner on one thread.
+     - Only the nodes the bench uses are saved; the wall time of each corner is printed by the
+       tran bench (``tran_seconds``) and recorded in the README.
+     - tran bench
+   * - DR-7
+     - minor
+     - Noise undercounted (β branch and OTA terms).
+     - C_F = 41u ≈ 2.05 pF for 76 dB thermal SNR.
+     - model bench noise from .noise, not built yet
+   * - DR-8
+     - minor
+     - Finite-gain notch shift is -2.4/A, not -2.1/A.
+     - OTA gain target ≥ 78 dB at ss_hot.
+     - notch row (gain from block runs), not built yet
+   * - DR-9
+     - minor
+     - The ports could not build the correction slot (no top switch for C_D, no VCM reset for
+       C_β's bottom plate).
+     - XD switched to X or VCM; BB to VCM in the correction slot (``doc/design.md``).
+     - tran bench
+   * - DR-10
+     - minor
+     - The agreement figure was not stated as an absolute difference.
+     - tone_err_db = abs(transistors - model).
+     - agreement row, not built yet (model on the tran stimulus)
+   * - DR-11
+     - minor
+     - Mismatch was planned at tt only.
+     - 10 seeds at each corner for sndr and spur.
+     - sndr and spur rows, not built yet
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - DR-12
+     - serious
+     - SNDR judged only at exactly fs/8; tones 120-250 Hz away fall to about 67 dB with the
+       ±FS/8 dither. The ideal model also shows that at exactly fs/8 the SNDR depends on the
+       tone's phase: worst 70.7 dB over 16 phases and 3 dither seeds without thermal noise.
+     - Open. sndr_db will be the lowest over tone offsets 0 to 250 Hz and several phases; the
+       dither level is to be raised until that figure holds (±FS/4 lifts the ideal worst at
+       fs/8 to 76 dB, at a cost in swing at code 55).
+     - model bench, not built yet (listed in ``signoff/pending``)
+   * - DR-13
+     - serious
+     - The self-test reference was chopped by CHOP alone while DOUT is de-chopped by pol, so the
+       test tone leaves at fs/4 ± f0 and good parts fail.
+     - vn_sc samples the reference with CHOP XOR POL, the path's own sampling polarity.
+     - a transistor run with TEST high at code 0 feeding the RTL correlator, not built yet
+   * - DR-14
+     - serious
+     - The notch row would read ratios from the extracted leaves only; 1 fF of path wiring from
+       X to OUT moves the notch by 3.9 kHz at code 55.
+     - The per-code charge runs will use the extracted whole path, with the wiring between the
+       leaves and the OTA's input-to-output capacitance.
+     - notch row on the extracted path, not built yet
+   * - DR-15
+     - serious
+     - One shared pol bit gives A's sampling and B's de-chop the wrong sign, which moves the
+       noise notch to fs/2 - f0.
+     - Each path has its own registered POL, the pol of its last active slot. The input chopper
+       samples with NOT POL (the next active slot's pol) and DOUT = YS XOR POL is valid for the
+       two slots in which the decision is held.
+     - ``benches/startup.sp`` (order of A, B and pol after reset); tran tone amplitude; RTL
+       interleaver on tran bits not built yet
+   * - DR-16
+     - serious
+     - The supply tone at f0 + 1 kHz lands out of band away from code 32; supply tones at
+       fs/4 ± f0 land in band at codes 0 and 55 and are never applied.
+     - The spur run keeps f0 + 1 kHz at code 32 and adds tones at fs/4 - f0 and fs/4 + f0 at
+       codes 0 and 55; the worst spur is held to -70 dBFS.
+     - spur row, not built yet

@@ -1,0 +1,129 @@
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import demod
+
+ROOT = Path(__file__).resolve().parents[1]
+SLOT = 125e-9
+SETTLE_SLOTS = 32
+RECORD_SLOTS = 512
+TONE_HZ = 1e6                 # exactly fs/8
+TONE_VOLTS = 0.15             # per side: 0.3 V differential peak, -6 dBFS of 0.6 V
+CODE = 32                     # nearest fs/8
+CLOCK_DELAY = 10e-9
+RELEASE = 3.4 * SLOT          # RSTN rises inside a slot, as a pin would
+
+
+def deck(header, netlist, output, stop):
+    code_bits = "\n".join(
+        f"VC{bit} CODE{bit}_s 0 {{{'vddd' if CODE >> bit & 1 else 0}}}\nRC{bit} CODE{bit}_s CODE{bit} 50"
+        for bit in range(6))
+    return f"""* vouch-notch whole modulator, tone at fs/8
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/spice/vouch_notch.spice"
+
+* SUPPLIES AND REFERENCES
+VDDA VDDA_s 0 {{vdd}}
+RDDA VDDA_s VDDA 1
+VDDD VDDD_s 0 {{vddd}}
+RDDD VDDD_s VDDD 1
+RSS VSS 0 1
+VCM VCM_s 0 0.55
+RCM VCM_s VCM 50
+VRP VREFP_s 0 0.85
+RRP VREFP_s VREFP 50
+VRN VREFN_s 0 0.25
+RRN VREFN_s VREFN 50
+IB 0 IBIAS 10u
+RB IBIAS 0 1meg
+
+* CLOCK, RESET AND STATIC PINS
+VCLK CLK_s 0 pulse(0 {{vddd}} {CLOCK_DELAY} 1n 1n {SLOT / 2 - 1e-9} {SLOT})
+RCLK CLK_s CLK 50
+VRST RSTN_s 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vddd}})
+RRST RSTN_s RSTN 50
+{code_bits}
+VT TEST_s 0 0
+RT TEST_s TEST 50
+VCH CHOP_s 0 0
+RCH CHOP_s CHOP 50
+VDA DITHA_s 0 0
+RDA DITHA_s DITHA 50
+VDB DITHB_s 0 0
+RDB DITHB_s DITHB 50
+
+* INPUT TONE
+VIP INP_s 0 sin(0.55 {TONE_VOLTS} {TONE_HZ} 0 0 30)
+RIP INP_s INP 1k
+CIP INP 0 2p
+VIN INN_s 0 sin(0.55 {TONE_VOLTS} {TONE_HZ} 0 0 210)
+RIN INN_s INN 1k
+CIN INN 0 2p
+
+XDUT VDDA VDDD VSS INP INN VREFP VREFN VCM IBIAS CLK RSTN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++ TEST CHOP DITHA DITHB DOUTA DOUTB vouch_notch
+CLA DOUTA 0 5f
+CLB DOUTB 0 5f
+
+.control
+set num_threads=1
+save v(douta) v(doutb) v(xdut.ph2) i(vdda) i(vddd) v(vdda_s) v(vddd_s)
+tran 2n {stop:.6e} 0 5n
+wrdata {output} v(douta) v(doutb) v(xdut.ph2) i(vdda) i(vddd) v(vdda_s) v(vddd_s)
+.endc
+.end
+"""
+
+
+def first_slot(time_axis, phase2, supply):
+    """Start of slot 0: one period before the CLK edge that precedes the first rise of PH2."""
+    high = np.flatnonzero(phase2 > supply / 2)
+    if not len(high):
+        raise RuntimeError("PH2 never rose: the phase generator did not leave reset")
+    rise = time_axis[high[0]]
+    edges = CLOCK_DELAY + 0.5e-9 + SLOT * np.arange(int(rise / SLOT) + 2)
+    return edges[edges < rise][-1] - SLOT
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    slots = SETTLE_SLOTS + RECORD_SLOTS + 1
+    stop = RELEASE + (slots + 5) * SLOT
+    output = folder / "tran.data"
+    (folder / "tran.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], output, stop))
+
+    start = time.monotonic()
+    done = subprocess.run(["ngspice", "-b", "tran.sp"], cwd=folder, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    (folder / "tran.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not output.is_file():
+        sys.exit(f"ngspice failed (exit {done.returncode}); see {folder / 'tran.log'}")
+
+    time_axis, (douta, doutb, phase2, current_a, current_d, volts_a, volts_d) = demod.read_wrdata(output, 7)
+    slot0 = first_slot(time_axis, phase2, vddd)
+    bits_a = demod.slot_bits(time_axis, douta, slot0, count=slots, supply=vddd)
+    bits_b = demod.slot_bits(time_axis, doutb, slot0, count=slots, supply=vddd)
+    stream = demod.interleave(bits_a, bits_b)[SETTLE_SLOTS:SETTLE_SLOTS + RECORD_SLOTS]
+    amplitude, phase = demod.tone(stream, TONE_HZ * SLOT)
+
+    window = (time_axis >= slot0 + SETTLE_SLOTS * SLOT) & (time_axis <= slot0 + (SETTLE_SLOTS + RECORD_SLOTS) * SLOT)
+    power = -(volts_a * current_a + volts_d * current_d)
+    span = time_axis[window]
+    power_mw = np.trapezoid(power[window], span) / (span[-1] - span[0]) * 1e3
+
+    np.savetxt(folder / "bits.txt", stream, fmt="%d")
+    print(f"tone_dbfs = {demod.dbfs(amplitude):.4f}")
+    print(f"tone_phase_deg = {np.degrees(phase):.2f}")
+    print(f"power_mw = {power_mw:.4f}")
+    print(f"tran_seconds = {seconds:.0f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,103 @@
+# vouch-notch circuit design
+
+The modulator is two first-order switched-capacitor paths, A and B, interleaved at fs = 8 MHz.
+Each path is one integrator (C_F, never reset in operation) whose input and output are chopped
+by pol, and one cross-coupled branch C_β sets β = 2 cos θ. This note fixes the signal levels,
+the ports of every block and the timing of the phases. The loop equations and the ratios are
+those of the architecture (Feng et al., "Polyphase decomposition for tunable band-pass
+sigma-delta A/D converters", Sections IV and V).
+
+## Levels and supplies
+
+| net | value | note |
+|---|---|---|
+| VDDA | 1.2 V (1.08 to 1.32 V) | OTAs and their bias |
+| VDDD | equal to VDDA | comparators, phases, switch drivers, code switches |
+| VCM | 0.55 V | from the bench through 50 Ω |
+| VREFP, VREFN | 0.85 V, 0.25 V | FS = VREFP - VREFN = 0.6 V differential peak |
+| IBIAS | 10 µA into the IP | from a source of 1 MΩ; the OTA mirrors it |
+| INP, INN | VCM ± 0.15 V at -6 dBFS | through 1 kΩ with 2 pF |
+
+Every digital signal swings VSS to VDDD. Logic 1 of a phase closes its switches.
+
+## Ratios
+
+Unit capacitor u is one cap_cmim of 5.77 µm × 5.77 µm (about 51 fF). Per side:
+C_F = 41u, C_in = 2u + 6u (k = 8/41), C_D = 8u, C_β = 26u fixed + 1, 2, 4, 8, 16, 32u by
+CODE[5:0]; β(c) = (26 + c)/41.
+
+## Slots and the counter
+
+A slot is one CLK period (125 ns) and starts at the rising edge of CLK. A synchronous 2-bit
+counter c = (b1 b0) advances on that edge; after reset the first slot has c = 0.
+
+| c | active path | pol of the slot | POLA after the edge | POLB after the edge |
+|---|---|---|---|---|
+| 0 | A | + | 1 | 1 |
+| 1 | B | + | 0 | 1 |
+| 2 | A | - | 0 | 0 |
+| 3 | B | - | 1 | 0 |
+
+POL_P (1 means -) is the pol of path P's last active slot, so it changes at the edge where P's
+comparator decides and holds for the two slots in which that decision is used. The input
+chopper of P samples during P's correction slot for P's next active slot, whose pol is
+NOT POL_P. POLA = NOT (b1 XOR b0) and POLB = NOT b1, both registered.
+
+## Phases
+
+Two non-overlapping phase pairs serve both paths: φ1 is high in even slots (A active, B
+correcting) and φ2 in odd slots. Each comes early (E: top-plate switches) and late (bottom-plate
+switches). Times are from the CLK edge that starts the slot, at the typical corner.
+
+| event | time |
+|---|---|
+| CK of the path that was active rises (it samples its integrator) | 0 |
+| φE of the ending slot falls (tops open) | 0 to 0.5 ns |
+| φ of the ending slot falls (bottoms open) | about 1.5 ns |
+| φE of the new slot rises (tops close) | about 3 ns |
+| φ of the new slot rises (bottoms move; DAC driven by the held decision) | about 4.5 ns |
+
+Each gap is at least 1 ns at every corner. Per path the phases are PHAE = φ1E, PHA = φ1,
+PHCE = φ2E, PHC = φ2 for A, and the reverse for B. CKA is high during odd slots (A's decision is
+taken at the start of its correction slot and then held by the SR latch); CKB is high during
+even slots. RST is high while the synchronised RSTN is low.
+
+## Switches of one path (vn_sc), per side p and n
+
+| switch | closed on |
+|---|---|
+| XT to VCM | PHCE (C_in samples, C_β is reset) |
+| XT to X | PHAE |
+| XD to X | PHCE |
+| XD to VCM | PHAE (C_D is reset) |
+| BI1, BI2 to the input | PHC, straight when POL = 1, crossed when POL = 0 |
+| BI1 to VREFP/VREFN (TEST) | PHC, straight when CHOP XOR POL = 1, crossed otherwise |
+| BI2 to VCM (TEST) | PHC |
+| BI1, BI2 to VCM | PHA |
+| BB to VCM | PHC |
+| BB to OTH (the other path's output) | PHA |
+| BD to VREFP on p, VREFN on n | PHC and YS = 1 |
+| BD to VREFN on p, VREFP on n | PHC and YS = 0 |
+| BD to VCM | PHA |
+| X to OUT (integrator reset) | RST |
+
+Straight means p to INP (or VREFP, OTHP); crossed means p to INN. The sign of β is set by the
+wiring of OTH in the top cell: path A takes OTHP = OUTP_B (straight, -β), path B takes
+OTHP = OUTN_A (crossed, +β). The comparator sees INP = OUTP, so YS = 1 means s > 0.
+DOUT = YS XOR POL, and DOUT = 1 means y = +1. DP/DN are VREFP/VREFN, swapped when DITH = 1.
+
+## Ports
+
+| cell | ports, in order |
+|---|---|
+| vn_ota | VDDA VSS INP INN OUTP OUTN VCM IBIAS PHA PHC |
+| vn_comp | VDDD VSS INP INN DP DN CK Q QB |
+| vn_capbank | XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDDD VSS |
+| vn_sc | XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN INP INN OTHP OTHN VREFP VREFN VCM PHA PHAE PHC PHCE POL YS DITH TEST CHOP RST DP DN DOUT VDDD VSS |
+| vn_phasegen | VDDD VSS CLK RSTN PH1 PH1E PH2 PH2E CKA CKB POLA POLB RST |
+| vn_path | VDDA VDDD VSS INP INN OTHP OTHN OUTP OUTN VREFP VREFN VCM IBIAS PHA PHAE PHC PHCE CK POL DITH TEST CHOP RST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DOUT |
+| vouch_notch | VDDA VDDD VSS INP INN VREFP VREFN VCM IBIAS CLK RSTN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TEST CHOP DITHA DITHB DOUTA DOUTB |
+
+The OTA's INN is the input that drives OUTP in the inverting sense, so X_p of the bank goes to
+the OTA's INN and C_F closes the loop from OUTP. Complements of the phases are made where they
+are used, next to the switches.
