@@ -73,8 +73,9 @@ let vq = v(OBP) - v(OBN)
 meas tran vstart find vd at=1000n
 meas tran vfinal find vd at=1124n
 let step_v = vfinal - vstart
-let err = abs(vd - vfinal)
-meas tran tlast when err=2e-4 cross=last from=1000n to=1124n
+* last sample outside the band; a step that never settles reads as the whole slot
+let outside = (abs(vd - vfinal) gt 2e-4) * (time ge 1000n) * (time le 1124n)
+let tlast = vecmax(outside * time)
 let settle_ns = (tlast - 1000n) * 1e9
 meas tran vq_final find vq at=1124n
 let out_b_v = vq_final

@@ -4,8 +4,12 @@
 Vsup vsup 0 {vddd}
 Rsup vsup vddd 1
 Rgnd vss 0 1
-Vclk clk0 0 pulse(0 {vddd} 10n 1n 1n 61.5n 125n)
+* 50 Ohm into 10 pF of pad and wiring gives 1.1 ns (10-90%) edges. Linear
+* 1 ns ramps straight into the flops stalled the gear integrator at mid-ramp
+* (timestep too small at VDDD) at random edges and corners
+Vclk clk0 0 pulse(0 {vddd} 10n 0.2n 0.2n 62.3n 125n)
 Rclk clk0 clk 50
+Cclk clk vss 10p
 
 * RESET SCHEDULE
 * The counter runs freely and RSTN is asserted 20 ns into a slot of counter
@@ -37,10 +41,8 @@ Xl9 rst vss cparasitic c=40f $ integrator reset switches
 
 .control
 set num_threads=1
-save v(vsup) v(ph1) v(ph1e) v(ph2) v(ph2e) v(cka) v(ckb) v(pola) v(polb) v(rst) i(vsup)
-* A 0.2 ns step limit: with longer steps the gear integrator stalls at CLK edges
-* (timestep too small at VDDD), at random edges and corners
-tran 0.2n 18.54u
+save v(vsup) v(clk) v(ph1) v(ph1e) v(ph2) v(ph2e) v(cka) v(ckb) v(pola) v(polb) v(rst) i(vsup)
+tran 1n 18.54u
 let h = v(vsup)[0]/2
 let tclk = 125e-9
 let tedge = 10.5e-9
@@ -70,10 +72,10 @@ while j < length(assert)
   meas tran t_run when v(rst)=$&h fall=1 td=$&tr
   let first = floor((t_run - tedge)/tclk)
   let latency = first - ceil((tr - tedge)/tclk)
-  if latency < 1
+  if latency lt 1
     let order_errors = order_errors + 1
   end
-  if latency > 2
+  if latency gt 2
     let order_errors = order_errors + 1
   end
 
@@ -96,7 +98,7 @@ while j < length(assert)
     let wrong = wrong + ((m_ph2e gt h) ne odd) + ((m_cka gt h) ne odd) + ((m_ckb gt h) eq odd)
     let wrong = wrong + ((m_pola gt h) ne pola_slot[c]) + ((m_polb gt h) ne polb_slot[c])
     let wrong = wrong + (m_rst gt h)
-    if wrong > 0
+    if wrong gt 0
       let order_errors = order_errors + 1
     end
     let i = i + 1
@@ -105,8 +107,8 @@ while j < length(assert)
   * edge order at the first two slot changes
   let k = 1
   while k < 3
-    let te = tedge + (first + k)*tclk
-    let tw = te - 2e-9
+    let tw = tedge + (first + k)*tclk - 2e-9
+    meas tran te when v(clk)=$&h rise=1 td=$&tw
     if k = 1
       meas tran t_ck when v(cka)=$&h rise=1 td=$&tw
       meas tran t_ef when v(ph1e)=$&h fall=1 td=$&tw

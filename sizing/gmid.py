@@ -1,4 +1,3 @@
-"""gm/ID, gm/gds, ID/W and fT tables of sg13_lv_nmos and sg13_lv_pmos from ngspice DC sweeps."""
 import os
 import subprocess
 import sys

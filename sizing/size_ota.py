@@ -1,4 +1,3 @@
-"""Sizes of vn_ota from the gm/ID tables (sizing/gmid.py), widths set at ss_hot."""
 import numpy as np
 
 import gmid
@@ -11,7 +10,7 @@ FINGER_MAX = 10.0                          # um per finger
 I_INPUT = 65.0                             # gm 1.3 mS at gm/ID 20
 I_FOLD = 30.0                              # cascode branch, below the input current
 I_TOP = I_INPUT + I_FOLD
-I_AUX = 2.0                                # per side of each boost amplifier
+I_AUX = 4.0                                # per side of each boost amplifier
 I_BIAS = 5.0                               # IBIAS share
 
 # name: type, drain current uA, gm/ID target, L um, |VDS| of the table
@@ -19,14 +18,13 @@ DEVICES = {
     "input":       ("nmos", I_INPUT, 20, 0.5, 0.6),
     "tail":        ("nmos", 2 * I_INPUT, 14, 1.0, 0.15),
     "top":         ("pmos", I_TOP, 13, 0.5, 0.15),
-    "pcascode":    ("pmos", I_FOLD, 18, 0.25, 0.3),
-    "ncascode":    ("nmos", I_FOLD, 20, 0.25, 0.3),
+    "pcascode":    ("pmos", I_FOLD, 15, 0.25, 0.3),
+    "ncascode":    ("nmos", I_FOLD, 18, 0.25, 0.3),
     "sink":        ("nmos", I_FOLD, 13, 0.5, 0.15),
-    "auxn_input":  ("pmos", I_AUX, 10, 0.5, 0.15),
-    "auxn_load":   ("nmos", I_AUX, 12, 1.0, 0.3),
-    "auxp_input":  ("nmos", I_AUX, 10, 0.5, 0.15),
+    "auxn_input":  ("pmos", I_AUX, 9, 1.0, 0.15),
+    "auxn_load":   ("nmos", I_AUX, 12, 2.0, 0.3),
+    "auxp_input":  ("nmos", I_AUX, 10, 1.0, 0.15),
     "auxp_load":   ("pmos", I_AUX, 12, 1.0, 0.3),
-    "auxn_tail":   ("pmos", 2 * I_AUX, 12, 1.0, 0.3),
     "bias_n":      ("nmos", I_BIAS, 14, 1.0, 0.15),
     "bias_p":      ("pmos", I_BIAS, 12, 1.0, 0.3),
 }
@@ -81,7 +79,7 @@ def main():
     gm_input = I_INPUT * 1e-6 * at_density(curve(gmid.load("nmos", SIZING_CORNER), 0.5, 0.6),
                                            I_INPUT * 1e-6 / size("input")[3])["gm_id"]
     print(f"input gm at {SIZING_CORNER} = {gm_input * 1e3:.2f} mS")
-    print(f"supply current = {2 * I_TOP + 4 * 2 * I_AUX + 3 * 5.0:.0f} uA (bias estimated)")
+    print(f"supply current = {2 * I_TOP + 4 * 2 * I_AUX + 2 * 6.0 + 6 * I_BIAS:.0f} uA (nominal mirror ratios)")
 
 
 if __name__ == "__main__":

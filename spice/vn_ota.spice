@@ -1,4 +1,4 @@
-* Widths from sizing/size_ota.py (gm/ID tables at ss_hot); mirrors scale the 5 uA IBIAS share
+* Main widths from sizing/size_ota.py (gm/ID tables at ss_hot); mirrors scale the 5 uA IBIAS share
 
 .subckt vn_ota VDDA VSS INP INN OUTP OUTN VCM IBIAS PHA PHC
 Xcore VDDA VSS INP INN OUTP OUTN IBIAS CMFB VBREF vn_ota_core
@@ -8,55 +8,55 @@ Xcmfb VDDA VSS OUTP OUTN VCM PHA PHC CMFB VBREF vn_ota_cmfb
 .subckt vn_ota_core VDDA VSS INP INN OUTP OUTN IBIAS CMFB VBREF
 
 * INPUT PAIR AND TAIL
-XM1 FOLDN INP TAIL VSS sg13_lv_nmos w=98u l=0.5u ng=10 ad=18.6p as=21.6p pd=102u ps=122u  $ gm 1.3 mS at ss_hot, gm/ID 20
+XM1 FOLDN INP TAIL VSS sg13_lv_nmos w=98u l=0.5u ng=10 ad=18.6p as=21.6p pd=102u ps=122u  $ size_ota.py: gm 1.3 mS at ss_hot, gm/ID 20
 XM2 FOLDP INN TAIL VSS sg13_lv_nmos w=98u l=0.5u ng=10 ad=18.6p as=21.6p pd=102u ps=122u
-XM0 TAIL IBIAS VSS VSS sg13_lv_nmos w=80.8u l=1u ng=8 ad=15.4p as=18.4p pd=83.8u ps=105u  $ 130 uA, 26 bias units
+XM0 TAIL IBIAS VSS VSS sg13_lv_nmos w=80.8u l=1u ng=8 ad=15.4p as=18.4p pd=83.8u ps=105u  $ 130 uA; ratio trimmed in simulation, the diode sits at a higher VDS
 
 * FOLDED CASCODE
-XM3 FOLDP PB VDDA VDDA sg13_lv_pmos w=118.8u l=0.5u ng=12 ad=22.6p as=25.5p pd=123u ps=144u  $ 95 uA at 0.15 V
+XM3 FOLDP PB VDDA VDDA sg13_lv_pmos w=118.8u l=0.5u ng=12 ad=22.6p as=25.5p pd=123u ps=144u  $ size_ota.py: 95 uA at 0.2 V VSD
 XM4 FOLDN PB VDDA VDDA sg13_lv_pmos w=118.8u l=0.5u ng=12 ad=22.6p as=25.5p pd=123u ps=144u
-XM5 OUTP GPP FOLDP VDDA sg13_lv_pmos w=26u l=0.18u ng=4 ad=4.94p as=6.89p pd=27.5u ps=41.1u  $ 30 uA, gm/ID 18, short for the fold pole
-XM6 OUTN GPN FOLDN VDDA sg13_lv_pmos w=26u l=0.18u ng=4 ad=4.94p as=6.89p pd=27.5u ps=41.1u
-XM7 OUTP GNP SNKP VSS sg13_lv_nmos w=20u l=0.25u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u  $ gm/ID 20, low VGS for the boost amplifier
+XM5 OUTP GPP FOLDP VDDA sg13_lv_pmos w=36u l=0.25u ng=4 ad=6.84p as=9.54p pd=37.5u ps=56.1u  $ 30 uA; narrower than size_ota.py to keep the boost output fast
+XM6 OUTN GPN FOLDN VDDA sg13_lv_pmos w=36u l=0.25u ng=4 ad=6.84p as=9.54p pd=37.5u ps=56.1u
+XM7 OUTP GNP SNKP VSS sg13_lv_nmos w=20u l=0.25u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u  $ 30 uA, gm/ID 18, low VGS leaves the boost amplifier headroom
 XM8 OUTN GNN SNKN VSS sg13_lv_nmos w=20u l=0.25u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u
-XM9 SNKP CMFB VSS VSS sg13_lv_nmos w=10.6u l=0.5u ng=2 ad=2.01p as=3.6p pd=11.4u ps=22.6u  $ 30 uA, small gate on the CMFB node
+XM9 SNKP CMFB VSS VSS sg13_lv_nmos w=10.6u l=0.5u ng=2 ad=2.01p as=3.6p pd=11.4u ps=22.6u  $ size_ota.py: 30 uA, small gate on the CMFB node
 XM10 SNKN CMFB VSS VSS sg13_lv_nmos w=10.6u l=0.5u ng=2 ad=2.01p as=3.6p pd=11.4u ps=22.6u
 
 * BOOST OF THE NMOS CASCODES
-* PMOS inputs hold SNK at VREFN; strong inversion leaves VSD for the output
-XA1 AN1 VREFN SRCN1 VDDA sg13_lv_pmos w=5.2u l=1u ng=1 ad=1.77p as=1.77p pd=11.1u ps=11.1u  $ 2 uA, gm/ID 10
+* PMOS inputs hold SNK at VREFN
+XA1 AN1 VREFN SRCN1 VDDA sg13_lv_pmos w=5.2u l=1u ng=1 ad=1.77p as=1.77p pd=11.1u ps=11.1u  $ 4 uA; strong inversion, so the VSD is left at the output
 XA2 GNP SNKP SRCN1 VDDA sg13_lv_pmos w=5.2u l=1u ng=1 ad=1.77p as=1.77p pd=11.1u ps=11.1u
-XA3 AN1 AN1 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ mirror load, long for gain
+XA3 AN1 AN1 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ size_ota.py: mirror load, long for gain
 XA4 GNP AN1 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XA5 SRCN1 PB VDDA VDDA sg13_lv_pmos w=15u l=0.5u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u  $ 4 uA tail
+XA5 SRCN1 PB VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ 8 uA tail
 XA6 AN2 VREFN SRCN2 VDDA sg13_lv_pmos w=5.2u l=1u ng=1 ad=1.77p as=1.77p pd=11.1u ps=11.1u
 XA7 GNN SNKN SRCN2 VDDA sg13_lv_pmos w=5.2u l=1u ng=1 ad=1.77p as=1.77p pd=11.1u ps=11.1u
 XA8 AN2 AN2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XA9 GNN AN2 VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XA10 SRCN2 PB VDDA VDDA sg13_lv_pmos w=15u l=0.5u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u
+XA10 SRCN2 PB VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
 
 * BOOST OF THE PMOS CASCODES
 * The fold node sits near VDDA, so a 0.25 V resistor shift brings it to NMOS inputs
-XR1 FOLDP SHP VSS rhigh w=0.5u l=11u  $ 42 kOhm, 0.25 V at 6 uA, RC with the gate well below 5 ns
+XR1 FOLDP SHP VSS rhigh w=0.5u l=11u  $ 42 kOhm, 0.25 V at 6 uA; a larger R leaves a slow doublet
 XR2 FOLDN SHN VSS rhigh w=0.5u l=11u
 XC1 FOLDP SHP cap_cmim w=5.77u l=5.77u  $ bypass of the shift
 XC2 FOLDN SHN cap_cmim w=5.77u l=5.77u
 XS1 SHP IBIAS VSS VSS sg13_lv_nmos w=4.32u l=1u ng=1 ad=1.47p as=1.47p pd=9.32u ps=9.32u  $ 6 uA
 XS2 SHN IBIAS VSS VSS sg13_lv_nmos w=4.32u l=1u ng=1 ad=1.47p as=1.47p pd=9.32u ps=9.32u
-XB1 AP1 VREFPS SRCP1 VSS sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ 2 uA, gm/ID 10
+XB1 AP1 VREFPS SRCP1 VSS sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ 4 uA, gm/ID 10
 XB2 GPP SHP SRCP1 VSS sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XB3 AP1 AP1 VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=1 ad=2.24p as=2.24p pd=13.9u ps=13.9u  $ mirror load, long for gain
+XB3 AP1 AP1 VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=1 ad=2.24p as=2.24p pd=13.9u ps=13.9u  $ size_ota.py: mirror load, long for gain
 XB4 GPP AP1 VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=1 ad=2.24p as=2.24p pd=13.9u ps=13.9u
-XB5 SRCP1 IBIAS VSS VSS sg13_lv_nmos w=10.1u l=1u ng=1 ad=3.43p as=3.43p pd=20.9u ps=20.9u  $ 4 uA tail
+XB5 SRCP1 IBIAS VSS VSS sg13_lv_nmos w=6.72u l=1u ng=1 ad=2.28p as=2.28p pd=14.1u ps=14.1u  $ 8 uA tail
 XB6 AP2 VREFPS SRCP2 VSS sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XB7 GPN SHN SRCP2 VSS sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XB8 AP2 AP2 VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=1 ad=2.24p as=2.24p pd=13.9u ps=13.9u
 XB9 GPN AP2 VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=1 ad=2.24p as=2.24p pd=13.9u ps=13.9u
-XB10 SRCP2 IBIAS VSS VSS sg13_lv_nmos w=10.1u l=1u ng=1 ad=3.43p as=3.43p pd=20.9u ps=20.9u
+XB10 SRCP2 IBIAS VSS VSS sg13_lv_nmos w=6.72u l=1u ng=1 ad=2.28p as=2.28p pd=14.1u ps=14.1u
 
 * BIAS
-XN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4.2u l=1u ng=1 ad=1.43p as=1.43p pd=9.08u ps=9.08u  $ takes the 5 uA share of IBIAS
-* top PMOS gate from a replica held at 0.15 V VSD
+XN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4.2u l=1u ng=1 ad=1.43p as=1.43p pd=9.08u ps=9.08u  $ size_ota.py: takes the 5 uA share of IBIAS
+* top PMOS gate from a replica held at 0.2 V VSD
 XP1 R1 PB VDDA VDDA sg13_lv_pmos w=6.25u l=0.5u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u  $ top / 19
 XP2 PB PBC R1 VDDA sg13_lv_pmos w=9.1u l=0.25u ng=1 ad=3.09p as=3.09p pd=18.9u ps=18.9u  $ PMOS cascode / 6
 XN1 PB IBIAS VSS VSS sg13_lv_nmos w=3.6u l=1u ng=1 ad=1.22p as=1.22p pd=7.88u ps=7.88u

@@ -42,8 +42,8 @@ Xpola POLA POLAI VDDD VSS sg13g2_buf_2 $ chopper selects of both paths
 Xpolb POLB B1N VDDD VSS sg13g2_buf_2
 
 * COMPARATOR CLOCKS
-* One stage after the early selects, the phases two, so the ending path's
-* comparator samples before its top plates open
+* One gate after the early selects where the phases take two, so the ending
+* path's comparator clock rises before its top plates open
 XckA CKA B0NE VDDD VSS sg13g2_inv_2 $ one comparator tail and precharge
 XckB CKB B0E VDDD VSS sg13g2_inv_2
 
@@ -68,7 +68,7 @@ Xo2 PH2 L2N VDDD VSS sg13g2_inv_8
 Xf2 PH2 F2N VDDD VSS vn_rcdly
 
 * WIRE LOADS
-Xw0 CLK VSS cparasitic c=4f
+Xw0 CLK VSS cparasitic c=4f $ clock to six flops
 Xw1 B0 VSS cparasitic c=2f
 Xw2 B0NE VSS cparasitic c=3f
 Xw3 B0E VSS cparasitic c=3f

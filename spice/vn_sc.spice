@@ -67,10 +67,10 @@ XtI2SP BI2P INP SS SSB VDDD VSS vn_tg wn=1u wp=2u
 XtI2SN BI2N INN SS SSB VDDD VSS vn_tg wn=1u wp=2u
 XtI2XP BI2P INN SX SXB VDDD VSS vn_tg wn=1u wp=2u
 XtI2XN BI2N INP SX SXB VDDD VSS vn_tg wn=1u wp=2u
-XtR1SP BI1P VREFP RS RSB VDDD VSS vn_tg wn=0.5u wp=1u
-XtR1SN BI1N VREFN RS RSB VDDD VSS vn_tg wn=0.5u wp=1u
-XtR1XP BI1P VREFN RX RXB VDDD VSS vn_tg wn=0.5u wp=1u
-XtR1XN BI1N VREFP RX RXB VDDD VSS vn_tg wn=0.5u wp=1u
+XMR1SP BI1P RSB VREFP VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ self-test only, 0.1 pF
+XMR1SN BI1N RS VREFN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMR1XP BI1P RX VREFN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMR1XN BI1N RXB VREFP VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XtI2TP BI2P VCM TV TVB VDDD VSS vn_tg wn=0.5u wp=1u
 XtI2TN BI2N VCM TV TVB VDDD VSS vn_tg wn=0.5u wp=1u
 XtI1VP BI1P VCM A PHAB VDDD VSS vn_tg wn=0.5u wp=1u
@@ -86,10 +86,12 @@ XtBVP BBP VCM C PHCB VDDD VSS vn_tg wn=6u wp=12u
 XtBVN BBN VCM C PHCB VDDD VSS vn_tg wn=6u wp=12u
 
 * REFERENCE DAC
-XtDRP BDP VREFP DACP DPB_ VDDD VSS vn_tg wn=1u wp=2u
-XtDRN BDN VREFN DACP DPB_ VDDD VSS vn_tg wn=1u wp=2u
-XtDFP BDP VREFN DACN DNB_ VDDD VSS vn_tg wn=1u wp=2u
-XtDFN BDN VREFP DACN DNB_ VDDD VSS vn_tg wn=1u wp=2u
+* VREFP passes through PMOS alone and VREFN through NMOS alone, each with
+* 0.8 V of gate drive at 1.08 V
+XMDRP BDP DPB_ VREFP VDDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u    $ 0.4 pF of C_D within 1 ns
+XMDFP BDP DACN VREFN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMDRN BDN DACP VREFN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMDFN BDN DNB_ VREFP VDDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XtDVP2 BDP VCM A PHAB VDDD VSS vn_tg wn=1u wp=2u
 XtDVN2 BDN VCM A PHAB VDDD VSS vn_tg wn=1u wp=2u
 
@@ -100,11 +102,12 @@ XtRP XP OUTP RST RSTB VDDD VSS vn_tg wn=0.5u wp=1u
 XtRN XN OUTN RST RSTB VDDD VSS vn_tg wn=0.5u wp=1u
 
 * DITHER SELECT
+* Static levels: PMOS passes VREFP, NMOS passes VREFN
 XiD DITHB DITH VDDD VSS sg13g2_inv_1
-XtDDP DP VREFP DITHB DITH VDDD VSS vn_tg wn=0.3u wp=0.6u
-XtDDN DN VREFN DITHB DITH VDDD VSS vn_tg wn=0.3u wp=0.6u
-XtDSP DP VREFN DITH DITHB VDDD VSS vn_tg wn=0.3u wp=0.6u
-XtDSN DN VREFP DITH DITHB VDDD VSS vn_tg wn=0.3u wp=0.6u
+XMDDP DP DITH VREFP VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u    $ static, minimum
+XMDSP DP DITH VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XMDDN DN DITHB VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XMDSN DN DITHB VREFP VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u
 
 * DE-CHOP
 XxO DOUTI YS POL VDDD VSS sg13g2_xor2_1

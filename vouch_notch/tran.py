@@ -28,6 +28,10 @@ def deck(header, netlist, output, stop):
 .include "{netlist}"
 .include "{ROOT}/spice/vouch_notch.spice"
 
+* Trapezoidal steps at 0.1% keep the 544-slot run near 45 s per simulated microsecond;
+* the tone amplitude needs far less accuracy than the settling benches
+.option method=trap reltol=1e-3
+
 * SUPPLIES AND REFERENCES
 VDDA VDDA_s 0 {{vdd}}
 RDDA VDDA_s VDDA 1
@@ -44,8 +48,11 @@ IB 0 IBIAS 10u
 RB IBIAS 0 1meg
 
 * CLOCK, RESET AND STATIC PINS
-VCLK CLK_s 0 pulse(0 {{vddd}} {CLOCK_DELAY} 1n 1n {SLOT / 2 - 1e-9} {SLOT})
+* 0.2 ns steps through 50 ohm into 10 pF of pad and wiring give about 1.1 ns edges;
+* straight 1 ns ramps stall the integrator at the phase generator's flops
+VCLK CLK_s 0 pulse(0 {{vddd}} {CLOCK_DELAY} 0.2n 0.2n {SLOT / 2 - 0.2e-9} {SLOT})
 RCLK CLK_s CLK 50
+CCLK CLK 0 10p
 VRST RSTN_s 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vddd}})
 RRST RSTN_s RSTN 50
 {code_bits}
@@ -76,6 +83,7 @@ set num_threads=1
 save v(douta) v(doutb) v(xdut.ph2) i(vdda) i(vddd) v(vdda_s) v(vddd_s)
 tran 2n {stop:.6e} 0 5n
 wrdata {output} v(douta) v(doutb) v(xdut.ph2) i(vdda) i(vddd) v(vdda_s) v(vddd_s)
+quit
 .endc
 .end
 """
@@ -87,7 +95,7 @@ def first_slot(time_axis, phase2, supply):
     if not len(high):
         raise RuntimeError("PH2 never rose: the phase generator did not leave reset")
     rise = time_axis[high[0]]
-    edges = CLOCK_DELAY + 0.5e-9 + SLOT * np.arange(int(rise / SLOT) + 2)
+    edges = CLOCK_DELAY + 0.45e-9 + SLOT * np.arange(int(rise / SLOT) + 2)
     return edges[edges < rise][-1] - SLOT
 
 
@@ -102,11 +110,15 @@ def main():
     start = time.monotonic()
     done = subprocess.run(["ngspice", "-b", "tran.sp"], cwd=folder, capture_output=True, text=True)
     seconds = time.monotonic() - start
-    (folder / "tran.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not output.is_file():
-        sys.exit(f"ngspice failed (exit {done.returncode}); see {folder / 'tran.log'}")
+    log = done.stdout + done.stderr
+    (folder / "tran.log").write_text(log)
+    aborted = [line for line in log.splitlines() if "aborted" in line or "Timestep too small" in line or line.startswith("Error")]
+    if done.returncode != 0 or aborted or not output.is_file():
+        sys.exit(f"ngspice failed (exit {done.returncode}) {aborted[:2]}; see {folder / 'tran.log'}")
 
     time_axis, (douta, doutb, phase2, current_a, current_d, volts_a, volts_d) = demod.read_wrdata(output, 7)
+    if time_axis[-1] < stop * 0.999:
+        sys.exit(f"the transient stopped at {time_axis[-1]:.4g} s of {stop:.4g} s; see {folder / 'tran.log'}")
     slot0 = first_slot(time_axis, phase2, vddd)
     bits_a = demod.slot_bits(time_axis, douta, slot0, count=slots, supply=vddd)
     bits_b = demod.slot_bits(time_axis, doutb, slot0, count=slots, supply=vddd)
