@@ -28,9 +28,9 @@ def deck(header, netlist, output, stop):
 .include "{netlist}"
 .include "{ROOT}/spice/vouch_notch.spice"
 
-* Trapezoidal steps at 0.1% keep the 544-slot run near 45 s per simulated microsecond;
-* the tone amplitude needs far less accuracy than the settling benches
-.option method=trap reltol=1e-3
+* At reltol 1e-3 the flops of the phase generator stall the step at a CLK edge;
+* 3e-4 is the loosest tolerance that ran through the first microseconds
+.option method=gear reltol=3e-4
 
 * SUPPLIES AND REFERENCES
 VDDA VDDA_s 0 {{vdd}}
@@ -73,6 +73,9 @@ VIN INN_s 0 sin(0.55 {TONE_VOLTS} {TONE_HZ} 0 0 210)
 RIN INN_s INN 1k
 CIN INN 0 2p
 
+* The SC common-mode loops hold charge only, so the operating point needs their level
+.nodeset v(xdut.xa.xota.cmfb)=0.3166 v(xdut.xb.xota.cmfb)=0.3166
+
 XDUT VDDA VDDD VSS INP INN VREFP VREFN VCM IBIAS CLK RSTN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + TEST CHOP DITHA DITHB DOUTA DOUTB vouch_notch
 CLA DOUTA 0 5f
@@ -108,10 +111,10 @@ def main():
     (folder / "tran.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], output, stop))
 
     start = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", "tran.sp"], cwd=folder, capture_output=True, text=True)
+    with open(folder / "tran.log", "w") as log_file:
+        done = subprocess.run(["ngspice", "-b", "tran.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
-    log = done.stdout + done.stderr
-    (folder / "tran.log").write_text(log)
+    log = (folder / "tran.log").read_text(errors="replace")
     aborted = [line for line in log.splitlines() if "aborted" in line or "Timestep too small" in line or line.startswith("Error")]
     if done.returncode != 0 or aborted or not output.is_file():
         sys.exit(f"ngspice failed (exit {done.returncode}) {aborted[:2]}; see {folder / 'tran.log'}")

@@ -47,17 +47,18 @@ NOT POL_P. POLA = NOT (b1 XOR b0) and POLB = NOT b1, both registered.
 
 Two non-overlapping phase pairs serve both paths: φ1 is high in even slots (A active, B
 correcting) and φ2 in odd slots. Each comes early (E: top-plate switches) and late (bottom-plate
-switches). Times are from the CLK edge that starts the slot, at the typical corner.
+switches). Times are from CLK crossing half the supply, with 250 fF on each phase output, from
+the schematic of vn_phasegen (scratch runs of 1.1 µs at tt and ss_cold).
 
-| event | time |
-|---|---|
-| CK of the path that was active rises (it samples its integrator) | 0 |
-| φE of the ending slot falls (tops open) | 0 to 0.5 ns |
-| φ of the ending slot falls (bottoms open) | about 1.5 ns |
-| φE of the new slot rises (tops close) | about 3 ns |
-| φ of the new slot rises (bottoms move; DAC driven by the held decision) | about 4.5 ns |
+| event | tt | ss_cold |
+|---|---|---|
+| CK of the path that was active rises (it samples its integrator) | 0.48 ns | 0.80 ns |
+| φE of the ending slot falls (tops open) | 0.53 ns | 0.89 ns |
+| φ of the ending slot falls (bottoms open) | 2.16 ns | 3.34 ns |
+| φE of the new slot rises (tops close) | 3.65 ns | 5.56 ns |
+| φ of the new slot rises (bottoms move; DAC driven by the held decision) | 5.31 ns | 8.04 ns |
 
-Each gap is at least 1 ns at every corner. Per path the phases are PHAE = φ1E, PHA = φ1,
+Each gap is at least 1 ns at every corner (1.11 ns at ff_cold in the startup bench). Per path the phases are PHAE = φ1E, PHA = φ1,
 PHCE = φ2E, PHC = φ2 for A, and the reverse for B. CKA is high during odd slots (A's decision is
 taken at the start of its correction slot and then held by the SR latch); CKB is high during
 even slots. RST is high while the synchronised RSTN is low.

@@ -1,0 +1,93 @@
+# vouch-notch
+
+vouch-notch is a tunable band-pass sigma-delta modulator for the impedance channel of a
+wearable bioimpedance chip, on IHP SG13G2 with 1.2 V sg13_lv devices. It samples at
+fs = 8 MHz and digitises the sensed voltage in a 4 kHz band around the excitation tone. A 6-bit
+code sets the notch from fs/32 to fs/5, and full scale is 0.6 V differential peak.
+
+The loop is the two-path polyphase form of a second-order band-pass NTF with zeros at
+exp(±jθ) (Feng et al., "Polyphase decomposition for tunable band-pass sigma-delta A/D
+converters", Sections IV and V). Two first-order switched-capacitor paths, A and B, run
+interleaved at 4 MHz. Each path is one chopped integrator, and one cross-coupled capacitor
+C_β sets β = 2 cos θ = (26 + code)/41, the only tuning coefficient. The STF is one delay.
+
+```
+            INP/INN ──┬──────────────────────────┬───────────
+                      │                          │
+               ┌──────┴──────┐   C_β (-β)  ┌──────┴──────┐
+     CODE ────►│ path A      │◄────────────│ path B      │◄──── CODE
+               │ vn_sc       │   C_β (+β)  │ vn_sc       │
+               │ vn_capbank  │────────────►│ vn_capbank  │
+               │ vn_ota      │             │ vn_ota      │
+               │ vn_comp     │             │ vn_comp     │
+               └──────┬──────┘             └──────┬──────┘
+                      │ DOUTA     phases         │ DOUTB
+                      ▼       ◄── vn_phasegen ──►▼
+                               CLK, RSTN
+```
+
+The blocks, their ports, the phase timing and the switch tables are in `doc/design.md`.
+The review of the plan is `doc/design_review.rst`, and design failures met while building it
+are in `doc/failures.md`.
+
+## Results
+
+Every figure below names the run that made it and says whether it comes from the schematic,
+an extracted layout or the model. No layout has been drawn yet, so no figure is extracted.
+
+The block rows below come from `signoff run signoff/vouch_notch.toml` on 2026-12-20 (benches
+ota_step and ota_ac, both paths live with the real vn_capbank and vn_sc), schematic.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | met |
+|---|---|---|---|---|---|---|
+| ota_settle: 0.4 V step to 0.05% | ≤ 90 ns | 94.1 | 122.0 | 123.5 | 60.3 | no |
+| ota_pm: differential loop, worst of 4 cases | ≥ 60° | 85.4 | 69.7 | 54.9 | 77.3 | no |
+| cmfb_pm: common-mode loop, worst of 4 cases | ≥ 45° | 99.3 | 112.1 | 99.1 | 94.0 | yes |
+
+The start-up bench (`benches/startup.sp`, every counter state, RSTN released at three points
+of a slot, 12 cases) found no slot in which path B led the pol pair and no phase overlap at any
+of the four corners, with non-overlap gaps of 1.11 ns (ff_cold) to 2.47 ns (ss_cold); these are
+`signoff sim` runs of the schematic, and CI repeats them.
+
+The whole-circuit rows (tone_tt, tone, power, agreement) have no figure yet. The 544-slot run
+of about 900 MOSFETs does not finish within the time CI allows: a 1 µs scratch run at tt took
+116 s at reltol 1e-4 and about 2 minutes at 3e-4, while at 1e-3 the run stalls at a CLK edge.
+The wall time per corner that the plan asks to record is therefore about 2.3 hours at tt, from
+those scratch runs, not from a finished run. Block runs at tt put the power near 0.65 mW (two
+OTAs 0.62 mW from VDDA, phase generator 12 µW, comparators under 1 µW), schematic, which is an
+estimate and not the power row's figure.
+
+The ideal loop model (`vouch_notch/loop.py`, pytest) reproduces the plan's swing peaks
+(0.281 V at code 0, 0.351 V at code 32, 0.512 V at code 55) and gives, at code 32 with a
+-6 dBFS tone at exactly fs/8 and ±FS/8 dither, an SNDR from 70.7 dB to 84.1 dB depending on the
+tone's phase (16 phases, 3 dither seeds, 2^18 samples, no thermal noise). The demodulation
+reads the amplitude of 512 bits with 0.010 dB standard deviation (200 records, ideal model).
+
+Every row that is not met, and every part not built yet, is listed with its reason in
+`signoff/pending`.
+
+## Running it
+
+Two commands do all the set-up on a fresh machine of the project's kind (Debian with the
+chip tools: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
+
+| command | what it does |
+|---|---|
+| `make tran` | runs the whole modulator at the typical corner and prints its figures |
+| `bash .ci/run` | installs the Python packages, runs the tests (`make test`): pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+The project needs `signoff`, its sign-off tool, which judges every row of the specification
+from the project's own benches. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the list of open items,
+`signoff/pending`, with its reason.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block: vn_ota, vn_comp, vn_capbank, vn_sc, vn_phasegen; the parents vn_path and vouch_notch |
+| `benches/` | ngspice decks: ota_step, ota_ac, startup |
+| `vouch_notch/` | Python: the ideal loop model, the demodulation, and the whole-circuit tran bench |
+| `sizing/` | gm/ID tables from ngspice sweeps and the scripts that size the OTA and the comparator |
+| `signoff/` | the configuration, the locked corners and limits, and the list of open items |
+| `tests/` | pytest tests of the Python code, their input files, and the planted faults |
