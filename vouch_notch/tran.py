@@ -28,8 +28,8 @@ def deck(header, netlist, output, stop):
 .include "{netlist}"
 .include "{ROOT}/spice/vouch_notch.spice"
 
-* At reltol 1e-3 the flops of the phase generator stall the step at a CLK edge;
-* 3e-4 is the loosest tolerance that ran through the first microseconds
+* At reltol 1e-3 the flops of the phase generator stall the step at a CLK edge
+* within a microsecond; 3e-4 ran longest (3.9 us at tt)
 .option method=gear reltol=3e-4
 
 * SUPPLIES AND REFERENCES
@@ -123,8 +123,8 @@ def main():
     if time_axis[-1] < stop * 0.999:
         sys.exit(f"the transient stopped at {time_axis[-1]:.4g} s of {stop:.4g} s; see {folder / 'tran.log'}")
     slot0 = first_slot(time_axis, phase2, vddd)
-    bits_a = demod.slot_bits(time_axis, douta, slot0, count=slots, supply=vddd)
-    bits_b = demod.slot_bits(time_axis, doutb, slot0, count=slots, supply=vddd)
+    bits_a = demod.slot_bits(time_axis, douta, slot0, count=slots, threshold=vddd / 2, supply=vddd)
+    bits_b = demod.slot_bits(time_axis, doutb, slot0, count=slots, threshold=vddd / 2, supply=vddd)
     stream = demod.interleave(bits_a, bits_b)[SETTLE_SLOTS:SETTLE_SLOTS + RECORD_SLOTS]
     amplitude, phase = demod.tone(stream, TONE_HZ * SLOT)
 

@@ -50,12 +50,13 @@ of the four corners, with non-overlap gaps of 1.11 ns (ff_cold) to 2.47 ns (ss_c
 `signoff sim` runs of the schematic, and CI repeats them.
 
 The whole-circuit rows (tone_tt, tone, power, agreement) have no figure yet. The 544-slot run
-of about 900 MOSFETs does not finish within the time CI allows: a 1 µs scratch run at tt took
-116 s at reltol 1e-4 and about 2 minutes at 3e-4, while at 1e-3 the run stalls at a CLK edge.
-The wall time per corner that the plan asks to record is therefore about 2.3 hours at tt, from
-those scratch runs, not from a finished run. Block runs at tt put the power near 0.65 mW (two
-OTAs 0.62 mW from VDDA, phase generator 12 µW, comparators under 1 µW), schematic, which is an
-estimate and not the power row's figure.
+of about 900 MOSFETs stops with "timestep too small" at a CLK edge inside the kit flops of the
+phase generator (at 3.9 µs at tt with reltol 3e-4, sooner at looser tolerances), and at 3e-4
+it needs 0.3 to 2 minutes per simulated microsecond in scratch runs, so CI cuts it after
+10 minutes. No corner has a recorded wall time for the whole run yet. In the 3.9 µs that ran
+at tt (scratch run, schematic) the mean supply power was 0.62 mW and the comparators gave a
+clean decision in every slot (23 bits); block runs at tt give two OTAs 0.62 mW from VDDA, phase generator 12 µW,
+comparators under 1 µW. These are not the power row's figure.
 
 The ideal loop model (`vouch_notch/loop.py`, pytest) reproduces the plan's swing peaks
 (0.281 V at code 0, 0.351 V at code 32, 0.512 V at code 55) and gives, at code 32 with a

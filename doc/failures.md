@@ -15,21 +15,25 @@ slot. With the SC common-mode loops of the OTAs the operating point still failed
 1e-4, because their control nodes hold charge only and the shunt pulls them to ground. Fix: the
 tran bench gives both CMFB nodes a `.nodeset` near their working level (0.32 V).
 
-### Transient stalls at a CLK edge at reltol 1e-3 (open)
-At reltol 1e-3 (gear or trapezoidal) the whole circuit stopped with "timestep too small" within
-the first microseconds, always 0.1 to 0.5 ns into a CLK edge, while the inverted clock inside
-the kit's flops of the phase generator fell. ngspice names VDDA or VDDD as the troubled node,
-but the phase generator alone fails the same way at 1e-3 and runs cleanly at 1e-4 (gear or
-trapezoidal). Supply resistance, supply decoupling, a 1 GΩ shunt, KLU, itl4 = 100, gmin and
-the trapezoidal damping factor did not move it. The tran bench now runs gear at 3e-4, which
-ran through the first microsecond. Not fixed: see the next entry.
+### Transient stalls at a CLK edge (open)
+The whole circuit stops with "timestep too small", always 0.1 to 0.5 ns into a CLK edge,
+while the inverted clock inside the kit's flops of the phase generator falls: within 1.2 µs at
+reltol 1e-3 (gear or trapezoidal), at 3.1 µs at 1e-3 with trtol 1, and at 3.9 µs at 3e-4
+(scratch runs at tt). ngspice names VDDA or VDDD as the troubled node, but the phase generator
+alone fails the same way at 1e-3; alone it ran 2 µs cleanly at 1e-4 and 6 µs at 3e-4. Supply
+resistance, supply decoupling, 10 pF from VSS to ground, a 1 GΩ shunt, KLU, itl4 = 100, gmin
+and the trapezoidal damping factor did not remove it. At 1e-4 the operating point of the whole
+circuit does not converge even with the CMFB nodes set. Not fixed: the next step is to replace
+the six kit flops with a flop of our own whose internal nodes are all driven, and to check it
+at 1e-3 on the phase generator alone first.
 
 ### Whole-circuit transient too slow (open)
 The circuit has about 900 MOSFETs: phase generator 264 (six kit flops), switches and their
 logic 186 a path, OTA 47, comparator 15 and β code switches 60 a path. Each Newton iteration
-costs about 13 ms of PSP evaluation. At gear reltol 1e-4 the run took about 116 s per simulated
-microsecond at tt (2.2 hours for 544 slots), and at 3e-4 about 2 minutes per microsecond. The
-plan's budget is 40 minutes a corner. Partial fix: the code inverters of the β array are
+costs about 13 ms of PSP evaluation. At gear reltol 1e-4 a 1 µs run took 116 s at tt (2.2 hours
+for 544 slots, with an earlier version of the blocks), and at 3e-4 the scratch runs, sharing the
+machine with other runs, took between about 0.3 and 2 minutes per microsecond after an operating
+point of up to 9 minutes. The plan's budget is 40 minutes a corner. Partial fix: the code inverters of the β array are
 shared by both sides, and the reference and dither switches that pass VREFP or VREFN use one
 device instead of a transmission gate (48 MOSFETs fewer). The tran bench is cut at 20 minutes
 a corner in CI, so the tone, power and agreement rows stay pending until the device count or
