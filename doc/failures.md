@@ -23,9 +23,14 @@ reltol 1e-3 (gear or trapezoidal), at 3.1 µs at 1e-3 with trtol 1, and at 3.9 �
 alone fails the same way at 1e-3; alone it ran 2 µs cleanly at 1e-4 and 6 µs at 3e-4. Supply
 resistance, supply decoupling, 10 pF from VSS to ground, a 1 GΩ shunt, KLU, itl4 = 100, gmin
 and the trapezoidal damping factor did not remove it. At 1e-4 the operating point of the whole
-circuit does not converge even with the CMFB nodes set. Not fixed: the next step is to replace
-the six kit flops with a flop of our own whose internal nodes are all driven, and to check it
-at 1e-3 on the phase generator alone first.
+circuit does not converge even with the CMFB nodes set. The input edge decides it: the phase
+generator alone, at trapezoidal reltol 1e-3, ran 10 µs cleanly with 0.2 ns and 0.5 ns steps
+on CLK and RSTN through 50 Ω, but stalled with 1 ns ramps (at the RSTN edge) and with the
+RC-shaped 1.1 ns clock (10 pF at the pin), and a two-inverter clock buffer inside the block
+did not help, because its first gate then sees the slow edge. Not fixed in the bench yet: the
+next step is a whole-circuit run with 0.5 ns edges at every corner, and then either sharper
+bench edges, stated as such, or a clock and reset input stage that the simulator passes with
+slow edges.
 
 ### Whole-circuit transient too slow (open)
 The circuit has about 900 MOSFETs: phase generator 264 (six kit flops), switches and their
