@@ -27,10 +27,12 @@ circuit does not converge even with the CMFB nodes set. The input edge decides i
 generator alone, at trapezoidal reltol 1e-3, ran 10 µs cleanly with 0.2 ns and 0.5 ns steps
 on CLK and RSTN through 50 Ω, but stalled with 1 ns ramps (at the RSTN edge) and with the
 RC-shaped 1.1 ns clock (10 pF at the pin), and a two-inverter clock buffer inside the block
-did not help, because its first gate then sees the slow edge. Not fixed in the bench yet: the
-next step is a whole-circuit run with 0.5 ns edges at every corner, and then either sharper
-bench edges, stated as such, or a clock and reset input stage that the simulator passes with
-slow edges.
+did not help, because its first gate then sees the slow edge. The whole circuit with 0.5 ns
+edges at reltol 1e-3 still stalled at a CLK edge (3.9 µs at tt, 4.3 µs at ss_cold, 0.76 µs at
+ff_cold; scratch runs), so the clock pin is not the only place. Not fixed: the next steps are
+to find which gates of the switch logic and the phase generator stall at the failing edge (the
+whole circuit with its digital parts bisected), and to replace the kit flops and gates there
+with cells of our own that the simulator passes at 1e-3.
 
 ### Whole-circuit transient too slow (open)
 The circuit has about 900 MOSFETs: phase generator 264 (six kit flops), switches and their
