@@ -74,7 +74,7 @@ chip tools: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 
 | command | what it does |
 |---|---|
-| `make tran` | runs the whole modulator at the typical corner and prints its figures |
+| `make tran` | runs the whole modulator at the typical corner and prints its figures (at present the run stops at a clock edge after a few microseconds; see Results) |
 | `bash .ci/run` | installs the Python packages, runs the tests (`make test`): pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 The project needs `signoff`, its sign-off tool, which judges every row of the specification
