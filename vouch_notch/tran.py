@@ -49,7 +49,7 @@ RB IBIAS 0 1meg
 
 * CLOCK, RESET AND STATIC PINS
 * 0.2 ns steps through 50 ohm into 10 pF of pad and wiring give about 1.1 ns edges;
-* straight 1 ns ramps stall the integrator at the phase generator's flops
+* the phase generator alone runs through these at 1e-4, where straight 1 ns ramps stall it
 VCLK CLK_s 0 pulse(0 {{vddd}} {CLOCK_DELAY} 0.2n 0.2n {SLOT / 2 - 0.2e-9} {SLOT})
 RCLK CLK_s CLK 50
 CCLK CLK 0 10p
