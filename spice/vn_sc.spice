@@ -5,115 +5,138 @@ XMn A EN B VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+
 XMp A ENB B VDDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
 .ends vn_tg
 
+* INVERTER
+.subckt vn_sc_inv Y A VDDD VSS wn=0.5u wp=1u
+XMn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMp Y A VDDD VDDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+.ends vn_sc_inv
+
 * ONE PATH'S SWITCHES
+* Series structures replace decoding: every select that is static through a slot
+* (TEST, CHOP, POL, YS) sits in series with one switch on a plain phase
 .subckt vn_sc XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN INP INN OTHP OTHN
 + VREFP VREFN VCM PHA PHAE PHC PHCE POL YS DITH TEST CHOP RST DP DN DOUT VDDD VSS
 
-* PHASE DRIVERS
-* Both polarities from local inverters, so n and p gates of a switch move together
-XiAE1 PHAEB PHAE VDDD VSS sg13g2_inv_2
-XiAE2 AE PHAEB VDDD VSS sg13g2_inv_4
-XiCE1 PHCEB PHCE VDDD VSS sg13g2_inv_2
-XiCE2 CE PHCEB VDDD VSS sg13g2_inv_4
-XiA1 PHAB PHA VDDD VSS sg13g2_inv_2
-XiA2 A PHAB VDDD VSS sg13g2_inv_4
-XiC1 PHCB PHC VDDD VSS sg13g2_inv_2
-XiC2 C PHCB VDDD VSS sg13g2_inv_4
+* PHASE COMPLEMENTS
+* n gates take the phase ports; one inverter each drives the p gates, about 0.1 ns behind
+XiAE AEB PHAE VDDD VSS vn_sc_inv wn=2u wp=4u      $ 28 um of p gates
+XiCE CEB PHCE VDDD VSS vn_sc_inv wn=2u wp=4u      $ 28 um of p gates
+XiA AB PHA VDDD VSS vn_sc_inv wn=2u wp=4u         $ 32 um of p gates
+XiC CB PHC VDDD VSS vn_sc_inv wn=2u wp=4u         $ 46 um of p gates
 
-* SAMPLING SELECT
-* Straight input when POL = 1, crossed when 0; in TEST the 2u part takes the reference
-* chopped by CHOP XOR POL, and the 6u part takes VCM
-XiT TESTB TEST VDDD VSS sg13g2_inv_1
-XiP POLB POL VDDD VSS sg13g2_inv_1
-XxCP CP CHOP POL VDDD VSS sg13g2_xor2_1
-XiCP CPB CP VDDD VSS sg13g2_inv_1
-XnSS SSB PHC TESTB POL VDDD VSS sg13g2_nand3_1
-XiSS SS SSB VDDD VSS sg13g2_inv_2
-XnSX SXB PHC TESTB POLB VDDD VSS sg13g2_nand3_1
-XiSX SX SXB VDDD VSS sg13g2_inv_2
-XnRS RSB PHC TEST CP VDDD VSS sg13g2_nand3_1
-XiRS RS RSB VDDD VSS sg13g2_inv_1
-XnRX RXB PHC TEST CPB VDDD VSS sg13g2_nand3_1
-XiRX RX RXB VDDD VSS sg13g2_inv_1
-XnTV TVB PHC TEST VDDD VSS sg13g2_nand2_1
-XiTV TV TVB VDDD VSS sg13g2_inv_1
-
-* DAC SELECT
-XiY YSB YS VDDD VSS sg13g2_inv_1
-XnDP DPB_ PHC YS VDDD VSS sg13g2_nand2_1
-XiDP DACP DPB_ VDDD VSS sg13g2_inv_2
-XnDN DNB_ PHC YSB VDDD VSS sg13g2_nand2_1
-XiDN DACN DNB_ VDDD VSS sg13g2_inv_2
+* STATIC COMPLEMENTS
+XiP POLB POL VDDD VSS vn_sc_inv wn=1u wp=2u       $ chopper p gates, ready long before PHC
+XiY YSB YS VDDD VSS vn_sc_inv wn=0.5u wp=1u       $ DAC selects, settled before PHC
+XiT TESTB TEST VDDD VSS vn_sc_inv wn=0.5u wp=1u   $ static
+XiH CHOPB CHOP VDDD VSS vn_sc_inv wn=0.5u wp=1u   $ static
+XiR RSTB RST VDDD VSS vn_sc_inv wn=0.5u wp=1u     $ two 1u p gates
 
 * TOP PLATES
 * XT carries C_in and the whole beta array (97u, 5 pF): 100 ohm keeps its RC near 0.5 ns
-XtTXP XTP XP AE PHAEB VDDD VSS vn_tg wn=6u wp=12u
-XtTXN XTN XN AE PHAEB VDDD VSS vn_tg wn=6u wp=12u
-XtTVP XTP VCM CE PHCEB VDDD VSS vn_tg wn=6u wp=12u
-XtTVN XTN VCM CE PHCEB VDDD VSS vn_tg wn=6u wp=12u
+XtTXP XTP XP PHAE AEB VDDD VSS vn_tg wn=6u wp=12u     $ as before
+XtTXN XTN XN PHAE AEB VDDD VSS vn_tg wn=6u wp=12u
+XtTVP XTP VCM PHCE CEB VDDD VSS vn_tg wn=6u wp=12u
+XtTVN XTN VCM PHCE CEB VDDD VSS vn_tg wn=6u wp=12u
 * C_D is 8u: a small gate keeps charge injection on X low
-XtDXP XDP XP CE PHCEB VDDD VSS vn_tg wn=1u wp=2u
-XtDXN XDN XN CE PHCEB VDDD VSS vn_tg wn=1u wp=2u
-XtDVP XDP VCM AE PHAEB VDDD VSS vn_tg wn=1u wp=2u
-XtDVN XDN VCM AE PHAEB VDDD VSS vn_tg wn=1u wp=2u
+XtDXP XDP XP PHCE CEB VDDD VSS vn_tg wn=1u wp=2u      $ as before
+XtDXN XDN XN PHCE CEB VDDD VSS vn_tg wn=1u wp=2u
+XtDVP XDP VCM PHAE AEB VDDD VSS vn_tg wn=1u wp=2u
+XtDVN XDN VCM PHAE AEB VDDD VSS vn_tg wn=1u wp=2u
 
 * INPUT BOTTOM PLATES
-* 0.4 pF per side through 1 kohm at the pin: the switch adds a few hundred ohms
-XtI1SP BI1P INP SS SSB VDDD VSS vn_tg wn=1u wp=2u
-XtI1SN BI1N INN SS SSB VDDD VSS vn_tg wn=1u wp=2u
-XtI1XP BI1P INN SX SXB VDDD VSS vn_tg wn=1u wp=2u
-XtI1XN BI1N INP SX SXB VDDD VSS vn_tg wn=1u wp=2u
-XtI2SP BI2P INP SS SSB VDDD VSS vn_tg wn=1u wp=2u
-XtI2SN BI2N INN SS SSB VDDD VSS vn_tg wn=1u wp=2u
-XtI2XP BI2P INN SX SXB VDDD VSS vn_tg wn=1u wp=2u
-XtI2XN BI2N INP SX SXB VDDD VSS vn_tg wn=1u wp=2u
-XMR1SP BI1P RSB VREFP VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ self-test only, 0.1 pF
-XMR1SN BI1N RS VREFN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMR1XP BI1P RX VREFN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMR1XN BI1N RXB VREFP VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XtI2TP BI2P VCM TV TVB VDDD VSS vn_tg wn=0.5u wp=1u
-XtI2TN BI2N VCM TV TVB VDDD VSS vn_tg wn=0.5u wp=1u
-XtI1VP BI1P VCM A PHAB VDDD VSS vn_tg wn=0.5u wp=1u
-XtI1VN BI1N VCM A PHAB VDDD VSS vn_tg wn=0.5u wp=1u
-XtI2VP BI2P VCM A PHAB VDDD VSS vn_tg wn=1u wp=2u
-XtI2VN BI2N VCM A PHAB VDDD VSS vn_tg wn=1u wp=2u
+* Pin, TEST select, PHC sampler, POL chopper, BI1; BI2 hangs on BI1 outside TEST.
+* Four 4u/8u gates in series match the old single 1u/2u gate per capacitor.
+* The chopper sits behind the sampler: when POL flips, both its sides rest at VCM and
+* the pins, which the other path may still be sampling, see no charge
+XtMP UP INP TESTB TEST VDDD VSS vn_tg wn=4u wp=8u   $ TEST select, static
+XtMN UN INN TESTB TEST VDDD VSS vn_tg wn=4u wp=8u
+XtSP VP UP PHC CB VDDD VSS vn_tg wn=4u wp=8u        $ sampler, 0.4 pF
+XtSN VN UN PHC CB VDDD VSS vn_tg wn=4u wp=8u
+XtCSP BI1P VP POL POLB VDDD VSS vn_tg wn=4u wp=8u   $ chopper, straight when POL = 1
+XtCSN BI1N VN POL POLB VDDD VSS vn_tg wn=4u wp=8u
+XtCXP BI1P VN POLB POL VDDD VSS vn_tg wn=4u wp=8u
+XtCXN BI1N VP POLB POL VDDD VSS vn_tg wn=4u wp=8u
+XtJP BI2P BI1P TESTB TEST VDDD VSS vn_tg wn=4u wp=8u $ BI2 joins BI1 outside TEST
+XtJN BI2N BI1N TESTB TEST VDDD VSS vn_tg wn=4u wp=8u
+* PHA reset of both, BI2 through the join outside TEST
+XtI1VP BI1P VCM PHA AB VDDD VSS vn_tg wn=2u wp=4u   $ 0.4 pF, with the join under the old 1u/2u
+XtI1VN BI1N VCM PHA AB VDDD VSS vn_tg wn=2u wp=4u
+
+* SELF-TEST
+* In TEST the pins are cut off and the sampler takes the reference chopped by CHOP, so
+* the POL chopper makes CHOP XOR POL; VREFP passes PMOS, VREFN NMOS
+XMQP QP TESTB VREFP VDDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ two in series, the old 1u
+XMRPP UP CHOP QP VDDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMRPN UN CHOPB QP VDDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMQN QN TEST VREFN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u      $ two in series, the old 0.5u
+XMRNP UP CHOP QN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMRNN UN CHOPB QN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* In TEST BI2 holds VCM on PHA and PHC and moves almost no charge, so NMOS alone will do
+XMWP WP TEST BI2P VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u    $ two in series near the old 1u/2u at tt
+XMWAP VCM PHA WP VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMWCP VCM PHC WP VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMWN WN TEST BI2N VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMWAN VCM PHA WN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMWCN VCM PHC WN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * BETA BOTTOM PLATE
 * Up to 89u (4.5 pF) in series with the code switches: 100 ohm each side
-XtBOP BBP OTHP A PHAB VDDD VSS vn_tg wn=6u wp=12u
-XtBON BBN OTHN A PHAB VDDD VSS vn_tg wn=6u wp=12u
-XtBVP BBP VCM C PHCB VDDD VSS vn_tg wn=6u wp=12u
-XtBVN BBN VCM C PHCB VDDD VSS vn_tg wn=6u wp=12u
+XtBOP BBP OTHP PHA AB VDDD VSS vn_tg wn=6u wp=12u     $ as before
+XtBON BBN OTHN PHA AB VDDD VSS vn_tg wn=6u wp=12u
+XtBVP BBP VCM PHC CB VDDD VSS vn_tg wn=6u wp=12u
+XtBVN BBN VCM PHC CB VDDD VSS vn_tg wn=6u wp=12u
 
 * REFERENCE DAC
-* VREFP passes through PMOS alone and VREFN through NMOS alone, each with
-* 0.8 V of gate drive at 1.08 V
-XMDRP BDP DPB_ VREFP VDDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u    $ 0.4 pF of C_D within 1 ns
-XMDFP BDP DACN VREFN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDRN BDN DACP VREFN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMDFN BDN DNB_ VREFP VDDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XtDVP2 BDP VCM A PHAB VDDD VSS vn_tg wn=1u wp=2u
-XtDVN2 BDN VCM A PHAB VDDD VSS vn_tg wn=1u wp=2u
+* One PHC device per reference, then YS steers it to one side. When YS changes, PHC is
+* off and both sides and the shared nodes rest at VCM. In series they keep the old 2u PMOS
+* and 1u NMOS; the wide half is on PHC, so YS, a latch output, sees little gate
+XMDCP CP CB VREFP VDDD sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u   $ VREFP on PHC
+XMDPP BDP YSB CP VDDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u     $ to p when YS = 1
+XMDPN BDN YS CP VDDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u      $ to n when YS = 0
+XMDCN CN PHC VREFN VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u     $ VREFN on PHC
+XMDNN BDN YS CN VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u      $ to n when YS = 1
+XMDNP BDP YSB CN VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u     $ to p when YS = 0
+XtDVP2 BDP VCM PHA AB VDDD VSS vn_tg wn=1u wp=2u      $ C_D bottom reset, as before
+XtDVN2 BDN VCM PHA AB VDDD VSS vn_tg wn=1u wp=2u
 
 * INTEGRATOR RESET
 * Minimum gate: its off leakage across C_F would make the integrator lossy
-XiR RSTB RST VDDD VSS sg13g2_inv_1
-XtRP XP OUTP RST RSTB VDDD VSS vn_tg wn=0.5u wp=1u
+XtRP XP OUTP RST RSTB VDDD VSS vn_tg wn=0.5u wp=1u    $ as before
 XtRN XN OUTN RST RSTB VDDD VSS vn_tg wn=0.5u wp=1u
 
 * DITHER SELECT
-* Static levels: PMOS passes VREFP, NMOS passes VREFN
-XiD DITHB DITH VDDD VSS sg13g2_inv_1
+* Static levels. DN is DP inverted between the reference rails: 0.6 V of gate drive
+* is plenty for a node that only holds two gates
 XMDDP DP DITH VREFP VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u    $ static, minimum
 XMDSP DP DITH VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XMDDN DN DITHB VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XMDSN DN DITHB VREFP VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+XMDDN DN DP VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XMDSN DN DP VREFP VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u
 
 * DE-CHOP
-XxO DOUTI YS POL VDDD VSS sg13g2_xor2_1
-XbO DOUT DOUTI VDDD VSS sg13g2_buf_2
+* DOUT = YS XOR POL as a POL-steered mux of YS and YSB; 5 fF off the block
+XtOS DOUT YS POLB POL VDDD VSS vn_tg wn=0.5u wp=1u   $ YS when POL = 0; 5 fF, minimum
+XtOX DOUT YSB POL POLB VDDD VSS vn_tg wn=0.5u wp=1u  $ YSB when POL = 1
 
-* wiring, estimates
+* WIRING, ESTIMATES
+XwAEB AEB VSS cparasitic c=5f
+XwCEB CEB VSS cparasitic c=5f
+XwAB AB VSS cparasitic c=5f
+XwCB CB VSS cparasitic c=5f
+XwPOLB POLB VSS cparasitic c=2f
+XwYSB YSB VSS cparasitic c=2f
+XwTB TESTB VSS cparasitic c=2f
+XwHB CHOPB VSS cparasitic c=1f
+XwRB RSTB VSS cparasitic c=1f
+XwUP UP VSS cparasitic c=3f
+XwUN UN VSS cparasitic c=3f
+XwVP VP VSS cparasitic c=3f
+XwVN VN VSS cparasitic c=3f
+XwQP QP VSS cparasitic c=1f
+XwQN QN VSS cparasitic c=1f
+XwWP WP VSS cparasitic c=0.5f
+XwWN WN VSS cparasitic c=0.5f
+XwCP CP VSS cparasitic c=2f
+XwCN CN VSS cparasitic c=2f
 XwBIP1 BI1P VSS cparasitic c=5f
 XwBIN1 BI1N VSS cparasitic c=5f
 XwBIP2 BI2P VSS cparasitic c=8f
