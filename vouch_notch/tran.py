@@ -28,9 +28,10 @@ def deck(header, netlist, output, stop):
 .include "{netlist}"
 .include "{ROOT}/spice/vouch_notch.spice"
 
-* At reltol 1e-3 the flops of the phase generator stall the step at a CLK edge
-* within a microsecond; 3e-4 ran longest (3.9 us at tt)
-.option method=gear reltol=3e-4
+* The kit's PSP has no voltage limiting, so one bad Newton step at a CLK edge ends
+* the run; forced small steps after every CLK edge (VBK) avoid the first bad step.
+* The 1 Gohm shunt leaks about 0.55 nA from a 0.55 V node, 34 uV a slot on C_F
+.option method=trap reltol=1e-3 rshunt=1e9 klu
 
 * SUPPLIES AND REFERENCES
 VDDA VDDA_s 0 {{vdd}}
@@ -48,11 +49,16 @@ IB 0 IBIAS 10u
 RB IBIAS 0 1meg
 
 * CLOCK, RESET AND STATIC PINS
-* 0.2 ns steps through 50 ohm into 10 pF of pad and wiring give about 1.1 ns edges;
-* the phase generator alone runs through these at 1e-4, where straight 1 ns ramps stall it
+* 0.2 ns steps through 50 ohm into 2 pF of pad give about 0.3 ns edges
 VCLK CLK_s 0 pulse(0 {{vddd}} {CLOCK_DELAY} 0.2n 0.2n {SLOT / 2 - 0.2e-9} {SLOT})
 RCLK CLK_s CLK 50
-CCLK CLK 0 10p
+CCLK CLK 0 2p
+
+* STEP CONTROL
+* Breakpoints every 0.1 ns from 0.3 to 0.6 ns after each CLK edge, where the flops switch;
+* nothing else is connected to BK
+VBK BK 0 pulse(0 1 {CLOCK_DELAY + 0.3e-9} 0.1n 0.1n 0.1n {SLOT / 2})
+RBK BK 0 1k
 VRST RSTN_s 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vddd}})
 RRST RSTN_s RSTN 50
 {code_bits}
