@@ -4,27 +4,26 @@
 Vsup vsup 0 {vddd}
 Rsup vsup vddd 1
 Rgnd vss 0 1
-* 50 Ohm into 10 pF of pad and wiring gives 1.1 ns (10-90%) edges. Linear
-* 1 ns ramps straight into the flops stalled the gear integrator at mid-ramp
-* (timestep too small at VDDD) at random edges and corners
+* The clock of the whole-circuit bench: 0.2 ns steps through 50 Ohm into 2 pF of
+* pad, about 0.3 ns edges; CLK crosses VDDD/2 0.18 ns after each step starts
 Vclk clk0 0 pulse(0 {vddd} 10n 0.2n 0.2n 62.3n 125n)
 Rclk clk0 clk 50
-Cclk clk vss 10p
+Cclk clk vss 2p
 
 * RESET SCHEDULE
 * The counter runs freely and RSTN is asserted 20 ns into a slot of counter
-* state 0, 1, 2, 3 in turn, then released 0.15 ns after the next CLK edge, in
-* mid-slot, or 0.4 ns before the next CLK edge (12 cases). The state actually
-* met at each assertion is read back below.
-Vrst rstn0 0 pwl(0n 0 70n 0 70.2n {vddd} 780.5n {vddd} 780.7n 0 885.65n 0 885.85n {vddd}
-+ 2280.5n {vddd} 2280.7n 0 2385.65n 0 2385.85n {vddd} 3905.5n {vddd} 3905.7n 0
-+ 4010.65n 0 4010.85n {vddd} 5655.5n {vddd} 5655.7n 0 5760.65n 0 5760.85n {vddd}
-+ 7030.5n {vddd} 7030.7n 0 7073n 0 7073.2n {vddd} 8405.5n {vddd} 8405.7n 0 8448n 0
-+ 8448.2n {vddd} 9905.5n {vddd} 9905.7n 0 9948n 0 9948.2n {vddd} 11530.5n {vddd}
-+ 11530.7n 0 11573n 0 11573.2n {vddd} 12780.5n {vddd} 12780.7n 0 12885.1n 0
-+ 12885.3n {vddd} 14155.5n {vddd} 14155.7n 0 14260.1n 0 14260.3n {vddd} 15655.5n {vddd}
-+ 15655.7n 0 15760.1n 0 15760.3n {vddd} 17280.5n {vddd} 17280.7n 0 17385.1n 0
-+ 17385.3n {vddd})
+* state 0, 1, 2, 3 in turn, then released 0.15 ns after the next CLK rising
+* edge, at the CLK falling edge, or 0.4 ns before the next CLK rising edge
+* (12 cases). The state actually met at each assertion is read back below.
+Vrst rstn0 0 pwl(0n 0 70n 0 70.2n {vddd} 780.2n {vddd} 780.4n 0 885.35n 0 885.55n {vddd}
++ 2280.2n {vddd} 2280.4n 0 2385.35n 0 2385.55n {vddd} 3905.2n {vddd} 3905.4n 0
++ 4010.35n 0 4010.55n {vddd} 5655.2n {vddd} 5655.4n 0 5760.35n 0 5760.55n {vddd}
++ 7030.2n {vddd} 7030.4n 0 7072.7n 0 7072.9n {vddd} 8405.2n {vddd} 8405.4n 0 8447.7n 0
++ 8447.9n {vddd} 9905.2n {vddd} 9905.4n 0 9947.7n 0 9947.9n {vddd} 11530.2n {vddd}
++ 11530.4n 0 11572.7n 0 11572.9n {vddd} 12780.2n {vddd} 12780.4n 0 12884.8n 0
++ 12885n {vddd} 14155.2n {vddd} 14155.4n 0 14259.8n 0 14260n {vddd} 15655.2n {vddd}
++ 15655.4n 0 15759.8n 0 15760n {vddd} 17280.2n {vddd} 17280.4n 0 17384.8n 0
++ 17385n {vddd})
 Rrst rstn0 rstn 50
 
 * PHASE GENERATOR AND ITS LOADS
@@ -45,9 +44,9 @@ save v(vsup) v(clk) v(ph1) v(ph1e) v(ph2) v(ph2e) v(cka) v(ckb) v(pola) v(polb) 
 tran 1n 18.54u
 let h = v(vsup)[0]/2
 let tclk = 125e-9
-let tedge = 10.5e-9
-compose assert values 7.805000e-7 2.280500e-6 3.905500e-6 5.655500e-6 7.030500e-6 8.405500e-6 9.905500e-6 1.153050e-5 1.278050e-5 1.415550e-5 1.565550e-5 1.728050e-5
-compose release values 8.856500e-7 2.385650e-6 4.010650e-6 5.760650e-6 7.073000e-6 8.448000e-6 9.948000e-6 1.157300e-5 1.288510e-5 1.426010e-5 1.576010e-5 1.738510e-5
+let tedge = 10.2e-9
+compose assert values 7.802000e-07 2.280200e-06 3.905200e-06 5.655200e-06 7.030200e-06 8.405200e-06 9.905200e-06 1.153020e-05 1.278020e-05 1.415520e-05 1.565520e-05 1.728020e-05
+compose release values 8.853500e-07 2.385350e-06 4.010350e-06 5.760350e-06 7.072700e-06 8.447700e-06 9.947700e-06 1.157270e-05 1.288480e-05 1.425980e-05 1.575980e-05 1.738480e-05
 compose pola_slot values 1 0 0 1
 compose polb_slot values 1 1 0 0
 compose seen values 0 0 0 0
@@ -58,7 +57,8 @@ let gap_min_ns = 1e3
 let gap_max_ns = 0
 let ck_to_phe_ns = 0
 let ck_to_ck_ns = 0
-let ck_lead_ns = 1e3
+let ck_lag_ns = 1e3
+let ck_to_dac_ns = 1e3
 let j = 0
 while j < length(assert)
   let ta = assert[j] - 2e-9
@@ -127,7 +127,8 @@ while j < length(assert)
     let g3 = 1e9*(t_lr - t_er)
     let t_fall = 1e9*(t_ef - te)
     let t_clock = 1e9*(t_ck - te)
-    let t_lead = 1e9*(t_ef - t_ck)
+    let t_lag = 1e9*(t_ck - t_ef)
+    let t_dac = 1e9*(t_lr - t_ck)
     compose gaps values $&g1 $&g2 $&g3
     if vecmin(gaps) lt gap_min_ns
       let gap_min_ns = vecmin(gaps)
@@ -141,8 +142,15 @@ while j < length(assert)
     if t_clock gt ck_to_ck_ns
       let ck_to_ck_ns = t_clock
     end
-    if t_lead lt ck_lead_ns
-      let ck_lead_ns = t_lead
+    * the ending path's comparator clock rises once its top plates are open
+    if t_lag lt 0.2
+      let order_errors = order_errors + 1
+    end
+    if t_lag lt ck_lag_ns
+      let ck_lag_ns = t_lag
+    end
+    if t_dac lt ck_to_dac_ns
+      let ck_to_dac_ns = t_dac
     end
     let k = k + 1
   end
@@ -163,7 +171,7 @@ let order_errors = order_errors + overlaps
 
 * SUPPLY
 * Average over the last eight free-running slots
-meas tran idd avg i(vsup) from=17.5105u to=18.5105u
+meas tran idd avg i(vsup) from=17.5102u to=18.5102u
 let idd_ua = -1e6*idd
 let states_seen = seen[0] + seen[1] + seen[2] + seen[3]
 let cases = length(assert)
@@ -176,7 +184,8 @@ print gap_min_ns
 print gap_max_ns
 print ck_to_phe_ns
 print ck_to_ck_ns
-print ck_lead_ns
+print ck_lag_ns
+print ck_to_dac_ns
 print idd_ua
 .endc
 .end
