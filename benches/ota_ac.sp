@@ -43,19 +43,19 @@ VC5 C5 0 {vddd*(floor(code/32) - 2*floor(code/64))}
 * Its OTA is drawn as the two halves of vn_ota, so that the CMFB senses the outputs
 * behind the probes and the probes break the differential and the common-mode loop alike
 XCA VDDA 0 XAN XAP OXP OXN IBIAS CMA VBA vn_ota_core
-XFA VDDA 0 OAP OAN VCM PH1 PH2 CMA VBA vn_ota_cmfb
+XFA VDDA 0 OAP OAN VCM PH1 PH2 0 CMA VBA vn_ota_cmfb
 VPP OXP OAP dc 0 ac 0
 VPN OXN OAN dc 0 ac 0
 IPP 0 OXP dc 0 ac 0
 IPN 0 OXN dc 0 ac 0
-XBA XAP XAN OAP OAN TAP TAN DAP DAN IAP1 IAN1 IAP2 IAN2 BDAP BDAN BBAP BBAN VCM
+XBA XAP XAN OAP OAN TAP TAN DAP DAN IAP1 IAN1 IAP2 IAN2 BDAP BDAN BBAP BBAN
 + C0 C1 C2 C3 C4 C5 VDDD 0 vn_capbank
 XSA XAP XAN OAP OAN TAP TAN DAP DAN IAP1 IAN1 IAP2 IAN2 BDAP BDAN BBAP BBAN INP INN OBP OBN
 + VREFP VREFN VCM PH1 PH1E PH2 PH2E HI HI LO LO LO LO DPA DNA DOUTA VDDD 0 vn_sc
 
 * PATH B, LIVE
-XOB VDDA 0 XBN XBP OBP OBN VCM IBIAS PH2 PH1 vn_ota
-XBB XBP XBN OBP OBN TBP TBN DBP DBN IBP1 IBN1 IBP2 IBN2 BDBP BDBN BBBP BBBN VCM
+XOB VDDA 0 XBN XBP OBP OBN VCM IBIAS PH2 PH1 0 vn_ota
+XBB XBP XBN OBP OBN TBP TBN DBP DBN IBP1 IBN1 IBP2 IBN2 BDBP BDBN BBBP BBBN
 + C0 C1 C2 C3 C4 C5 VDDD 0 vn_capbank
 XSB XBP XBN OBP OBN TBP TBN DBP DBN IBP1 IBN1 IBP2 IBN2 BDBP BDBN BBBP BBBN INP INN OAN OAP
 + VREFP VREFN VCM PH2 PH2E PH1 PH1E HI LO LO LO LO LO DPB DNB DOUTB VDDD 0 vn_sc

@@ -33,13 +33,13 @@ X2 T B VSS vn_cu16
 .ends vn_cu32
 
 * CODE SWITCH
-* Bottom plate of one beta bit to BB (bit set) or VCM (bit clear)
+* Bottom plate of one beta bit to BB (bit set) or VSS (bit clear). A clear bit's
+* charge never moves, so any fixed level serves, and VSS takes one full-drive NMOS
 * W scales with the bit so every bit settles with the same RC
-.subckt vn_codesw B BB VCM CODE CODEB VDDD VSS wn=0.2u wp=0.4u
+.subckt vn_codesw B BB CODE CODEB VDDD VSS wn=0.2u wp=0.4u
 XMnb B CODE BB VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
 XMpb B CODEB BB VDDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
-XMnv B CODEB VCM VSS sg13_lv_nmos w={wn/2} l=0.13u ad={wn*0.17u} as={wn*0.17u} pd={wn+0.68u} ps={wn+0.68u}   $ VCM side only holds a DC level
-XMpv B CODE VCM VDDD sg13_lv_pmos w={wp/2} l=0.13u ad={wp*0.17u} as={wp*0.17u} pd={wp+0.68u} ps={wp+0.68u}
+XMnv B CODEB VSS VSS sg13_lv_nmos w={wn/2} l=0.13u ad={wn*0.17u} as={wn*0.17u} pd={wn+0.68u} ps={wn+0.68u}   $ holds a DC level only
 .ends vn_codesw
 
 * CODE INVERTER
@@ -50,7 +50,7 @@ XMp CODEB CODE VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=
 .ends vn_codeinv
 
 * ONE PATH'S ARRAY
-.subckt vn_capbank XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN VCM
+.subckt vn_capbank XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDDD VSS
 
 * integrator C_F = 41u
@@ -104,18 +104,18 @@ XV4 CODE4 CODEB4 VDDD VSS vn_codeinv
 XV5 CODE5 CODEB5 VDDD VSS vn_codeinv
 
 * code switches, 0.2/0.4 um per unit of the bit
-XS0P B0P BBP VCM CODE0 CODEB0 VDDD VSS vn_codesw wn=0.2u wp=0.4u
-XS1P B1P BBP VCM CODE1 CODEB1 VDDD VSS vn_codesw wn=0.4u wp=0.8u
-XS2P B2P BBP VCM CODE2 CODEB2 VDDD VSS vn_codesw wn=0.8u wp=1.6u
-XS3P B3P BBP VCM CODE3 CODEB3 VDDD VSS vn_codesw wn=1.6u wp=3.2u
-XS4P B4P BBP VCM CODE4 CODEB4 VDDD VSS vn_codesw wn=3.2u wp=6.4u
-XS5P B5P BBP VCM CODE5 CODEB5 VDDD VSS vn_codesw wn=6.4u wp=12.8u
-XS0N B0N BBN VCM CODE0 CODEB0 VDDD VSS vn_codesw wn=0.2u wp=0.4u
-XS1N B1N BBN VCM CODE1 CODEB1 VDDD VSS vn_codesw wn=0.4u wp=0.8u
-XS2N B2N BBN VCM CODE2 CODEB2 VDDD VSS vn_codesw wn=0.8u wp=1.6u
-XS3N B3N BBN VCM CODE3 CODEB3 VDDD VSS vn_codesw wn=1.6u wp=3.2u
-XS4N B4N BBN VCM CODE4 CODEB4 VDDD VSS vn_codesw wn=3.2u wp=6.4u
-XS5N B5N BBN VCM CODE5 CODEB5 VDDD VSS vn_codesw wn=6.4u wp=12.8u
+XS0P B0P BBP CODE0 CODEB0 VDDD VSS vn_codesw wn=0.2u wp=0.4u
+XS1P B1P BBP CODE1 CODEB1 VDDD VSS vn_codesw wn=0.4u wp=0.8u
+XS2P B2P BBP CODE2 CODEB2 VDDD VSS vn_codesw wn=0.8u wp=1.6u
+XS3P B3P BBP CODE3 CODEB3 VDDD VSS vn_codesw wn=1.6u wp=3.2u
+XS4P B4P BBP CODE4 CODEB4 VDDD VSS vn_codesw wn=3.2u wp=6.4u
+XS5P B5P BBP CODE5 CODEB5 VDDD VSS vn_codesw wn=6.4u wp=12.8u
+XS0N B0N BBN CODE0 CODEB0 VDDD VSS vn_codesw wn=0.2u wp=0.4u
+XS1N B1N BBN CODE1 CODEB1 VDDD VSS vn_codesw wn=0.4u wp=0.8u
+XS2N B2N BBN CODE2 CODEB2 VDDD VSS vn_codesw wn=0.8u wp=1.6u
+XS3N B3N BBN CODE3 CODEB3 VDDD VSS vn_codesw wn=1.6u wp=3.2u
+XS4N B4N BBN CODE4 CODEB4 VDDD VSS vn_codesw wn=3.2u wp=6.4u
+XS5N B5N BBN CODE5 CODEB5 VDDD VSS vn_codesw wn=6.4u wp=12.8u
 
 * wiring inside the array, estimates
 XwXP XP VSS cparasitic c=15f

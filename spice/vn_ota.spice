@@ -1,8 +1,8 @@
 * Main widths from sizing/size_ota.py (gm/ID tables at ss_hot); mirrors scale the 5 uA IBIAS share
 
-.subckt vn_ota VDDA VSS INP INN OUTP OUTN VCM IBIAS PHA PHC
+.subckt vn_ota VDDA VSS INP INN OUTP OUTN VCM IBIAS PHA PHC RST
 Xcore VDDA VSS INP INN OUTP OUTN IBIAS CMFB VBREF vn_ota_core
-Xcmfb VDDA VSS OUTP OUTN VCM PHA PHC CMFB VBREF vn_ota_cmfb
+Xcmfb VDDA VSS OUTP OUTN VCM PHA PHC RST CMFB VBREF vn_ota_cmfb
 .ends
 
 .subckt vn_ota_core VDDA VSS INP INN OUTP OUTN IBIAS CMFB VBREF
@@ -76,7 +76,13 @@ XN5 VBREF NBC N1 VSS sg13_lv_nmos w=7.3u l=0.4u ng=1 ad=2.48p as=2.48p pd=15.3u 
 XN6 N1 VBREF VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ sink / 6, widened for the fold current the mirrors really give
 .ends
 
-.subckt vn_ota_cmfb VDDA VSS OUTP OUTN VCM PHA PHC CMFB VBREF
+.subckt vn_ota_cmfb VDDA VSS OUTP OUTN VCM PHA PHC RST CMFB VBREF
+
+* COMMON-MODE HOLD
+* The phases stand still in reset, so the SC loop cannot act, and CMFB holds charge only
+* (the operating point leaves it near 0 V, the outputs at the rail). In reset the sink gate
+* takes the replica's level, which puts the outputs within about 50 mV of VCM before release
+XH1 CMFB RST VBREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ 0.3 V level, NMOS alone; 300 fF in a few ns
 
 * PHASE COMPLEMENTS
 XI1 PHAB PHA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -89,27 +95,32 @@ XCS1 OUTP CMFB cap_cmim w=8u l=8u  $ 97 fF, twice the sink gate
 XCS2 OUTN CMFB cap_cmim w=8u l=8u
 
 * REFRESH CAPACITORS
-* Two sets swap every phase, so the output sees the same load in both slots
+* Two sets swap every phase, so the output sees the same load in both slots. The bottom
+* plates sit near 0.35 V (CMFB, VBREF), where one NMOS switches; the tops need a gate
 XCR1 T1P B1P cap_cmim w=5.77u l=5.77u  $ one unit, half of the sense cap
 XCR2 T1N B1N cap_cmim w=5.77u l=5.77u
 XCR3 T2P B2P cap_cmim w=5.77u l=5.77u
 XCR4 T2N B2N cap_cmim w=5.77u l=5.77u
 XG1 OUTP T1P PHA PHAB VDDA VSS vn_ota_tg
 XG2 OUTN T1N PHA PHAB VDDA VSS vn_ota_tg
-XG3 CMFB B1P PHA PHAB VDDA VSS vn_ota_tg
-XG4 CMFB B1N PHA PHAB VDDA VSS vn_ota_tg
+XG3 CMFB B1P PHA VSS vn_ota_nsw
+XG4 CMFB B1N PHA VSS vn_ota_nsw
 XG5 VCM T1P PHC PHCB VDDA VSS vn_ota_tg
 XG6 VCM T1N PHC PHCB VDDA VSS vn_ota_tg
-XG7 VBREF B1P PHC PHCB VDDA VSS vn_ota_tg
-XG8 VBREF B1N PHC PHCB VDDA VSS vn_ota_tg
+XG7 VBREF B1P PHC VSS vn_ota_nsw
+XG8 VBREF B1N PHC VSS vn_ota_nsw
 XG9 OUTP T2P PHC PHCB VDDA VSS vn_ota_tg
 XG10 OUTN T2N PHC PHCB VDDA VSS vn_ota_tg
-XG11 CMFB B2P PHC PHCB VDDA VSS vn_ota_tg
-XG12 CMFB B2N PHC PHCB VDDA VSS vn_ota_tg
+XG11 CMFB B2P PHC VSS vn_ota_nsw
+XG12 CMFB B2N PHC VSS vn_ota_nsw
 XG13 VCM T2P PHA PHAB VDDA VSS vn_ota_tg
 XG14 VCM T2N PHA PHAB VDDA VSS vn_ota_tg
-XG15 VBREF B2P PHA PHAB VDDA VSS vn_ota_tg
-XG16 VBREF B2N PHA PHAB VDDA VSS vn_ota_tg
+XG15 VBREF B2P PHA VSS vn_ota_nsw
+XG16 VBREF B2N PHA VSS vn_ota_nsw
+.ends
+
+.subckt vn_ota_nsw A B ON VSS
+XMN A ON B VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ 0.35 V level, 0.25 V overdrive at ss_cold
 .ends
 
 .subckt vn_ota_tg A B ON OFF VDDA VSS

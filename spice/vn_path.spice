@@ -2,9 +2,9 @@
 * The bank's X_p carries C_F to OUTP, so it goes to the OTA's inverting input INN
 .subckt vn_path VDDA VDDD VSS INP INN OTHP OTHN OUTP OUTN VREFP VREFN VCM IBIAS
 + PHA PHAE PHC PHCE CK POL DITH TEST CHOP RST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DOUT
-Xota VDDA VSS XN XP OUTP OUTN VCM IBIAS PHA PHC vn_ota
+Xota VDDA VSS XN XP OUTP OUTN VCM IBIAS PHA PHC RST vn_ota
 Xcomp VDDD VSS OUTP OUTN DP DN CK YS YSB vn_comp
-Xbank XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN VCM
+Xbank XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDDD VSS vn_capbank
 Xsw XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN INP INN OTHP OTHN
 + VREFP VREFN VCM PHA PHAE PHC PHCE POL YS DITH TEST CHOP RST DP DN DOUT VDDD VSS vn_sc

@@ -105,12 +105,16 @@ XtRP XP OUTP RST RSTB VDDD VSS vn_tg wn=0.5u wp=1u    $ as before
 XtRN XN OUTN RST RSTB VDDD VSS vn_tg wn=0.5u wp=1u
 
 * DITHER SELECT
-* Static levels. DN is DP inverted between the reference rails: 0.6 V of gate drive
-* is plenty for a node that only holds two gates
+* Static levels: PMOS passes VREFP, NMOS passes VREFN, each side from its own select.
+* The comparator's tail kicks its dither gates when CK rises, so each gate also sits on
+* a unit capacitor; a select that reads the other side's level would pass the kick on
+XiD DITHB DITH VDDD VSS vn_sc_inv wn=0.3u wp=0.6u    $ static, minimum
 XMDDP DP DITH VREFP VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u    $ static, minimum
 XMDSP DP DITH VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XMDDN DN DP VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XMDSN DN DP VREFP VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+XMDDN DN DITHB VREFN VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.3u ps=1.3u
+XMDSN DN DITHB VREFP VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+XCDP DP VSS cap_cmim w=5.77u l=5.77u    $ about 51 fF: the tail step moved the bare node 80 mV, now about 10 mV
+XCDN DN VSS cap_cmim w=5.77u l=5.77u
 
 * DE-CHOP
 * DOUT = YS XOR POL as a POL-steered mux of YS and YSB; 5 fF off the block

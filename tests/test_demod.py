@@ -213,3 +213,16 @@ def test_tone_short_record_fails():
 def test_dbfs():
     assert demod.dbfs(1.0) == 0
     assert demod.dbfs(0.5) == pytest.approx(-6.0206, abs=1e-4)
+
+
+# TRAN BENCH CLOCK
+def test_clock_corners_exact():
+    from vouch_notch import tran
+
+    lines = tran.clock_corners(1e-6).split("\n+ ")
+    assert lines[0] == "0 0"
+    times = [int(word[:-1]) for line in lines[1:] for word in line.split()[0::2]]
+    assert times[:4] == [10000, 10200, 72500, 72700]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert {time % 125000 for time in times} == {10000, 10200, 72500, 72700}
+    assert times[-1] >= 1e6

@@ -19,6 +19,15 @@ CLOCK_DELAY = 10e-9
 RELEASE = 3.4 * SLOT          # RSTN rises inside a slot, as a pin would
 
 
+def clock_corners(stop):
+    """CLK source corners in whole picoseconds, a slot a line: 0.2 ns ramps, high for half a slot."""
+    period, delay, ramp = round(SLOT * 1e12), round(CLOCK_DELAY * 1e12), 200
+    lines = ["0 0"]
+    for start in range(delay, round(stop * 1e12) + period, period):
+        lines.append(f"{start}p 0 {start + ramp}p {{vddd}} {start + period // 2}p {{vddd}} {start + period // 2 + ramp}p 0")
+    return "\n+ ".join(lines)
+
+
 def deck(header, netlist, output, stop):
     code_bits = "\n".join(
         f"VC{bit} CODE{bit}_s 0 {{{'vddd' if CODE >> bit & 1 else 0}}}\nRC{bit} CODE{bit}_s CODE{bit} 50"
@@ -28,10 +37,11 @@ def deck(header, netlist, output, stop):
 .include "{netlist}"
 .include "{ROOT}/spice/vouch_notch.spice"
 
-* The kit's PSP has no voltage limiting, so one bad Newton step at a CLK edge ends
-* the run; forced small steps after every CLK edge (VBK) avoid the first bad step.
+* The kit's PSP has no voltage limiting, so a Newton step across a fast edge can give a
+* NaN that ends the run. A charge tolerance ten times below the default keeps the steps
+* short where small digital nodes switch, and costs nothing between edges.
 * The 1 Gohm shunt leaks about 0.55 nA from a 0.55 V node, 34 uV a slot on C_F
-.option method=trap reltol=1e-3 rshunt=1e9 klu
+.option method=trap reltol=1e-3 chgtol=1e-15 rshunt=1e9 klu
 
 * SUPPLIES AND REFERENCES
 VDDA VDDA_s 0 {{vdd}}
@@ -49,16 +59,12 @@ IB 0 IBIAS 10u
 RB IBIAS 0 1meg
 
 * CLOCK, RESET AND STATIC PINS
-* 0.2 ns steps through 50 ohm into 2 pF of pad give about 0.3 ns edges
-VCLK CLK_s 0 pulse(0 {{vddd}} {CLOCK_DELAY} 0.2n 0.2n {SLOT / 2 - 0.2e-9} {SLOT})
+* 0.2 ns steps through 50 ohm into 2 pF of pad give about 0.3 ns edges. Every corner is
+* written out: a repeating pulse places some of its breakpoints a rounding error away
+* from its own edges, and the run then stops there with "timestep too small"
+VCLK CLK_s 0 pwl({clock_corners(stop)})
 RCLK CLK_s CLK 50
 CCLK CLK 0 2p
-
-* STEP CONTROL
-* Breakpoints every 0.1 ns from 0.3 to 0.6 ns after each CLK edge, where the flops switch;
-* nothing else is connected to BK
-VBK BK 0 pulse(0 1 {CLOCK_DELAY + 0.3e-9} 0.1n 0.1n 0.1n {SLOT / 2})
-RBK BK 0 1k
 VRST RSTN_s 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vddd}})
 RRST RSTN_s RSTN 50
 {code_bits}
@@ -79,9 +85,6 @@ VIN INN_s 0 sin(0.55 {TONE_VOLTS} {TONE_HZ} 0 0 210)
 RIN INN_s INN 1k
 CIN INN 0 2p
 
-* The SC common-mode loops hold charge only, so the operating point needs their level
-.nodeset v(xdut.xa.xota.cmfb)=0.3166 v(xdut.xb.xota.cmfb)=0.3166
-
 XDUT VDDA VDDD VSS INP INN VREFP VREFN VCM IBIAS CLK RSTN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + TEST CHOP DITHA DITHB DOUTA DOUTB vouch_notch
 CLA DOUTA 0 5f
@@ -92,6 +95,7 @@ set num_threads=1
 save v(douta) v(doutb) v(xdut.ph2) i(vdda) i(vddd) v(vdda_s) v(vddd_s)
 tran 2n {stop:.6e} 0 5n
 wrdata {output} v(douta) v(doutb) v(xdut.ph2) i(vdda) i(vddd) v(vdda_s) v(vddd_s)
+rusage all
 quit
 .endc
 .end

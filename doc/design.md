@@ -26,6 +26,15 @@ Unit capacitor u is one cap_cmim of 5.77 µm × 5.77 µm (about 51 fF). Per side
 C_F = 41u, C_in = 2u + 6u (k = 8/41), C_D = 8u, C_β = 26u fixed + 1, 2, 4, 8, 16, 32u by
 CODE[5:0]; β(c) = (26 + c)/41.
 
+## Reset
+
+While RST is high the integrators are shorted (X to OUT) and the phases stand still, so the
+switched-capacitor CMFB of each OTA cannot act. Each OTA then holds its CMFB node at the
+replica level VBREF through one NMOS switch, which puts its outputs within about 50 mV of VCM
+(0.50 V at tt, whole-circuit run) instead of at the rail, and the SC loop takes over after
+release. Without the hold the operating point left the CMFB node near 0 V and both outputs at
+the rail through reset.
+
 ## Slots and the counter
 
 A slot is one CLK period (125 ns) and starts at the rising edge of CLK. A synchronous 2-bit
@@ -47,19 +56,32 @@ NOT POL_P. POLA = NOT (b1 XOR b0) and POLB = NOT b1, both registered.
 
 Two non-overlapping phase pairs serve both paths: φ1 is high in even slots (A active, B
 correcting) and φ2 in odd slots. Each comes early (E: top-plate switches) and late (bottom-plate
-switches). Times are from CLK crossing half the supply, with 250 fF on each phase output, from
-the schematic of vn_phasegen (scratch runs of 1.1 µs at tt and ss_cold).
+switches). Times are from CLK crossing half the supply, with 250 fF on each phase output and
+CLK through 50 Ω into 2 pF, from the schematic of vn_phasegen (scratch runs at tt and ss_cold;
+the other slot change differs by at most 0.03 ns).
 
 | event | tt | ss_cold |
 |---|---|---|
-| CK of the path that was active rises (it samples its integrator) | 0.48 ns | 0.80 ns |
-| φE of the ending slot falls (tops open) | 0.53 ns | 0.89 ns |
-| φ of the ending slot falls (bottoms open) | 2.16 ns | 3.34 ns |
-| φE of the new slot rises (tops close) | 3.65 ns | 5.56 ns |
-| φ of the new slot rises (bottoms move; DAC driven by the held decision) | 5.31 ns | 8.04 ns |
+| φE of the ending slot falls (tops open) | 0.47 ns | 0.74 ns |
+| CK of the path that was active rises (it samples its integrator, tops already open) | 0.97 ns | 1.50 ns |
+| φ of the ending slot falls (bottoms open) | 2.19 ns | 3.47 ns |
+| φE of the new slot rises (tops close) | 3.88 ns | 5.83 ns |
+| φ of the new slot rises (bottoms move; DAC driven by the held decision) | 5.69 ns | 8.65 ns |
 
-Each gap is at least 1 ns at every corner (1.11 ns at ff_cold in the startup bench). Per path the phases are PHAE = φ1E, PHA = φ1,
-PHCE = φ2E, PHC = φ2 for A, and the reverse for B. CKA is high during odd slots (A's decision is
+The comparator decides after its path's top plates have opened, so its kickback moves only the
+OTA output and C_F, whose charge the OTA restores, and never reaches the array. Each gap is at
+least 1 ns at every corner (1.24 ns at ff_cold in the startup bench), and CK lags φE by at least
+0.34 ns (ff_cold). Every early phase falls through the same five gates after CLK, whatever the
+counter state, so both paths sample at the same instant after their edge.
+
+The block is built from static transmission-gate latches with weak keepers, so it holds its
+state with the clock stopped. The reset synchroniser is two flops (four latches); the slot
+parity is a latch that gates CLK into the ending slot's phase pair, and POLA and POLB are a
+Johnson pair of latches written in the non-overlapping gated windows after even and odd slots.
+The non-overlap delays are rppd resistors into cap_cmim capacitors, squared by inverters,
+because an RC spreads less over the corners than a gate delay.
+
+Per path the phases are PHAE = φ1E, PHA = φ1, PHCE = φ2E, PHC = φ2 for A, and the reverse for B. CKA is high during odd slots (A's decision is
 taken at the start of its correction slot and then held by the SR latch); CKB is high during
 even slots. RST is high while the synchronised RSTN is low.
 
@@ -87,13 +109,25 @@ wiring of OTH in the top cell: path A takes OTHP = OUTP_B (straight, -β), path 
 OTHP = OUTN_A (crossed, +β). The comparator sees INP = OUTP, so YS = 1 means s > 0.
 DOUT = YS XOR POL, and DOUT = 1 means y = +1. DP/DN are VREFP/VREFN, swapped when DITH = 1.
 
+Every select that is static through a slot (TEST, CHOP, POL, YS) sits in series with one switch
+on a plain phase, so the block has no decoding gates. The input passes the TEST select, the PHC
+sampler and then the POL chopper; the chopper sits behind the sampler so that, when POL flips at
+the slot edge, both its sides rest at VCM and the pins, which the other path may still be
+sampling, see no charge. Outside TEST, BI2 is joined to BI1, also in the gaps, which is harmless
+because the top plates open first. In TEST the sampler takes the reference already swapped by
+CHOP, so the chopper makes CHOP XOR POL, and BI2 holds VCM through NMOS devices alone. The DAC
+has one PHC device per reference, which YS then steers to the p or n side. The n gates of the
+switches take the phase ports; one inverter a phase drives the p gates, about 0.1 ns later.
+Each path loads φ and φE with about 45 and 30 fF (tt), so each phase output carries about 90
+and 60 fF of switch gates plus the OTAs' CMFB phase inputs.
+
 ## Ports
 
 | cell | ports, in order |
 |---|---|
-| vn_ota | VDDA VSS INP INN OUTP OUTN VCM IBIAS PHA PHC |
+| vn_ota | VDDA VSS INP INN OUTP OUTN VCM IBIAS PHA PHC RST |
 | vn_comp | VDDD VSS INP INN DP DN CK Q QB |
-| vn_capbank | XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN VCM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDDD VSS |
+| vn_capbank | XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDDD VSS |
 | vn_sc | XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN INP INN OTHP OTHN VREFP VREFN VCM PHA PHAE PHC PHCE POL YS DITH TEST CHOP RST DP DN DOUT VDDD VSS |
 | vn_phasegen | VDDD VSS CLK RSTN PH1 PH1E PH2 PH2E CKA CKB POLA POLB RST |
 | vn_path | VDDA VDDD VSS INP INN OTHP OTHN OUTP OUTN VREFP VREFN VCM IBIAS PHA PHAE PHC PHCE CK POL DITH TEST CHOP RST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DOUT |

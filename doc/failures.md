@@ -15,36 +15,27 @@ slot. With the SC common-mode loops of the OTAs the operating point still failed
 1e-4, because their control nodes hold charge only and the shunt pulls them to ground. Fix: the
 tran bench gives both CMFB nodes a `.nodeset` near their working level (0.32 V).
 
-### Transient stalls at a CLK edge (open)
-The whole circuit stops with "timestep too small", always 0.1 to 0.5 ns into a CLK edge,
-while the inverted clock inside the kit's flops of the phase generator falls: within 1.2 µs at
-reltol 1e-3 (gear or trapezoidal), at 3.1 µs at 1e-3 with trtol 1, and at 3.9 µs at 3e-4
-(scratch runs at tt). ngspice names VDDA or VDDD as the troubled node, but the phase generator
-alone fails the same way at 1e-3; alone it ran 2 µs cleanly at 1e-4 and 6 µs at 3e-4. Supply
-resistance, supply decoupling, 10 pF from VSS to ground, a 1 GΩ shunt, KLU, itl4 = 100, gmin
-and the trapezoidal damping factor did not remove it. At 1e-4 the operating point of the whole
-circuit does not converge even with the CMFB nodes set. The input edge decides it: the phase
-generator alone, at trapezoidal reltol 1e-3, ran 10 µs cleanly with 0.2 ns and 0.5 ns steps
-on CLK and RSTN through 50 Ω, but stalled with 1 ns ramps (at the RSTN edge) and with the
-RC-shaped 1.1 ns clock (10 pF at the pin), and a two-inverter clock buffer inside the block
-did not help, because its first gate then sees the slow edge. The whole circuit with 0.5 ns
-edges at reltol 1e-3 still stalled at a CLK edge (3.9 µs at tt, 4.3 µs at ss_cold, 0.76 µs at
-ff_cold; scratch runs), so the clock pin is not the only place. Not fixed: the next steps are
-to find which gates of the switch logic and the phase generator stall at the failing edge (the
-whole circuit with its digital parts bisected), and to replace the kit flops and gates there
-with cells of our own that the simulator passes at 1e-3.
+### Transient stalls at a CLK edge
+The whole circuit stopped with "timestep too small" 0.1 to 0.6 ns into a CLK edge: within
+1.2 µs at reltol 1e-3, at 3.9 µs at gear 3e-4 (scratch runs at tt). The node that ngspice names
+is not the culprit; with `set ngdebug` it reports a NaN. Cause: the kit's PSP model has no
+voltage limiting, so one bad Newton excursion at an edge, where the kit flops' internal nodes
+have almost no capacitance, gives a NaN, and every retry with a smaller step starts again from
+it. Supply resistance and decoupling, gmin, itl4, the trapezoidal damping factor and 22-MOSFET
+flops of our own each moved the stall without removing it. Fix, in the tran bench: trapezoidal
+integration at reltol 1e-3 with KLU and a 1 GΩ shunt, CLK through 50 Ω into a 2 pF pad (0.3 ns
+edges), and a breakpoint source that forces 0.1 ns steps from 0.3 to 0.6 ns after every CLK
+edge, where the latches switch. With it the landed circuit ran all 544 clocks at tt in 62
+minutes (`signoff sim ... tran --corner tt`, -6.05 dBFS). In the circuit: the phase generator
+was rebuilt from latches of our own with junctions and wire loads on every node (below).
 
-### Whole-circuit transient too slow (open)
-The circuit has about 900 MOSFETs: phase generator 264 (six kit flops), switches and their
-logic 186 a path, OTA 47, comparator 15 and β code switches 60 a path. Each Newton iteration
-costs about 13 ms of PSP evaluation. At gear reltol 1e-4 a 1 µs run took 116 s at tt (2.2 hours
-for 544 slots, with an earlier version of the blocks), and at 3e-4 the scratch runs, sharing the
-machine with other runs, took between about 0.3 and 2 minutes per microsecond after an operating
-point of up to 9 minutes. The plan's budget is 40 minutes a corner. Partial fix: the code inverters of the β array are
-shared by both sides, and the reference and dither switches that pass VREFP or VREFN use one
-device instead of a transmission gate (48 MOSFETs fewer). The tran bench is cut at 20 minutes
-a corner in CI, so the tone, power and agreement rows stay pending until the device count or
-the iteration count falls by about three times.
+### Whole-circuit transient too slow
+The first cut had 970 MOSFETs after expansion, 288 in the phase generator (six kit flops of 34)
+and 174 a path in vn_sc, of which 102 were decoding gates from kit cells. With the bench setting
+above a corner took 62 minutes at tt on one thread, against 40. Fix: vn_sc has no decoding
+(each static select in series with one switch on a plain phase), 100 MOSFETs a path, and the
+phase generator is built from latches of our own, 96 MOSFETs; the whole circuit has 630.
+RESULT_LEAN
 
 ## OTA
 
@@ -112,6 +103,53 @@ Fix: the other flop's slower output must agree before a phase can rise.
 
 ### "Timestep too small" with straight clock ramps
 With supplies through 1 Ω and a straight 1 ns CLK ramp, the startup bench stopped at random
-CLK edges. Fix in the benches: the clock is a 50 Ω source with 0.2 ns steps into 10 pF of pad
-and wiring, which gives about 1.1 ns edges. The cause inside the flops is the one of the
-whole-circuit entry above.
+CLK edges. Fix in the benches: the clock is a 50 Ω source with 0.2 ns steps into a 2 pF pad,
+which gives about 0.3 ns edges, as in the tran bench. The cause inside the kit flops is the one
+of the whole-circuit entry above.
+
+### Kit flops too costly
+Six sg13g2_dfrbp_1 flops and their gates were 288 MOSFETs, a third of the whole circuit, and
+their nearly capacitance-free internal nodes were where the transient stalled. Fix: static
+transmission-gate latches of our own with weak keepers, junction areas on every device and wire
+loads on every internal net: 96 MOSFETs.
+
+### Parity latch would not take a 1 at ss_cold
+0.2/0.5 µm keepers against 0.4 µm transmission gates and a 0.5 µm pull-up gave a ratio near 1
+at 1.08 V and -20 °C. Fix: 0.15/1 µm keepers, 1 µm PMOS in the gates and in their drivers.
+
+### POLB inverted
+Each latch inverts, so slot 0 read POLA, POLB = 1, 0. Fix: POLA's latch takes POLB directly and
+POLB's latch an inverted copy of POLA.
+
+### RST released too early with three latches
+A release while CLK was high let RST fall at the next edge, a latency of 0 slots, which the
+start-up bench counts as an error. Fix: four latches (two flops), the first cleared while CLK
+is low.
+
+### Early fall depended on the counter
+With the slot parity taken as the XOR of the pol latches, φ1E fell 0.62 or 1.11 ns after CLK
+at tt, so path B's sampling instant alternated. Fix: a clock-gated parity latch; every early
+phase now falls through the same five gates, 0.47 ± 0.02 ns after CLK at tt.
+
+### Comparator clock edges of 0.9 ns
+The CK inverter also drove two RC delays. Fix: it drives only the comparator clock.
+
+### Stall at trapezoidal 1e-3 with KLU
+An earlier version stalled ("timestep too small", NaN at VDDD) about 2 to 3% per simulated µs
+at ss_cold, always as φ1E rose in an even slot. Cause: the parity latch's input gate read EN1N,
+so a small series stack switched together with the early driver. Fix: it reads CKA, which moves
+about 0.5 ns later; 78 runs of 4 µs with the pad capacitance moved by a few fF then ran without
+a stall (scratch runs at tt, ss_hot, ss_cold and ff_cold). Ideal resistors in place of the rppd
+delays also removed the stalls, so the NaN may start in the kit's resistor model.
+
+## Switches
+
+### Chopper on the pin side kicked the input
+With the POL chopper between the pins and the sampler, the chopper's nodes swapped between INP
+and INN when POL flipped at the slot edge and kicked INP by 5 to 6 mV in the first 3 ns (tt),
+while the other path was still sampling it. Fix: sampler on the pin side, chopper behind it;
+both sides of the chopper rest at VCM when POL flips, and the kick is 0.015 mV.
+
+### DAC select loaded the comparator latch
+Equal halves in the series DAC switches put 23 fF on YS, the latch output. Fix: the wide half
+on PHC and the narrow half on YS; YS sees 18 fF (12.8 fF before the change).
