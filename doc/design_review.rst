@@ -57,8 +57,10 @@ First round
      - serious
      - The 544-clock whole-circuit run was planned at 20-45 min a corner on one thread.
      - Only the nodes the bench uses are saved; the wall time of each corner is printed by the
-       tran bench (``tran_seconds``) and recorded in the README.
-     - tran bench
+       tran bench (``tran_seconds``) and recorded in the README. The phase generator and the
+       switch logic were rebuilt lean (970 to 596 MOSFETs).
+     - tran bench: 56 to 59 min a corner in ``signoff run`` on 2026-12-21 (open,
+       ``tran_minutes`` in ``signoff/pending``)
    * - DR-7
      - minor
      - Noise undercounted (β branch and OTA terms).

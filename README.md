@@ -35,28 +35,28 @@ are in `doc/failures.md`.
 Every figure below names the run that made it and says whether it comes from the schematic,
 an extracted layout or the model. No layout has been drawn yet, so no figure is extracted.
 
-The block rows below come from `signoff run signoff/vouch_notch.toml` on 2026-12-20 (benches
-ota_step and ota_ac, both paths live with the real vn_capbank and vn_sc), schematic.
+All figures in the table come from one run, `signoff run signoff/vouch_notch.toml --only spec`
+on 2026-12-21 (schematic, 596 MOSFETs after expansion), with the four tran runs side by side
+on the 8 cores of the machine next to other work. The tran bench (`vouch_notch/tran.py`) runs
+the whole circuit for 32 + 512 clocks with a -6 dBFS tone at fs/8 through 1 kΩ, code 32 and the
+dither bit static, and demodulates the 512 recorded clocks.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | met |
 |---|---|---|---|---|---|---|
-| ota_settle: 0.4 V step to 0.05% | ≤ 90 ns | 94.1 | 122.0 | 123.5 | 60.3 | no |
-| ota_pm: differential loop, worst of 4 cases | ≥ 60° | 85.4 | 69.7 | 54.9 | 77.3 | no |
-| cmfb_pm: common-mode loop, worst of 4 cases | ≥ 45° | 99.3 | 112.1 | 99.1 | 94.0 | yes |
+| tone_tt, tone: demodulated tone | -6.52 to -5.52 dBFS | -6.045 | -6.124 | -8.343 | stalled at 47.01 µs | tt yes, tone no |
+| power: mean over the 512 clocks | ≤ 0.8 mW at tt | 0.620 | 0.514 | 0.482 | | yes |
+| tran wall time, one thread | 40 min (plan) | 57 min | 56 min | 59 min | 43 min to the stall | no |
+| ota_settle: 0.4 V step to 0.05% | ≤ 90 ns | 92.6 | 120.8 | 119.9 | 60.3 | no |
+| ota_pm: differential loop, worst of 4 cases | ≥ 60° | 81.1 | 74.0 | 55.8 | 74.8 | no |
+| cmfb_pm: common-mode loop, worst of 4 cases | ≥ 45° | 96.0 | 108.2 | 104.6 | 92.9 | yes |
+| startup_order: slots with path B first | 0 | 0 | 0 | 0 | 0 | yes |
 
-The start-up bench (`benches/startup.sp`, every counter state, RSTN released at three points
-of a slot, 12 cases) found no slot in which path B led the pol pair and no phase overlap at any
-of the four corners, with non-overlap gaps of 1.11 ns (ff_cold) to 2.47 ns (ss_cold); these are
-`signoff sim` runs of the schematic, and CI repeats them.
-
-The whole-circuit rows (tone_tt, tone, power, agreement) have no figure yet. The 544-slot run
-of about 900 MOSFETs stops with "timestep too small" at a CLK edge inside the kit flops of the
-phase generator (at 3.9 µs at tt with reltol 3e-4, sooner at looser tolerances), and at 3e-4
-it needs 0.3 to 2 minutes per simulated microsecond in scratch runs, so CI cuts it after
-10 minutes. No corner has a recorded wall time for the whole run yet. In the 3.9 µs that ran
-at tt (scratch run, schematic) the mean supply power was 0.62 mW and the comparators gave a
-clean decision in every slot (23 bits); block runs at tt give two OTAs 0.62 mW from VDDA, phase generator 12 µW,
-comparators under 1 µW. These are not the power row's figure.
+At ss_cold the bit stream is an exact period-8 pattern: the transmission gates work at
+VCM = 0.55 V on 1.08 V, where a 1u/1u gate measures about 120 kΩ at ss_cold (15 kΩ at tt), so
+the loop's coefficients are wrong there. The same gates add the settling tail at tt and the
+slow corners. The ff_cold run stopped with "timestep too small" 2.9 ns after a CLK rise (see
+`doc/failures.md`). The start-up bench's non-overlap gaps run from 1.24 ns (ff_cold) to
+2.81 ns (ss_cold).
 
 The ideal loop model (`vouch_notch/loop.py`, pytest) reproduces the plan's swing peaks
 (0.281 V at code 0, 0.351 V at code 32, 0.512 V at code 55) and gives, at code 32 with a
@@ -74,7 +74,7 @@ chip tools: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 
 | command | what it does |
 |---|---|
-| `make tran` | runs the whole modulator at the typical corner and prints its figures (at present the run stops at a clock edge after a few microseconds; see Results) |
+| `make tran` | runs the whole modulator at the typical corner and prints its figures (about an hour on one thread) |
 | `bash .ci/run` | installs the Python packages, runs the tests (`make test`): pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 The project needs `signoff`, its sign-off tool, which judges every row of the specification

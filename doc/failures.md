@@ -34,8 +34,37 @@ The first cut had 970 MOSFETs after expansion, 288 in the phase generator (six k
 and 174 a path in vn_sc, of which 102 were decoding gates from kit cells. With the bench setting
 above a corner took 62 minutes at tt on one thread, against 40. Fix: vn_sc has no decoding
 (each static select in series with one switch on a plain phase), 100 MOSFETs a path, and the
-phase generator is built from latches of our own, 96 MOSFETs; the whole circuit has 630.
-RESULT_LEAN
+phase generator is built from latches of our own, 96 MOSFETs; the whole circuit has 596. With
+the bench setting of the next two entries, `signoff run signoff/vouch_notch.toml --only spec`
+(2026-12-21, schematic, four corners side by side with other work on the 8 cores) ran 544
+clocks at tt in 3427 s, ss_hot in 3384 s and ss_cold in 3537 s: 56 to 59 minutes, still over
+40 (open: `tran_minutes` in `signoff/pending`).
+
+### Breakpoints one rounding error from the clock edge
+With CLK as a repeating pulse, the run stopped with "timestep too small" exactly at the start
+of an edge (3.885 µs and 4.51 µs, at every corner and with gear as well as trapezoidal
+integration). Cause: the pulse source places some of its breakpoints a rounding error away
+from its own corners, so the step controller meets an edge that is not where it stopped.
+Fix: the tran bench writes CLK as a PWL source with every corner in whole picoseconds.
+
+### Stalls at the comparator decision and the early-phase rise
+After the clock fix, runs stopped 2 to 10 µs in, 0.1 to 3 ns after a CLK rise, with steps of
+100 to 250 ps where the comparator decides or the early phase rises. Fix: a charge tolerance
+of 1e-15 (ten times below the default) keeps the steps short where small digital nodes switch.
+Three 16 µs runs at tt, ss_cold and ff_cold then ran without a stall, and the whole run finished
+at tt, ss_hot and ss_cold; it costs about a third more Newton iterations. It is not a cure: in
+the same `signoff run` the ff_cold run stopped at 47.01 µs, 2.9 ns after a CLK rise (open).
+
+### OTA outputs at the rail through reset
+With the phases standing still in reset, the SC common-mode loop cannot act and its control
+node only holds charge; the operating point left it near 0 V, the OTA outputs at the rail, and
+the first slots after reset stalled. Fix: in reset an NMOS joins the CMFB node to the replica
+level VBREF.
+
+### Dither gates kicked by the comparator tail
+The dither pair's gates were driven by selects that read the other side's level; when CK rose
+the comparator tail kicked the bare gate node by 80 mV. Fix: each gate has its own static
+select from VREFP or VREFN and a 51 fF unit capacitor, which leaves about 10 mV.
 
 ## OTA
 
