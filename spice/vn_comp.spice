@@ -7,14 +7,15 @@
 XM0 T CK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u $ twice the pair's evaluation current, fast start
 
 * MAIN PAIR
-XM1 XP INP T VSS sg13_lv_nmos w=6u l=0.3u ng=3 ad=0.68p as=1.36p pd=5.36u ps=9.36u $ 6 x 0.3 um2 gives about 4 mV offset sigma
-XM2 XN INN T VSS sg13_lv_nmos w=6u l=0.3u ng=3 ad=0.68p as=1.36p pd=5.36u ps=9.36u
+* Four fingers of 1.5 um, drawn as two halves of two fingers on two crossed rows
+XM1 XP INP T VSS sg13_lv_nmos w=6u l=0.3u ng=4 ad=1.02p as=1.53p pd=3.36u ps=5.04u $ 6 x 0.3 um2 gives about 4 mV offset sigma
+XM2 XN INN T VSS sg13_lv_nmos w=6u l=0.3u ng=4 ad=1.02p as=1.53p pd=3.36u ps=5.04u
 
 * DITHER PAIR
 * DP and DN sit 0.6 V apart, so the pair is fully steered and adds a fixed current
-* difference, which is worth about 15 mV at the inputs
-XMD1 XP DP T VSS sg13_lv_nmos w=0.48u l=1u ad=0.16p as=0.16p pd=1.64u ps=1.64u $ sized by ramps for 14.5 mV at tt
-XMD2 XN DN T VSS sg13_lv_nmos w=0.48u l=1u ad=0.16p as=0.16p pd=1.64u ps=1.64u
+* difference, which is worth about 29 mV at the inputs (FS/4 through k = 8/41)
+XMD1 XP DP T VSS sg13_lv_nmos w=0.7u l=1u ad=0.24p as=0.24p pd=2.08u ps=2.08u $ comp bench on the extracted layout: 29 mV at tt
+XMD2 XN DN T VSS sg13_lv_nmos w=0.7u l=1u ad=0.24p as=0.24p pd=2.08u ps=2.08u
 
 * CROSS-COUPLED PAIRS
 * ON falls when INP is above INN
@@ -47,13 +48,4 @@ XNR1 Q OPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.6
 XNR2 Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPR1 PR1 OPB VDDD VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPR2 Q QB PR1 VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* WIRE LOADS
-Xw1 XP VSS cparasitic c=1f
-Xw2 XN VSS cparasitic c=1f
-Xw3 ON VSS cparasitic c=1.5f
-Xw4 OP VSS cparasitic c=1.5f
-Xw5 T VSS cparasitic c=1f
-Xw6 ONB VSS cparasitic c=1f
-Xw7 OPB VSS cparasitic c=1f
 .ends vn_comp

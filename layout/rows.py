@@ -1,0 +1,293 @@
+"""Rows of devices mirrored about x = 0, wired through channels of Metal2 tracks.
+
+A leaf is a stack of rows. Each row is centred on x = 0 and mirror-symmetric: its left half
+is given, and the right half is the same devices in reverse order with every net replaced by
+its partner (XP by XN, ON by OP), so matched devices see the same surroundings and their
+wires have the same length.
+
+Below each row lies a gate channel and above it a source-drain channel. Each channel holds one
+Metal2 track for every net that a terminal of the row brings into it; a terminal reaches its
+track with a Metal1 line and one Via1. A net with tracks in more than one channel, or a port,
+gets a Metal3 spine outside the rows, with a Via2 on each of its tracks: a net and its
+partner on opposite sides at the same distance, a net that is its own partner on both sides.
+"""
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+import kit
+from kit import snap
+
+GAP = 0.6             # Activ to Activ between devices of a row
+TAP_GAP = 0.8         # tap Activ to device Activ (clears the pSD of either)
+TRACK_WIDTH = 0.3     # Metal2 track, wide enough for a Via1 pad
+TRACK_PITCH = 0.56
+SPINE_WIDTH = 0.3
+SPINE_PITCH = 0.56
+SPINE_MIN_LENGTH = 0.6
+CHANNEL_MARGIN = 0.45  # first and last track centre to the channel's edge
+GATE_CLEAR = 0.8       # last gate track to the Activ of the row above it
+SD_CLEAR = 0.5         # Activ top of the widest device to the first source-drain track
+
+
+@dataclass
+class Device:
+    """A MOSFET of a row: kind, finger width, gate length, nets as kit.mosfet takes them."""
+    kind: str
+    w: float
+    l: float
+    nets: list
+
+    def mirrored(self, partner):
+        return Device(self.kind, self.w, self.l, [partner.get(n, n) for n in reversed(self.nets)])
+
+    def span(self):
+        return kit.mosfet_width(self.l, len(self.nets) // 2)
+
+
+@dataclass
+class Tap:
+    """A substrate or well tap of a row, as tall as the row's widest device."""
+    kind: str
+    net: str
+
+    def mirrored(self, partner):
+        return Tap(self.kind, partner.get(self.net, self.net))
+
+    def span(self):
+        return snap(2 * kit.CONT_IN_ACTIV + kit.CONT)
+
+
+@dataclass
+class Row:
+    """Left half from the outside in, an optional centre item, and the row's well."""
+    left: list
+    centre: object = None
+    nwell: bool = False
+    items: list = field(default_factory=list)
+
+    def expand(self, partner):
+        right = [item.mirrored(partner) for item in reversed(self.left)]
+        self.items = self.left + ([self.centre] if self.centre else []) + right
+        return self.items
+
+    def height(self):
+        return max(item.w for item in self.items if isinstance(item, Device))
+
+
+def _gaps(items):
+    gaps = []
+    for a, b in zip(items, items[1:]):
+        gaps.append(TAP_GAP if isinstance(a, Tap) or isinstance(b, Tap) else GAP)
+    return gaps
+
+
+def _draw_row(cell, row, y):
+    """Draw a row with its Activ bottom at y; returns its terminals and Activ boxes."""
+    items = row.items
+    gaps = _gaps(items)
+    total = sum(item.span() for item in items) + sum(gaps)
+    x = snap(-total / 2)
+    height = row.height()
+    terminals, boxes = [], []
+    for index, item in enumerate(items):
+        if isinstance(item, Device):
+            found, box = kit.mosfet(cell, item.kind, x, y, item.w, item.l, item.nets)
+            terminals += found
+        else:
+            found, box = kit.tap(cell, item.kind, x, y, height, item.net)
+            terminals.append(found)
+        boxes.append((item, box))
+        x = snap(x + item.span() + (gaps[index] if index < len(gaps) else 0))
+    if row.nwell:
+        # One NWell over the whole row; taps need less enclosure than the PMOS
+        margin = kit.NWELL_AROUND_PMOS
+        left = min(b[0] for _, b in boxes) - margin
+        right = max(b[2] for _, b in boxes) + margin
+        kit.rect(cell, "NWell", left, y - margin, right, y + height + margin)
+        # one pSD over every PMOS of the row, which closes the gaps between them (pSD.b)
+        pmos = [b for item, b in boxes if isinstance(item, Device) and item.kind == "pmos"]
+        if pmos:
+            side, end = kit.PSD_AROUND_PMOS, kit.PSD_AROUND_PMOS_END
+            kit.rect(cell, "pSD", min(b[0] for b in pmos) - side, y - end,
+                     max(b[2] for b in pmos) + side, y + height + end)
+    return terminals, boxes
+
+
+def _order(nets, partner, side):
+    """Tracks of a channel, bottom to top, nested about the channel's middle.
+
+    Nets that are their own partner take the middle; the two nets of a pair lie at the
+    same distance from it, the one whose wires lean left below, so each sees its partner's
+    neighbours mirrored. side(net) is the mean x of the net's wires.
+    """
+    alone = sorted(n for n in nets if partner.get(n, n) == n)
+    lower, upper = [], []
+    for net in sorted(nets, key=lambda n: (min(n, partner.get(n, n)), n)):
+        mate = partner.get(net, net)
+        if mate == net or net in lower or net in upper:
+            continue
+        if mate in nets:
+            first, second = (net, mate) if side(net) <= side(mate) else (mate, net)
+            lower.append(first)
+            upper.insert(0, second)
+        else:
+            (lower if side(net) <= 0 else upper).append(net)
+    return lower + alone + upper
+
+
+def _slots(wanted, pitch):
+    """Spine offsets from the axis, one per entry of wanted (name, desired offset), at least
+    a pitch apart, each as near its wish as the ones placed before allow."""
+    taken, placed = [], {}
+    for name, offset in sorted(wanted, key=lambda item: item[1]):
+        slot = max(0, round((offset - pitch / 2) / pitch))
+        for step in range(200):
+            for candidate in (slot + step, slot - step):
+                if candidate >= 0 and candidate not in taken:
+                    break
+            else:
+                continue
+            break
+        taken.append(candidate)
+        placed[name] = snap(pitch / 2 + candidate * pitch)
+    return placed
+
+
+def build(name, rows, partner, ports):
+    """Draw a leaf from its rows; partner maps each net to its mirror image (both ways).
+
+    Returns the gdstk cell.
+    """
+    cell = gdstk.Cell(name)
+
+    # ROWS, each drawn at y = 0 first
+    drawn = []
+    for row in rows:
+        row.expand(partner)
+        scratch = gdstk.Cell("scratch")
+        terminals, boxes = _draw_row(scratch, row, 0.0)
+        drawn.append((scratch, terminals, boxes))
+
+    # NETS OF EACH CHANNEL, bottom to top: gate channel, row, source-drain channel
+    xs_of = {}
+    for _, terminals, _ in drawn:
+        for terminal in terminals:
+            xs_of.setdefault(terminal.net, []).append(terminal.x)
+
+    def side(net):
+        xs = xs_of.get(net, [0.0])
+        return sum(xs) / len(xs)
+
+    # A pair's lower track goes to the net whose wires in that channel lean left, so where
+    # the crossed rows swap sides the two nets swap tracks too
+    channels = []
+    for scratch, terminals, _ in drawn:
+        for direction in ("down", "up"):
+            here = [t for t in terminals if t.side == direction]
+            nets = {t.net for t in here}
+
+            def lean(net, here=here):
+                xs = [t.x for t in here if t.net == net]
+                return sum(xs) / len(xs)
+
+            channels.append(_order(nets, partner, lean))
+
+    # VERTICAL PLACES
+    # A gate channel's last track sits GATE_CLEAR below its row's Activ, and a source-drain
+    # channel's first track SD_CLEAR above the Activ of the row's widest device
+    track_y = []          # per channel, {net: y}
+    row_y = []
+    y = 0.0
+    for index, row in enumerate(rows):
+        for nets in (channels[2 * index], channels[2 * index + 1]):
+            first = snap(y + CHANNEL_MARGIN)
+            track_y.append({net: snap(first + i * TRACK_PITCH) for i, net in enumerate(nets)})
+            last = first + max(len(nets) - 1, 0) * TRACK_PITCH
+            if len(track_y) % 2 == 1:
+                row_y.append(snap(last + GATE_CLEAR))
+                y = snap(row_y[-1] + row.height() + SD_CLEAR - CHANNEL_MARGIN)
+            else:
+                y = snap(last + CHANNEL_MARGIN)
+
+    # ROWS IN PLACE AND THEIR TERMINAL WIRES
+    reach = {}            # (channel, net) -> list of x where a wire lands
+    for index, (scratch, terminals, boxes) in enumerate(drawn):
+        shift = row_y[index]
+        for polygon in scratch.polygons:
+            cell.add(polygon.copy().translate(0, shift))
+        for terminal in terminals:
+            channel = 2 * index + (1 if terminal.side == "up" else 0)
+            tracks = track_y[channel]
+            if terminal.net not in tracks:
+                continue
+            x, ty = terminal.x, tracks[terminal.net]
+            half = kit.CONT / 2
+            if terminal.side == "up":
+                kit.rect(cell, "Metal1", x - half, terminal.box[1] + shift, x + half, ty)
+            else:
+                kit.rect(cell, "Metal1", x - half, ty, x + half, terminal.box[3] + shift)
+            kit.via(cell, x, ty, "Metal1", "Metal2", alone=False)
+            reach.setdefault((channel, terminal.net), []).append(x)
+
+    # SPINES
+    # A net needs one when it has tracks in two channels or is a port. A spine stands near
+    # the mean of its net's wires: a pair's two nets at mirrored places, a net that is its
+    # own partner on both sides at the mean distance of its wires from the axis
+    where = {}
+    for channel, tracks in enumerate(track_y):
+        for net in tracks:
+            where.setdefault(net, []).append(channel)
+    spined = [net for net in sorted(where) if len(where[net]) > 1 or net in ports]
+    wanted = []
+    for net in spined:
+        mate = partner.get(net, net)
+        if mate != net and mate in spined and net > mate:
+            continue
+        xs = xs_of.get(net, [0.0])
+        if mate == net:
+            wanted.append((net, sum(abs(x) for x in xs) / len(xs)))
+        else:
+            wanted.append((net, abs(sum(xs) / len(xs))))
+    offsets = _slots(wanted, SPINE_PITCH)
+    spine_x = {}
+    for net, offset in offsets.items():
+        mate = partner.get(net, net)
+        if mate == net:
+            spine_x[net] = [-offset, offset]
+        else:
+            sign = -1 if side(net) <= 0 else 1
+            spine_x[net] = [sign * offset]
+            if mate in spined:
+                spine_x[mate] = [-sign * offset]
+
+    # TRACKS AND SPINES
+    spine_boxes = {}
+    for channel, tracks in enumerate(track_y):
+        for net, ty in tracks.items():
+            xs = list(reach.get((channel, net), [])) + spine_x.get(net, [])
+            if not xs:
+                continue
+            half = TRACK_WIDTH / 2
+            kit.rect(cell, "Metal2", min(xs) - half, ty - half, max(xs) + half, ty + half)
+            for x in spine_x.get(net, []):
+                kit.via(cell, x, ty, "Metal2", "Metal3", alone=False)
+    for net, xs in spine_x.items():
+        ys = [track_y[c][net] for c in where[net]]
+        half = SPINE_WIDTH / 2
+        # a spine on one track alone is stretched to the Metal3 minimum area (M3.d)
+        low, high = min(ys) - half, max(ys) + half
+        if high - low < SPINE_MIN_LENGTH:
+            grow = (SPINE_MIN_LENGTH - (high - low)) / 2
+            low, high = low - grow, high + grow
+        for x in xs:
+            box = kit.rect(cell, "Metal3", x - half, low, x + half, high)
+            spine_boxes.setdefault(net, []).append(box)
+
+    # PORTS
+    for net in ports:
+        if net not in spine_boxes:
+            raise ValueError(f"port {net} has no wire in {name}")
+        kit.pin(cell, net, "Metal3", spine_boxes[net][0])
+    return cell

@@ -33,7 +33,22 @@ are in `doc/failures.md`.
 ## Results
 
 Every figure below names the run that made it and says whether it comes from the schematic,
-an extracted layout or the model. No layout has been drawn yet, so no figure is extracted.
+an extracted layout or the model. Of the leaves, only vn_comp is drawn so far
+(`doc/layout.md`); every bench that holds a comparator simulates its extracted netlist.
+
+The comparator (`benches/comp.sp`, trip points by bisection over clocks, dither pair at ±FS/4)
+on its extracted layout, from `signoff sim signoff/vouch_notch.toml comp --corner X`:
+
+| corner | dither, mV | offset, mV | decision at 1 mV, ps |
+|---|---|---|---|
+| tt | 28.93 | 4.19 | 1005 |
+| ss_hot | 27.37 | 4.85 | 1595 |
+| ss_cold | 41.31 | 3.98 | 1837 |
+| ff_cold | 29.97 | 3.50 | 667 |
+
+`signoff run signoff/vn_comp.toml` finds no DRC error, matches LVS, and holds the decision time
+within 2.5 ns at every corner (the DAC phase rises 3.5 ns after CK at ff_cold). The offset
+comes from the drawn wiring and is open (`doc/failures.md`).
 
 The block rows below come from `signoff run signoff/vouch_notch.toml` on 2026-12-20 (benches
 ota_step and ota_ac, both paths live with the real vn_capbank and vn_sc), schematic.
@@ -74,6 +89,7 @@ chip tools: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 
 | command | what it does |
 |---|---|
+| `make layout` | writes the GDS of every drawn leaf to `build/gds` (the tests build it first) |
 | `make tran` | runs the whole modulator at the typical corner and prints its figures (at present the run stops at a clock edge after a few microseconds; see Results) |
 | `bash .ci/run` | installs the Python packages, runs the tests (`make test`): pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
@@ -87,7 +103,8 @@ off. SIGNOFF OPEN means that everything that failed is on the list of open items
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block: vn_ota, vn_comp, vn_capbank, vn_sc, vn_phasegen; the parents vn_path and vouch_notch |
-| `benches/` | ngspice decks: ota_step, ota_ac, startup |
+| `benches/` | ngspice decks: ota_step, ota_ac, startup, comp |
+| `layout/` | gdstk scripts: the kit's layers, rules and primitives, mirrored rows, the drawn leaves |
 | `vouch_notch/` | Python: the ideal loop model, the demodulation, and the whole-circuit tran bench |
 | `sizing/` | gm/ID tables from ngspice sweeps and the scripts that size the OTA and the comparator |
 | `signoff/` | the configuration, the locked corners and limits, and the list of open items |

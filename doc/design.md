@@ -108,6 +108,8 @@ Straight means p to INP (or VREFP, OTHP); crossed means p to INN. The sign of β
 wiring of OTH in the top cell: path A takes OTHP = OUTP_B (straight, -β), path B takes
 OTHP = OUTN_A (crossed, +β). The comparator sees INP = OUTP, so YS = 1 means s > 0.
 DOUT = YS XOR POL, and DOUT = 1 means y = +1. DP/DN are VREFP/VREFN, swapped when DITH = 1.
+The dither pair of vn_comp moves the trip point by ±29 mV at tt, ±FS/4 at the input through
+k = 8/41 (comp bench, extracted).
 
 Every select that is static through a slot (TEST, CHOP, POL, YS) sits in series with one switch
 on a plain phase, so the block has no decoding gates. The input passes the TEST select, the PHC

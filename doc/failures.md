@@ -85,6 +85,39 @@ A NAND SR latch on the StrongARM outputs loaded them by the stored state, which 
 threshold about 5 mV toward the last decision. Fix: small inverters into a NOR latch, so both
 outputs see a fixed load; the hysteresis is now below the 0.5 mV ramp step at tt.
 
+### Dither 40% larger with the drawn wiring
+For ±FS/4 the dither pair was widened from 0.48 to 1.0 µm, which gave 29.3 mV at tt on the
+schematic with its estimated wire loads (comp bench). On the extracted comparator the same pair
+gave 40.7 mV: XP and XN carry 11 fF of wiring instead of the estimated 1 fF, and the trip shift
+grows with it. Fix: the pair is sized on the extracted netlist, 0.7 µm, 28.9 mV at tt. The
+level still moves over the corners, 27.4 mV at ss_hot to 41.3 mV at ss_cold (extracted).
+
+### Decision time doubled by the first drawing
+The first drawing put every Metal3 spine outside the rows (1021 µm²): XP and XN carried 13 to
+15 fF and the decision at 1 mV overdrive took 1.33 ns at tt and 2.18 ns at ss_hot
+(extracted), against 0.66 and 1.10 ns on the schematic. Fix: spines stand near the mean of
+their nets' wires (566 µm²): 1.01 ns at tt, 1.59 ns at ss_hot, 1.84 ns at ss_cold.
+
+### Systematic offset from the drawn wiring (open)
+The extracted comparator has a 4.2 mV offset at tt (3.5 to 4.9 mV over the corners) where the
+schematic has none. With each capacitor of the extracted netlist averaged with its mirror image
+(XP with XN, ON with OP) a scratch run gave 0.15 mV, so the cause is the wiring: a pair's two
+Metal2 tracks lie at different heights of a channel and see different neighbours, CK above all
+(CK to XP 3.8 fF, to XN 3.5 fF). Averaging XP and XN alone leaves 2.1 mV, ON and OP alone
+1.6 mV. Swapping a pair's tracks where the crossed rows swap sides already brought XP and XN
+within 0.2 fF of each other. Next: a pair's nets on the same track height, each in its own
+half, crossing on another metal. The loop shapes the offset like the dither, and it is about
+one sigma of the input pair's mismatch.
+
+## Layout
+
+### Mirrored devices were not mirror images
+The first MOSFET primitive placed each inner contact column 0.18 µm after the gate before it
+and 0.11 µm before the gate after it, so a mirrored device was not the mirror image of its
+partner, and DRC and LVS passed all the same. Found by comparing each layer with its mirror
+image. Fix: every contact column sits 0.11 µm from its gates (Cnt.f), and a finger is now
+0.38 µm plus L long.
+
 ## Phase generator
 
 ### Gaps from kit delay cells
