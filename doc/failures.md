@@ -107,7 +107,10 @@ Metal2 tracks lie at different heights of a channel and see different neighbours
 1.6 mV. Swapping a pair's tracks where the crossed rows swap sides already brought XP and XN
 within 0.2 fF of each other. Next: a pair's nets on the same track height, each in its own
 half, crossing on another metal. The loop shapes the offset like the dither, and it is about
-one sigma of the input pair's mismatch.
+one sigma of the input pair's mismatch. A second attempt gave a pair one shared height
+wherever each net kept to its own half of the cell: CK then coupled equally to XP and XN
+(3.22 and 3.21 fF), but ON and OP drifted apart (6.3 and 4.9 fF, Q to ON 1.8 fF) and the
+offset rose to 13.0 mV at tt (extracted, scratch run), so we kept the nested tracks.
 
 ## Layout
 
