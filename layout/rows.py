@@ -8,8 +8,8 @@ wires have the same length.
 Below each row lies a gate channel and above it a source-drain channel. Each channel holds one
 Metal2 track for every net that a terminal of the row brings into it; a terminal reaches its
 track with a Metal1 line and one Via1. A net with tracks in more than one channel, or a port,
-gets a Metal3 spine outside the rows, with a Via2 on each of its tracks: a net and its
-partner on opposite sides at the same distance, a net that is its own partner on both sides.
+gets a Metal3 spine near the mean of its wires, with a Via2 on each of its tracks: a net and
+its partner at mirrored places, a net that is its own partner on both sides.
 """
 
 from dataclasses import dataclass, field

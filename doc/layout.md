@@ -93,7 +93,9 @@ The comparator bench on the extracted comparator (`signoff sim signoff/vouch_not
 
 The offset is systematic and comes from the wiring (doc/failures.md); the loop shapes it like
 the dither. The dither pair was sized on the extracted netlist; at ss_cold it is worth 42% more
-than at tt.
+than at tt. The schematic alone, with no wiring (`signoff sim signoff/vouch_notch.toml comp
+--corner X --schematic`), gives 20.1 mV, 0.01 mV and 611 ps at tt and 33.4 mV, 0.00 mV and
+1206 ps at ss_cold.
 
 We checked cap_cmim, rhigh and a via stack up to Metal5 once through the same DRC and LVS in
 a cell that is not kept: 0 errors and a match.
