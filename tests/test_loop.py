@@ -127,11 +127,12 @@ def test_ideal_sndr_at_fs_over_8(phase, least):
 
 
 # SWING
-@pytest.mark.parametrize("code, volts", [(0, 0.28), (32, 0.35), (55, 0.51)])
-def test_peak_swing(code, volts):
+# The plan's peaks are with FS/8 dither; FS/4 adds about 0.03 V at code 0 and 0.05 V at code 55
+@pytest.mark.parametrize("code, amplitude, volts", [(0, 1 / 8, 0.28), (32, 1 / 8, 0.35), (55, 1 / 8, 0.51), (0, 1 / 4, 0.31), (32, 1 / 4, 0.38), (55, 1 / 4, 0.56)])
+def test_peak_swing(code, amplitude, volts):
     count = 2**16
     frequency = loop.design_frequency(code)
-    run = loop.run(loop.tone_input(count, 0.5, frequency), code, loop.lfsr_dither(count))
+    run = loop.run(loop.tone_input(count, 0.5, frequency), code, loop.lfsr_dither(count, amplitude))
     assert loop.peak_swing(run) == pytest.approx(volts, abs=0.015)
 
 
@@ -150,6 +151,6 @@ def test_clip_limits_the_swing():
 
 def test_lfsr_is_balanced_and_fixed():
     dither = loop.lfsr_dither(32767)
-    assert set(np.unique(dither)) == {-1 / 8, 1 / 8}
-    assert dither.sum() == pytest.approx(1 / 8)  # 2^14 ones against 2^14 - 1 zeros
+    assert set(np.unique(dither)) == {-loop.DITHER, loop.DITHER}
+    assert dither.sum() == pytest.approx(loop.DITHER)  # 2^14 ones against 2^14 - 1 zeros
     assert np.array_equal(dither, loop.lfsr_dither(32767))

@@ -14,7 +14,7 @@ C_D = 8
 C_BETA_FIXED = 26
 K = C_IN / C_F
 CODE_MAX = 55  # 56..63 give beta >= 2, the logic clamps them to 55
-DITHER = 1 / 8  # FS/8 at the input, k*FS/8 = 14.6 mV at the comparator
+DITHER = 1 / 4  # FS/4 at the input, k*FS/4 = 29 mV at the comparator
 
 LoopRun = namedtuple("LoopRun", "bits state residue")
 
@@ -60,7 +60,7 @@ def run(x, code, dither=None, k=K, clip=None, lead="A"):
     x is in FS units (0.5 is a -6 dBFS peak). state (active slot) and residue
     (correction slot) are the integrator output in units of k*FS, so that volts()
     gives volts differential. dither is added at the comparator in the same units,
-    where k*FS/8 volts, the dither pair's FS/8 referred to the input, is 1/8: an
+    where k*FS/4 volts, the dither pair's FS/4 referred to the input, is 1/4: an
     array with one value a slot, or a scalar offset. clip limits the OTA output in
     both slots, in volts differential. lead="B" pairs the pol the wrong way round.
     """

@@ -78,6 +78,10 @@ The ideal loop model (`vouch_notch/loop.py`, pytest) reproduces the plan's swing
 -6 dBFS tone at exactly fs/8 and ±FS/8 dither, an SNDR from 70.7 dB to 84.1 dB depending on the
 tone's phase (16 phases, 3 dither seeds, 2^18 samples, no thermal noise). The demodulation
 reads the amplitude of 512 bits with 0.010 dB standard deviation (200 records, ideal model).
+Over tone offsets of 0 to 250 Hz from fs/8 (4 phases, 2 LFSR seeds, 2^18 samples, no thermal
+noise, code 32) the ideal model's worst SNDR is 68.2 dB with ±FS/8 dither and 72.8 dB with
+±FS/4 (`python3 sizing/dither_level.py`, 2026-12-21), so the comparator's dither pair now
+gives ±FS/4, whose peak swing at code 55 is 0.56 V differential.
 
 Every row that is not met, and every part not built yet, is listed with its reason in
 `signoff/pending`.
