@@ -49,14 +49,14 @@ VPN OXN OAN dc 0 ac 0
 IPP 0 OXP dc 0 ac 0
 IPN 0 OXN dc 0 ac 0
 XBA XAP XAN OAP OAN TAP TAN DAP DAN IAP1 IAN1 IAP2 IAN2 BDAP BDAN BBAP BBAN
-+ C0 C1 C2 C3 C4 C5 VDDD 0 vn_capbank
++ C0 C1 C2 C3 C4 C5 VREFP VDDD 0 vn_capbank
 XSA XAP XAN OAP OAN TAP TAN DAP DAN IAP1 IAN1 IAP2 IAN2 BDAP BDAN BBAP BBAN INP INN OBP OBN
 + VREFP VREFN VCM PH1 PH1E PH2 PH2E HI HI LO LO LO LO DPA DNA DOUTA VDDD 0 vn_sc
 
 * PATH B, LIVE
 XOB VDDA 0 XBN XBP OBP OBN VCM IBIAS PH2 PH1 0 vn_ota
 XBB XBP XBN OBP OBN TBP TBN DBP DBN IBP1 IBN1 IBP2 IBN2 BDBP BDBN BBBP BBBN
-+ C0 C1 C2 C3 C4 C5 VDDD 0 vn_capbank
++ C0 C1 C2 C3 C4 C5 VREFP VDDD 0 vn_capbank
 XSB XBP XBN OBP OBN TBP TBN DBP DBN IBP1 IBN1 IBP2 IBN2 BDBP BDBN BBBP BBBN INP INN OAN OAP
 + VREFP VREFN VCM PH2 PH2E PH1 PH1E HI LO LO LO LO LO DPB DNB DOUTB VDDD 0 vn_sc
 

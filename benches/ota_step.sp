@@ -41,14 +41,14 @@ VHI HI 0 {vddd}
 * PATH A (OTH straight)
 XOA VDDA 0 XAN XAP OAP OAN VCM IBIAS PH1 PH2 RST vn_ota
 XBA XAP XAN OAP OAN TAP TAN DAP DAN IAP1 IAN1 IAP2 IAN2 BDAP BDAN BBAP BBAN
-+ HI HI HI LO HI HI VDDD 0 vn_capbank
++ HI HI HI LO HI HI VREFP VDDD 0 vn_capbank
 XSA XAP XAN OAP OAN TAP TAN DAP DAN IAP1 IAN1 IAP2 IAN2 BDAP BDAN BBAP BBAN INP INN OBP OBN
 + VREFP VREFN VCM PH1 PH1E PH2 PH2E HI HI LO LO LO RST DPA DNA DOUTA VDDD 0 vn_sc
 
 * PATH B (OTH crossed)
 XOB VDDA 0 XBN XBP OBP OBN VCM IBIAS PH2 PH1 RST vn_ota
 XBB XBP XBN OBP OBN TBP TBN DBP DBN IBP1 IBN1 IBP2 IBN2 BDBP BDBN BBBP BBBN
-+ HI HI HI LO HI HI VDDD 0 vn_capbank
++ HI HI HI LO HI HI VREFP VDDD 0 vn_capbank
 XSB XBP XBN OBP OBN TBP TBN DBP DBN IBP1 IBN1 IBP2 IBN2 BDBP BDBN BBBP BBBN INP INN OAN OAP
 + VREFP VREFN VCM PH2 PH2E PH1 PH1E HI LO LO LO LO RST DPB DNB DOUTB VDDD 0 vn_sc
 

@@ -33,13 +33,12 @@ X2 T B VSS vn_cu16
 .ends vn_cu32
 
 * CODE SWITCH
-* Bottom plate of one beta bit to BB (bit set) or VSS (bit clear). A clear bit's
-* charge never moves, so any fixed level serves, and VSS takes one full-drive NMOS
-* W scales with the bit so every bit settles with the same RC
-.subckt vn_codesw B BB CODE CODEB VDDD VSS wn=0.2u wp=0.4u
-XMnb B CODE BB VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
-XMpb B CODEB BB VDDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
-XMnv B CODEB VSS VSS sg13_lv_nmos w={wn/2} l=0.13u ad={wn*0.17u} as={wn*0.17u} pd={wn+0.68u} ps={wn+0.68u}   $ holds a DC level only
+* A set bit joins its top plate to XT, a clear bit holds it at VREFP. Every bottom
+* plate stays on BB. The tops sit near VREFP, where one PMOS conducts well at every
+* corner; at mid-supply a transmission gate is tens of kilohms at ss_cold
+.subckt vn_codesw T XT VREFP CODE CODEB VDDD w=0.3u
+XMs T CODEB XT VDDD sg13_lv_pmos w={w} l=0.13u ad={w*0.34u} as={w*0.34u} pd={2*w+0.68u} ps={2*w+0.68u}
+XMd T CODE VREFP VDDD sg13_lv_pmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u   $ holds a DC level only
 .ends vn_codesw
 
 * CODE INVERTER
@@ -51,7 +50,7 @@ XMp CODEB CODE VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=
 
 * ONE PATH'S ARRAY
 .subckt vn_capbank XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDDD VSS
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VREFP VDDD VSS
 
 * integrator C_F = 41u
 XF32P XP OUTP VSS vn_cu32
@@ -82,18 +81,18 @@ XB8N XTN BBN VSS vn_cu8
 XB2N XTN BBN VSS vn_cu2
 
 * beta code bits 1u to 32u
-XC0P XTP B0P VSS vn_cu
-XC1P XTP B1P VSS vn_cu2
-XC2P XTP B2P VSS vn_cu4
-XC3P XTP B3P VSS vn_cu8
-XC4P XTP B4P VSS vn_cu16
-XC5P XTP B5P VSS vn_cu32
-XC0N XTN B0N VSS vn_cu
-XC1N XTN B1N VSS vn_cu2
-XC2N XTN B2N VSS vn_cu4
-XC3N XTN B3N VSS vn_cu8
-XC4N XTN B4N VSS vn_cu16
-XC5N XTN B5N VSS vn_cu32
+XC0P T0P BBP VSS vn_cu
+XC1P T1P BBP VSS vn_cu2
+XC2P T2P BBP VSS vn_cu4
+XC3P T3P BBP VSS vn_cu8
+XC4P T4P BBP VSS vn_cu16
+XC5P T5P BBP VSS vn_cu32
+XC0N T0N BBN VSS vn_cu
+XC1N T1N BBN VSS vn_cu2
+XC2N T2N BBN VSS vn_cu4
+XC3N T3N BBN VSS vn_cu8
+XC4N T4N BBN VSS vn_cu16
+XC5N T5N BBN VSS vn_cu32
 
 * code inverters
 XV0 CODE0 CODEB0 VDDD VSS vn_codeinv
@@ -103,19 +102,19 @@ XV3 CODE3 CODEB3 VDDD VSS vn_codeinv
 XV4 CODE4 CODEB4 VDDD VSS vn_codeinv
 XV5 CODE5 CODEB5 VDDD VSS vn_codeinv
 
-* code switches, 0.2/0.4 um per unit of the bit
-XS0P B0P BBP CODE0 CODEB0 VDDD VSS vn_codesw wn=0.2u wp=0.4u
-XS1P B1P BBP CODE1 CODEB1 VDDD VSS vn_codesw wn=0.4u wp=0.8u
-XS2P B2P BBP CODE2 CODEB2 VDDD VSS vn_codesw wn=0.8u wp=1.6u
-XS3P B3P BBP CODE3 CODEB3 VDDD VSS vn_codesw wn=1.6u wp=3.2u
-XS4P B4P BBP CODE4 CODEB4 VDDD VSS vn_codesw wn=3.2u wp=6.4u
-XS5P B5P BBP CODE5 CODEB5 VDDD VSS vn_codesw wn=6.4u wp=12.8u
-XS0N B0N BBN CODE0 CODEB0 VDDD VSS vn_codesw wn=0.2u wp=0.4u
-XS1N B1N BBN CODE1 CODEB1 VDDD VSS vn_codesw wn=0.4u wp=0.8u
-XS2N B2N BBN CODE2 CODEB2 VDDD VSS vn_codesw wn=0.8u wp=1.6u
-XS3N B3N BBN CODE3 CODEB3 VDDD VSS vn_codesw wn=1.6u wp=3.2u
-XS4N B4N BBN CODE4 CODEB4 VDDD VSS vn_codesw wn=3.2u wp=6.4u
-XS5N B5N BBN CODE5 CODEB5 VDDD VSS vn_codesw wn=6.4u wp=12.8u
+* code switches, 0.15 um of PMOS per unit, 1 kohm and 1.6 ns on 32u at ss_cold
+XS0P T0P XTP VREFP CODE0 CODEB0 VDDD vn_codesw w=0.3u
+XS1P T1P XTP VREFP CODE1 CODEB1 VDDD vn_codesw w=0.3u
+XS2P T2P XTP VREFP CODE2 CODEB2 VDDD vn_codesw w=0.6u
+XS3P T3P XTP VREFP CODE3 CODEB3 VDDD vn_codesw w=1.2u
+XS4P T4P XTP VREFP CODE4 CODEB4 VDDD vn_codesw w=2.4u
+XS5P T5P XTP VREFP CODE5 CODEB5 VDDD vn_codesw w=4.8u
+XS0N T0N XTN VREFP CODE0 CODEB0 VDDD vn_codesw w=0.3u
+XS1N T1N XTN VREFP CODE1 CODEB1 VDDD vn_codesw w=0.3u
+XS2N T2N XTN VREFP CODE2 CODEB2 VDDD vn_codesw w=0.6u
+XS3N T3N XTN VREFP CODE3 CODEB3 VDDD vn_codesw w=1.2u
+XS4N T4N XTN VREFP CODE4 CODEB4 VDDD vn_codesw w=2.4u
+XS5N T5N XTN VREFP CODE5 CODEB5 VDDD vn_codesw w=4.8u
 
 * wiring inside the array, estimates
 XwXP XP VSS cparasitic c=15f

@@ -10,7 +10,7 @@ Xcmfb VDDA VSS OUTP OUTN VCM PHA PHC RST CMFB VBREF vn_ota_cmfb
 * INPUT PAIR AND TAIL
 XM1 FOLDN INP TAIL VSS sg13_lv_nmos w=98u l=0.5u ng=10 ad=18.6p as=21.6p pd=102u ps=122u  $ size_ota.py: gm 1.3 mS at ss_hot, gm/ID 20
 XM2 FOLDP INN TAIL VSS sg13_lv_nmos w=98u l=0.5u ng=10 ad=18.6p as=21.6p pd=102u ps=122u
-XM0 TAIL IBIAS VSS VSS sg13_lv_nmos w=80.8u l=1u ng=8 ad=15.4p as=18.4p pd=83.8u ps=105u  $ 130 uA; ratio trimmed in simulation, the diode sits at a higher VDS
+XM0 TAIL IBIAS VSS VSS sg13_lv_nmos w=74u l=1u ng=8 ad=14.1p as=16.8p pd=76.8u ps=96.1u  $ 130 uA at the 0.85 V input common mode; trimmed in simulation, the diode sits at a higher VDS
 
 * FOLDED CASCODE
 XM3 FOLDP PB VDDA VDDA sg13_lv_pmos w=118.8u l=0.5u ng=12 ad=22.6p as=25.5p pd=123u ps=144u  $ size_ota.py: 95 uA at 0.2 V VSD
@@ -60,7 +60,7 @@ XN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4.2u l=1u ng=1 ad=1.43p as=1.43p pd=9.08u
 XP1 R1 PB VDDA VDDA sg13_lv_pmos w=6.25u l=0.5u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u  $ top / 19
 XP2 PB PBC R1 VDDA sg13_lv_pmos w=9.1u l=0.25u ng=1 ad=3.09p as=3.09p pd=18.9u ps=18.9u  $ PMOS cascode / 6
 XN1 PB IBIAS VSS VSS sg13_lv_nmos w=3.6u l=1u ng=1 ad=1.22p as=1.22p pd=7.88u ps=7.88u
-XR4 VDDA VREFP VSS rhigh w=0.5u l=10.5u  $ 40 kOhm, 0.2 V at 5 uA
+XR4 VDDA VREFP VSS rhigh w=0.5u l=7.7u  $ 29 kOhm: 0.2 V below VDDA at tt, 0.23 V at ss_cold, room for the cascode on top
 XP3 PBC PBC VREFP VDDA sg13_lv_pmos w=9.1u l=0.25u ng=1 ad=3.09p as=3.09p pd=18.9u ps=18.9u
 XN2 PBC IBIAS VSS VSS sg13_lv_nmos w=3.6u l=1u ng=1 ad=1.22p as=1.22p pd=7.88u ps=7.88u
 * boost reference

@@ -5,7 +5,7 @@
 Xota VDDA VSS XN XP OUTP OUTN VCM IBIAS PHA PHC RST vn_ota
 Xcomp VDDD VSS OUTP OUTN DP DN CK YS YSB vn_comp
 Xbank XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDDD VSS vn_capbank
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VREFP VDDD VSS vn_capbank
 Xsw XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN INP INN OTHP OTHN
 + VREFP VREFN VCM PHA PHAE PHC PHCE POL YS DITH TEST CHOP RST DP DN DOUT VDDD VSS vn_sc
 

@@ -5,6 +5,19 @@ XMn A EN B VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+
 XMp A ENB B VDDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
 .ends vn_tg
 
+* TRANSMISSION GATE, PMOS WELL ON ONE SIDE
+* At mid-supply the PMOS with its well at VDDD carries a 0.5 V body bias and is five times
+* weaker than one whose well sits on the quiet side W of the switch
+.subckt vn_tgw A B EN ENB W VSS wn=1u wp=2u
+XMn A EN B VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
+XMp A ENB B W sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0.68u} ps={2*wp+0.68u}
+.ends vn_tgw
+
+* PMOS SWITCH
+.subckt vn_psw A B ENB VDDD w=1u
+XMp A ENB B VDDD sg13_lv_pmos w={w} l=0.13u ad={w*0.34u} as={w*0.34u} pd={2*w+0.68u} ps={2*w+0.68u}
+.ends vn_psw
+
 * INVERTER
 .subckt vn_sc_inv Y A VDDD VSS wn=0.5u wp=1u
 XMn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
@@ -32,35 +45,36 @@ XiH CHOPB CHOP VDDD VSS vn_sc_inv wn=0.5u wp=1u   $ static
 XiR RSTB RST VDDD VSS vn_sc_inv wn=0.5u wp=1u     $ two 1u p gates
 
 * TOP PLATES
-* XT carries C_in and the whole beta array (97u, 5 pF): 100 ohm keeps its RC near 0.5 ns
-XtTXP XTP XP PHAE AEB VDDD VSS vn_tg wn=6u wp=12u     $ as before
-XtTXN XTN XN PHAE AEB VDDD VSS vn_tg wn=6u wp=12u
-XtTVP XTP VCM PHCE CEB VDDD VSS vn_tg wn=6u wp=12u
-XtTVN XTN VCM PHCE CEB VDDD VSS vn_tg wn=6u wp=12u
+* Top plates rest at VREFP, 0.3 V above mid-supply, where one PMOS conducts at every
+* corner. XT carries C_in and the whole beta array (97u, 5 pF)
+XpTXP XTP XP AEB VDDD vn_psw w=24u        $ 175 ohm at ss_cold, 0.9 ns on 5 pF
+XpTXN XTN XN AEB VDDD vn_psw w=24u
+XpTVP XTP VREFP CEB VDDD vn_psw w=24u
+XpTVN XTN VREFP CEB VDDD vn_psw w=24u
 * C_D is 8u: a small gate keeps charge injection on X low
-XtDXP XDP XP PHCE CEB VDDD VSS vn_tg wn=1u wp=2u      $ as before
-XtDXN XDN XN PHCE CEB VDDD VSS vn_tg wn=1u wp=2u
-XtDVP XDP VCM PHAE AEB VDDD VSS vn_tg wn=1u wp=2u
-XtDVN XDN VCM PHAE AEB VDDD VSS vn_tg wn=1u wp=2u
+XpDXP XDP XP CEB VDDD vn_psw w=4u          $ 1 kohm at ss_cold, 0.4 ns on 0.4 pF
+XpDXN XDN XN CEB VDDD vn_psw w=4u
+XpDVP XDP VREFP AEB VDDD vn_psw w=4u
+XpDVN XDN VREFP AEB VDDD vn_psw w=4u
 
 * INPUT BOTTOM PLATES
 * Pin, TEST select, PHC sampler, POL chopper, BI1; BI2 hangs on BI1 outside TEST.
 * Four 4u/8u gates in series match the old single 1u/2u gate per capacitor.
 * The chopper sits behind the sampler: when POL flips, both its sides rest at VCM and
 * the pins, which the other path may still be sampling, see no charge
-XtMP UP INP TESTB TEST VDDD VSS vn_tg wn=4u wp=8u   $ TEST select, static
-XtMN UN INN TESTB TEST VDDD VSS vn_tg wn=4u wp=8u
-XtSP VP UP PHC CB VDDD VSS vn_tg wn=4u wp=8u        $ sampler, 0.4 pF
-XtSN VN UN PHC CB VDDD VSS vn_tg wn=4u wp=8u
-XtCSP BI1P VP POL POLB VDDD VSS vn_tg wn=4u wp=8u   $ chopper, straight when POL = 1
-XtCSN BI1N VN POL POLB VDDD VSS vn_tg wn=4u wp=8u
-XtCXP BI1P VN POLB POL VDDD VSS vn_tg wn=4u wp=8u
-XtCXN BI1N VP POLB POL VDDD VSS vn_tg wn=4u wp=8u
-XtJP BI2P BI1P TESTB TEST VDDD VSS vn_tg wn=4u wp=8u $ BI2 joins BI1 outside TEST
-XtJN BI2N BI1N TESTB TEST VDDD VSS vn_tg wn=4u wp=8u
+XtMP UP INP TESTB TEST INP VSS vn_tgw wn=4u wp=8u   $ TEST select, static
+XtMN UN INN TESTB TEST INN VSS vn_tgw wn=4u wp=8u
+XtSP VP UP PHC CB UP VSS vn_tgw wn=4u wp=8u        $ sampler, 0.4 pF
+XtSN VN UN PHC CB UN VSS vn_tgw wn=4u wp=8u
+XtCSP BI1P VP POL POLB VP VSS vn_tgw wn=4u wp=8u   $ chopper, straight when POL = 1
+XtCSN BI1N VN POL POLB VN VSS vn_tgw wn=4u wp=8u
+XtCXP BI1P VN POLB POL VN VSS vn_tgw wn=4u wp=8u
+XtCXN BI1N VP POLB POL VP VSS vn_tgw wn=4u wp=8u
+XtJP BI2P BI1P TESTB TEST BI1P VSS vn_tgw wn=4u wp=8u $ BI2 joins BI1 outside TEST
+XtJN BI2N BI1N TESTB TEST BI1N VSS vn_tgw wn=4u wp=8u
 * PHA reset of both, BI2 through the join outside TEST
-XtI1VP BI1P VCM PHA AB VDDD VSS vn_tg wn=2u wp=4u   $ 0.4 pF, with the join under the old 1u/2u
-XtI1VN BI1N VCM PHA AB VDDD VSS vn_tg wn=2u wp=4u
+XtI1VP BI1P VCM PHA AB VCM VSS vn_tgw wn=2u wp=4u   $ 0.4 pF, with the join under the old 1u/2u
+XtI1VN BI1N VCM PHA AB VCM VSS vn_tgw wn=2u wp=4u
 
 * SELF-TEST
 * In TEST the pins are cut off and the sampler takes the reference chopped by CHOP, so
@@ -81,10 +95,10 @@ XMWCN VCM PHC WN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.6
 
 * BETA BOTTOM PLATE
 * Up to 89u (4.5 pF) in series with the code switches: 100 ohm each side
-XtBOP BBP OTHP PHA AB VDDD VSS vn_tg wn=6u wp=12u     $ as before
-XtBON BBN OTHN PHA AB VDDD VSS vn_tg wn=6u wp=12u
-XtBVP BBP VCM PHC CB VDDD VSS vn_tg wn=6u wp=12u
-XtBVN BBN VCM PHC CB VDDD VSS vn_tg wn=6u wp=12u
+XtBOP BBP OTHP PHA AB OTHP VSS vn_tgw wn=12u wp=36u     $ as before
+XtBON BBN OTHN PHA AB OTHN VSS vn_tgw wn=12u wp=36u
+XtBVP BBP VCM PHC CB VCM VSS vn_tgw wn=6u wp=24u
+XtBVN BBN VCM PHC CB VCM VSS vn_tgw wn=6u wp=24u
 
 * REFERENCE DAC
 * One PHC device per reference, then YS steers it to one side. When YS changes, PHC is
@@ -96,13 +110,17 @@ XMDPN BDN YS CP VDDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.6
 XMDCN CN PHC VREFN VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u     $ VREFN on PHC
 XMDNN BDN YS CN VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u      $ to n when YS = 1
 XMDNP BDP YSB CN VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u     $ to p when YS = 0
-XtDVP2 BDP VCM PHA AB VDDD VSS vn_tg wn=1u wp=2u      $ C_D bottom reset, as before
-XtDVN2 BDN VCM PHA AB VDDD VSS vn_tg wn=1u wp=2u
+XtDVP2 BDP VCM PHA AB VCM VSS vn_tgw wn=1u wp=2u      $ C_D bottom reset, as before
+XtDVN2 BDN VCM PHA AB VCM VSS vn_tgw wn=1u wp=2u
 
 * INTEGRATOR RESET
-* Minimum gate: its off leakage across C_F would make the integrator lossy
-XtRP XP OUTP RST RSTB VDDD VSS vn_tg wn=0.5u wp=1u    $ as before
-XtRN XN OUTN RST RSTB VDDD VSS vn_tg wn=0.5u wp=1u
+* X goes to VREFP and OUT to VCM, so C_F leaves reset empty, both common modes at their
+* operating levels and the CMFB sense capacitors charged as in operation. Off, the X
+* switch sees no voltage across it, so it does not leak across C_F
+XpRP XP VREFP RSTB VDDD vn_psw w=1u
+XpRN XN VREFP RSTB VDDD vn_psw w=1u
+XtRP OUTP VCM RST RSTB VCM VSS vn_tgw wn=2u wp=16u      $ 2.6 kohm at ss_cold against the OTA's CM imbalance, up to 13 uA
+XtRN OUTN VCM RST RSTB VCM VSS vn_tgw wn=2u wp=16u
 
 * DITHER SELECT
 * Static levels: PMOS passes VREFP, NMOS passes VREFN, each side from its own select.
