@@ -34,8 +34,37 @@ The first cut had 970 MOSFETs after expansion, 288 in the phase generator (six k
 and 174 a path in vn_sc, of which 102 were decoding gates from kit cells. With the bench setting
 above a corner took 62 minutes at tt on one thread, against 40. Fix: vn_sc has no decoding
 (each static select in series with one switch on a plain phase), 100 MOSFETs a path, and the
-phase generator is built from latches of our own, 96 MOSFETs; the whole circuit has 630.
-RESULT_LEAN
+phase generator is built from latches of our own, 96 MOSFETs; the whole circuit has 596. With
+the bench setting of the next two entries, `signoff run signoff/vouch_notch.toml --only spec`
+(2026-12-21, schematic, four corners side by side with other work on the 8 cores) ran 544
+clocks at tt in 3427 s, ss_hot in 3384 s and ss_cold in 3537 s: 56 to 59 minutes, still over
+40 (open: `tran_minutes` in `signoff/pending`).
+
+### Breakpoints one rounding error from the clock edge
+With CLK as a repeating pulse, the run stopped with "timestep too small" exactly at the start
+of an edge (3.885 µs and 4.51 µs, at every corner and with gear as well as trapezoidal
+integration). Cause: the pulse source places some of its breakpoints a rounding error away
+from its own corners, so the step controller meets an edge that is not where it stopped.
+Fix: the tran bench writes CLK as a PWL source with every corner in whole picoseconds.
+
+### Stalls at the comparator decision and the early-phase rise
+After the clock fix, runs stopped 2 to 10 µs in, 0.1 to 3 ns after a CLK rise, with steps of
+100 to 250 ps where the comparator decides or the early phase rises. Fix: a charge tolerance
+of 1e-15 (ten times below the default) keeps the steps short where small digital nodes switch.
+Three 16 µs runs at tt, ss_cold and ff_cold then ran without a stall, and the whole run finished
+at tt, ss_hot and ss_cold; it costs about a third more Newton iterations. It is not a cure: in
+the same `signoff run` the ff_cold run stopped at 47.01 µs, 2.9 ns after a CLK rise (open).
+
+### OTA outputs at the rail through reset
+With the phases standing still in reset, the SC common-mode loop cannot act and its control
+node only holds charge; the operating point left it near 0 V, the OTA outputs at the rail, and
+the first slots after reset stalled. Fix: in reset an NMOS joins the CMFB node to the replica
+level VBREF.
+
+### Dither gates kicked by the comparator tail
+The dither pair's gates were driven by selects that read the other side's level; when CK rose
+the comparator tail kicked the bare gate node by 80 mV. Fix: each gate has its own static
+select from VREFP or VREFN and a 51 fF unit capacitor, which leaves about 10 mV.
 
 ## OTA
 
@@ -84,6 +113,42 @@ the sinks lossier. At ±0.6 V differential and 1.08 V it falls to 55-59 dB at th
 A NAND SR latch on the StrongARM outputs loaded them by the stored state, which moved the
 threshold about 5 mV toward the last decision. Fix: small inverters into a NOR latch, so both
 outputs see a fixed load; the hysteresis is now below the 0.5 mV ramp step at tt.
+
+### Dither 40% larger with the drawn wiring
+For ±FS/4 the dither pair was widened from 0.48 to 1.0 µm, which gave 29.3 mV at tt on the
+schematic with its estimated wire loads (comp bench). On the extracted comparator the same pair
+gave 40.7 mV: XP and XN carry 11 fF of wiring instead of the estimated 1 fF, and the trip shift
+grows with it. Fix: the pair is sized on the extracted netlist, 0.7 µm, 28.9 mV at tt. The
+level still moves over the corners, 27.4 mV at ss_hot to 41.3 mV at ss_cold (extracted).
+
+### Decision time doubled by the first drawing
+The first drawing put every Metal3 spine outside the rows (1021 µm²): XP and XN carried 13 to
+15 fF and the decision at 1 mV overdrive took 1.33 ns at tt and 2.18 ns at ss_hot
+(extracted), against 0.66 and 1.10 ns on the schematic. Fix: spines stand near the mean of
+their nets' wires (566 µm²): 1.01 ns at tt, 1.59 ns at ss_hot, 1.84 ns at ss_cold.
+
+### Systematic offset from the drawn wiring (open)
+The extracted comparator has a 4.2 mV offset at tt (3.5 to 4.9 mV over the corners) where the
+schematic has none. With each capacitor of the extracted netlist averaged with its mirror image
+(XP with XN, ON with OP) a scratch run gave 0.15 mV, so the cause is the wiring: a pair's two
+Metal2 tracks lie at different heights of a channel and see different neighbours, CK above all
+(CK to XP 3.8 fF, to XN 3.5 fF). Averaging XP and XN alone leaves 2.1 mV, ON and OP alone
+1.6 mV. Swapping a pair's tracks where the crossed rows swap sides already brought XP and XN
+within 0.2 fF of each other. Next: a pair's nets on the same track height, each in its own
+half, crossing on another metal. The loop shapes the offset like the dither, and it is about
+one sigma of the input pair's mismatch. A second attempt gave a pair one shared height
+wherever each net kept to its own half of the cell: CK then coupled equally to XP and XN
+(3.22 and 3.21 fF), but ON and OP drifted apart (6.3 and 4.9 fF, Q to ON 1.8 fF) and the
+offset rose to 13.0 mV at tt (extracted, scratch run), so we kept the nested tracks.
+
+## Layout
+
+### Mirrored devices were not mirror images
+The first MOSFET primitive placed each inner contact column 0.18 µm after the gate before it
+and 0.11 µm before the gate after it, so a mirrored device was not the mirror image of its
+partner, and DRC and LVS passed all the same. Found by comparing each layer with its mirror
+image. Fix: every contact column sits 0.11 µm from its gates (Cnt.f), and a finger is now
+0.38 µm plus L long.
 
 ## Phase generator
 
