@@ -26,14 +26,25 @@ Unit capacitor u is one cap_cmim of 5.77 µm × 5.77 µm (about 51 fF). Per side
 C_F = 41u, C_in = 2u + 6u (k = 8/41), C_D = 8u, C_β = 26u fixed + 1, 2, 4, 8, 16, 32u by
 CODE[5:0]; β(c) = (26 + c)/41.
 
+## Common modes
+
+The bottom plates work around VCM = 0.55 V, the level of the input and of the OTA outputs. The
+top plates (X, XT, XD and the β bit tops) work at VREFP = 0.85 V: the top-plate resets go to
+VREFP, and X, which only the top plates and C_F reach, settles to the same level within a few
+slots. At 0.85 V a single PMOS conducts well at every corner, where a transmission gate at
+mid-supply is about 120 kΩ·µm at ss_cold (15 kΩ·µm at tt). The OTA's NMOS input pair works at
+0.85 V with its tail at about 0.45 to 0.54 V. The bottom-plate switches stay at mid-supply;
+their PMOS devices have their wells on the quiet side of the switch (VCM, the pin, the other
+path's output), which removes about 0.5 V of body bias and makes them five times stronger.
+
 ## Reset
 
-While RST is high the integrators are shorted (X to OUT) and the phases stand still, so the
-switched-capacitor CMFB of each OTA cannot act. Each OTA then holds its CMFB node at the
-replica level VBREF through one NMOS switch, which puts its outputs within about 50 mV of VCM
-(0.50 V at tt, whole-circuit run) instead of at the rail, and the SC loop takes over after
-release. Without the hold the operating point left the CMFB node near 0 V and both outputs at
-the rail through reset.
+While RST is high the phases stand still, so the switched-capacitor CMFB of each OTA cannot act.
+X goes to VREFP and OUT to VCM, so C_F leaves reset empty, both common modes start at their
+operating levels, and each OTA holds its CMFB node at the replica level VBREF through one NMOS
+switch. The CMFB sense capacitors then hold VCM - VBREF, as they do in operation, so the loop
+needs no slots to recover its charge after release. Without the hold the operating point left
+the CMFB node near 0 V and both outputs at the rail through reset.
 
 ## Slots and the counter
 
@@ -89,10 +100,10 @@ even slots. RST is high while the synchronised RSTN is low.
 
 | switch | closed on |
 |---|---|
-| XT to VCM | PHCE (C_in samples, C_β is reset) |
+| XT to VREFP | PHCE (C_in samples, C_β is reset) |
 | XT to X | PHAE |
 | XD to X | PHCE |
-| XD to VCM | PHAE (C_D is reset) |
+| XD to VREFP | PHAE (C_D is reset) |
 | BI1, BI2 to the input | PHC, straight when POL = 1, crossed when POL = 0 |
 | BI1 to VREFP/VREFN (TEST) | PHC, straight when CHOP XOR POL = 1, crossed otherwise |
 | BI2 to VCM (TEST) | PHC |
@@ -102,7 +113,7 @@ even slots. RST is high while the synchronised RSTN is low.
 | BD to VREFP on p, VREFN on n | PHC and YS = 1 |
 | BD to VREFN on p, VREFP on n | PHC and YS = 0 |
 | BD to VCM | PHA |
-| X to OUT (integrator reset) | RST |
+| X to VREFP, OUT to VCM (reset) | RST |
 
 Straight means p to INP (or VREFP, OTHP); crossed means p to INN. The sign of β is set by the
 wiring of OTH in the top cell: path A takes OTHP = OUTP_B (straight, -β), path B takes
@@ -118,8 +129,15 @@ the slot edge, both its sides rest at VCM and the pins, which the other path may
 sampling, see no charge. Outside TEST, BI2 is joined to BI1, also in the gaps, which is harmless
 because the top plates open first. In TEST the sampler takes the reference already swapped by
 CHOP, so the chopper makes CHOP XOR POL, and BI2 holds VCM through NMOS devices alone. The DAC
-has one PHC device per reference, which YS then steers to the p or n side. The n gates of the
-switches take the phase ports; one inverter a phase drives the p gates, about 0.1 ns later.
+has one PHC device per reference, which YS then steers to the p or n side. The top-plate
+switches are single PMOS devices; the bottom-plate ones are transmission gates whose n gates
+take the phase ports, and one inverter a phase drives the p gates, about 0.1 ns later.
+
+The β bits have their bottom plates on BB and their tops on their own nodes. A set bit joins its
+top to XT through a PMOS code switch (0.15 µm a unit, 1 kΩ on 32u at ss_cold); a clear bit's top
+is held at VREFP by a 0.15/10 µm keeper of some megohms, so within a slot it rides on BB and
+loads neither XT nor the other path's output. The code switches are static, so their charge
+never reaches X.
 Each path loads φ and φE with about 45 and 30 fF (tt), so each phase output carries about 90
 and 60 fF of switch gates plus the OTAs' CMFB phase inputs.
 
@@ -129,7 +147,7 @@ and 60 fF of switch gates plus the OTAs' CMFB phase inputs.
 |---|---|
 | vn_ota | VDDA VSS INP INN OUTP OUTN VCM IBIAS PHA PHC RST |
 | vn_comp | VDDD VSS INP INN DP DN CK Q QB |
-| vn_capbank | XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VDDD VSS |
+| vn_capbank | XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VREFP VDDD VSS |
 | vn_sc | XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN INP INN OTHP OTHN VREFP VREFN VCM PHA PHAE PHC PHCE POL YS DITH TEST CHOP RST DP DN DOUT VDDD VSS |
 | vn_phasegen | VDDD VSS CLK RSTN PH1 PH1E PH2 PH2E CKA CKB POLA POLB RST |
 | vn_path | VDDA VDDD VSS INP INN OTHP OTHN OUTP OUTN VREFP VREFN VCM IBIAS PHA PHAE PHC PHCE CK POL DITH TEST CHOP RST CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 DOUT |
