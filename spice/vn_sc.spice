@@ -32,10 +32,10 @@ XMp Y A VDDD VDDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*
 
 * PHASE COMPLEMENTS
 * n gates take the phase ports; one inverter each drives the p gates, about 0.1 ns behind
-XiAE AEB PHAE VDDD VSS vn_sc_inv wn=2u wp=4u      $ 28 um of p gates
-XiCE CEB PHCE VDDD VSS vn_sc_inv wn=2u wp=4u      $ 28 um of p gates
-XiA AB PHA VDDD VSS vn_sc_inv wn=2u wp=4u         $ 32 um of p gates
-XiC CB PHC VDDD VSS vn_sc_inv wn=2u wp=4u         $ 46 um of p gates
+XiAE AEB PHAE VDDD VSS vn_sc_inv wn=2u wp=4u      $ 56 um of p gates
+XiCE CEB PHCE VDDD VSS vn_sc_inv wn=2u wp=4u      $ 56 um of p gates
+XiA AB PHA VDDD VSS vn_sc_inv wn=2u wp=4u         $ 84 um of p gates
+XiC CB PHC VDDD VSS vn_sc_inv wn=2u wp=4u         $ 70 um of p gates
 
 * STATIC COMPLEMENTS
 XiP POLB POL VDDD VSS vn_sc_inv wn=1u wp=2u       $ chopper p gates, ready long before PHC
@@ -59,7 +59,7 @@ XpDVN XDN VREFP AEB VDDD vn_psw w=4u
 
 * INPUT BOTTOM PLATES
 * Pin, TEST select, PHC sampler, POL chopper, BI1; BI2 hangs on BI1 outside TEST.
-* Four 4u/8u gates in series match the old single 1u/2u gate per capacitor.
+* Three 4u/8u gates in series, each about 5 kohm at ss_cold with its well on the pin side.
 * The chopper sits behind the sampler: when POL flips, both its sides rest at VCM and
 * the pins, which the other path may still be sampling, see no charge
 XtMP UP INP TESTB TEST INP VSS vn_tgw wn=4u wp=8u   $ TEST select, static
@@ -73,7 +73,7 @@ XtCXN BI1N VP POLB POL VP VSS vn_tgw wn=4u wp=8u
 XtJP BI2P BI1P TESTB TEST BI1P VSS vn_tgw wn=4u wp=8u $ BI2 joins BI1 outside TEST
 XtJN BI2N BI1N TESTB TEST BI1N VSS vn_tgw wn=4u wp=8u
 * PHA reset of both, BI2 through the join outside TEST
-XtI1VP BI1P VCM PHA AB VCM VSS vn_tgw wn=2u wp=4u   $ 0.4 pF, with the join under the old 1u/2u
+XtI1VP BI1P VCM PHA AB VCM VSS vn_tgw wn=2u wp=4u   $ 0.4 pF, about 10 kohm at ss_cold
 XtI1VN BI1N VCM PHA AB VCM VSS vn_tgw wn=2u wp=4u
 
 * SELF-TEST
@@ -94,10 +94,10 @@ XMWAN VCM PHA WN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.6
 XMWCN VCM PHC WN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * BETA BOTTOM PLATE
-* Up to 89u (4.5 pF) in series with the code switches: 100 ohm each side
-XtBOP BBP OTHP PHA AB OTHP VSS vn_tgw wn=12u wp=36u     $ as before
+* Up to 89u (4.5 pF) behind the code switches. Wells on the other path's output and on VCM
+XtBOP BBP OTHP PHA AB OTHP VSS vn_tgw wn=12u wp=36u     $ 1.2 kohm at ss_cold, 230 ohm at tt
 XtBON BBN OTHN PHA AB OTHN VSS vn_tgw wn=12u wp=36u
-XtBVP BBP VCM PHC CB VCM VSS vn_tgw wn=6u wp=24u
+XtBVP BBP VCM PHC CB VCM VSS vn_tgw wn=6u wp=24u       $ reset, 1.8 kohm at ss_cold
 XtBVN BBN VCM PHC CB VCM VSS vn_tgw wn=6u wp=24u
 
 * REFERENCE DAC
@@ -110,7 +110,7 @@ XMDPN BDN YS CP VDDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.6
 XMDCN CN PHC VREFN VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u     $ VREFN on PHC
 XMDNN BDN YS CN VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u      $ to n when YS = 1
 XMDNP BDP YSB CN VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u     $ to p when YS = 0
-XtDVP2 BDP VCM PHA AB VCM VSS vn_tgw wn=1u wp=2u      $ C_D bottom reset, as before
+XtDVP2 BDP VCM PHA AB VCM VSS vn_tgw wn=1u wp=2u      $ C_D bottom reset, 20 kohm and 8 ns at ss_cold
 XtDVN2 BDN VCM PHA AB VCM VSS vn_tgw wn=1u wp=2u
 
 * INTEGRATOR RESET
