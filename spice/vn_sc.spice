@@ -95,7 +95,7 @@ XMWCN VCM PHC WN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.6
 
 * BETA BOTTOM PLATE
 * Up to 89u (4.5 pF) behind the code switches. Wells on the other path's output and on VCM
-XtBOP BBP OTHP PHA AB OTHP VSS vn_tgw wn=12u wp=36u     $ 1.2 kohm at ss_cold, 230 ohm at tt
+XtBOP BBP OTHP PHA AB OTHP VSS vn_tgw wn=12u wp=36u     $ 1.2 kohm at ss_cold, 320 ohm at tt
 XtBON BBN OTHN PHA AB OTHN VSS vn_tgw wn=12u wp=36u
 XtBVP BBP VCM PHC CB VCM VSS vn_tgw wn=6u wp=24u       $ reset, 1.8 kohm at ss_cold
 XtBVN BBN VCM PHC CB VCM VSS vn_tgw wn=6u wp=24u
