@@ -138,3 +138,77 @@ Second round
      - The spur run keeps f0 + 1 kHz at code 32 and adds tones at fs/4 - f0 and fs/4 + f0 at
        codes 0 and 55; the worst spur is held to -70 dBFS.
      - spur row, not built yet
+
+Third round
+-----------
+
+The first whole circuit was reviewed against its own runs: the schematic at the four corners,
+the block benches and the bench code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - DR-17
+     - serious
+     - The 544-clock run of 970 MOSFETs took 3.1 to 3.5 h a corner and stalled at CLK edges (a
+       NaN from a Newton excursion; the kit's PSP has no voltage limiting).
+     - Lean phase generator (96 MOSFETs) and switch logic, exact clock corners, chgtol 1e-15;
+       560 MOSFETs. Open: 48 to 59 min a corner, and one corner in three runs still stops with
+       "timestep too small" (ff_cold at 47.0 µs before the switch rebuild, ss_cold at 57.9 µs
+       after it).
+     - tran bench at every corner (``tran_seconds``); ``tran_minutes`` and the tone row in
+       ``signoff/pending``
+   * - DR-18
+     - serious
+     - The comparator clock rose 0.05 to 0.09 ns before the early phase opened the top plates, so
+       part of the kickback stayed in the integrator.
+     - CK now rises after the early phase falls: 0.97 ns against 0.47 ns after CLK at tt.
+     - ``benches/startup.sp`` prints ``ck_lag_ns`` and counts a CK less than 0.2 ns behind as an
+       order error (row startup_order)
+   * - DR-19
+     - moderate
+     - ota_step took its final value at the end of the slot, so a tail longer than the slot was
+       invisible.
+     - The bench settles against the value reached with the phase held longer.
+     - ``benches/ota_step.sp``
+   * - DR-20
+     - moderate
+     - A failed measure in ota_ac kept the previous case's value.
+     - Every case prints its own figures, values are cleared before each case, and a failed case
+       voids the run.
+     - ``benches/ota_ac.sp``
+   * - DR-21
+     - serious
+     - The OTA outputs sat at 1.04 V (tt) through reset and needed about 12 slots after it.
+     - In reset the CMFB node holds VBREF, X goes to VREFP and OUT to VCM, so every common mode
+       and the CMFB sense charge start at their operating values.
+     - project row ``cm_recover`` (``benches/cm_recover.sp``)
+   * - DR-22
+     - serious
+     - OTA gain 73.4 dB at ss_hot against the 78 dB of the notch budget, 55 to 59 dB at the edge
+       of the swing at the slow corners.
+     - Open; the gain over the swing that code 55 needs is printed at every corner and goes into
+       the model.
+     - ``benches/ota_gain.sp``; model bench not built yet
+   * - DR-23
+     - serious
+     - Transmission gates at VCM = 0.55 V on 1.08 V: 75 kΩ (1u/2u) and 7.5 kΩ (6u/12u) at
+       ss_cold; the loop fell into a period-8 pattern (-8.34 dBFS).
+     - Top plates and code switches at VREFP on PMOS devices, bottom-plate gates with their PMOS
+       well on the quiet side, wider β switch (``doc/failures.md``, "Switches at mid-supply").
+       This departs from the plan, whose unselected β bits kept their bottom plates at VCM: the
+       bit tops now carry static PMOS switches, whose charge never moves in operation.
+     - tran bench at ss_cold (-6.32 dBFS over the 416 slots before the stop, scratch); rows
+       ota_settle and ota_pm
+   * - DR-24
+     - moderate
+     - With ±FS/8 dither the ideal loop's worst SNDR over tone offsets of 0 to 250 Hz is 68.2 dB.
+     - Dither ±FS/4 (72.8 dB worst, ideal, ``sizing/dither_level.py``); the comparator's dither
+       pair gives about ±29 mV at tt.
+     - ``benches/comp.sp`` (``dither_mv``); sndr row on the model, not built yet

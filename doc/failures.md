@@ -75,8 +75,25 @@ ss_hot and ss_cold while ota_pm falls to 54.9° at ss_cold. With ideal capacitor
 the same OTA has 79° and a clean 49 MHz crossover at ss_hot. Cause: the transmission gates
 work at VCM = 0.55 V on a 1.08 V supply, where neither device has much overdrive; a 6u/12u gate
 measures 1.84 kΩ at ss_hot, about 8 ns with the 4.5 pF array. Four times wider top-plate, β
-and code switches gave 106 ns at ss_hot, still short. Next: bootstrapped or boosted top-plate
-switches, or a lower common mode on the top plates with a PMOS-input OTA.
+and code switches gave 106 ns at ss_hot, still short. The switches were then rebuilt (see
+"Switches at mid-supply" below): ota_step at tt fell to 86.7 ns, while ss_hot (118.9 ns) and
+ss_cold (123 ns) still miss (scratch runs of the bench, 2026-12-21, schematic).
+
+### OTA output common mode through reset
+With the CMFB node held at VBREF in reset, the outputs sat where the current balance put them:
+0.47 to 0.50 V at tt and 0.40 V at ss_cold, and the integrator reset (X to OUT) kept the input
+there too. After release the SC loop needed about ten slots to recover the charge of its sense
+capacitors, which the OTA step bench (reset released one slot before the step) read as a slow,
+wrong step at ss_cold. Fix: in reset X goes to VREFP and OUT to VCM, so the sense capacitors
+hold VCM - VBREF as in operation; the tail was trimmed from 80.8 to 74 µm for the 0.85 V input
+common mode, which leaves the needed CMFB gate within 20 mV of VBREF at every corner (DC runs
+of the OTA core, outputs held at 0.55 V).
+
+### Output swing at ss_cold (open)
+At ss_cold the fold node sat 0.31 V below VDDA, because the rhigh reference grows at the slow,
+cold corner, so the PMOS cascode left the outputs only about 0.67 V at the top. Fix, first
+step: the reference resistor from 40 to 29 kΩ (0.2 V at tt, 0.23 V at ss_cold). The swing over
+the whole range that code 55 needs at the slow corners is still to be shown.
 
 ### Gain-boost amplifiers with low gain
 Short-L inputs in strong inversion gave a boost gain near 12 and 71.7 dB at ss_hot. Fix: L =
@@ -208,6 +225,28 @@ a stall (scratch runs at tt, ss_hot, ss_cold and ff_cold). Ideal resistors in pl
 delays also removed the stalls, so the NaN may start in the kit's resistor model.
 
 ## Switches
+
+### Switches at mid-supply
+On 1.08 V at ss_cold the threshold voltages of the two devices add up to more than the supply,
+so a transmission gate at 0.55 V is nearly off: 120 kΩ·µm (15 kΩ·µm at tt), where an NMOS at
+0.25 V is 2.3 kΩ·µm and a PMOS at 0.85 V 4.8 kΩ·µm (operating-point runs, 1 mV across the
+switch). The whole circuit fell into a period-8 pattern at ss_cold (-8.34 dBFS). Fix: the top
+plates work at VREFP, where one PMOS does the job (24 µm, 175 Ω at ss_cold, on the 5 pF
+array); the code switches moved from the bottom plates to the tops, so they also sit at VREFP;
+the bottom-plate gates, which must stay at mid-supply, have their PMOS well on the quiet side
+of the switch, which removes the body bias and makes the PMOS five times stronger (43 kΩ·µm at
+ss_cold), and the β switch to the other path's output grew to 12u/36u. With the rebuilt
+switches the whole circuit at ss_cold read -6.32 dBFS over the 416 recorded slots it reached
+before a "timestep too small" stop at 57.89 µs (`signoff sim ... tran --corner ss_cold`,
+scratch, schematic), against -8.34 dBFS before.
+
+### AC bench read a wrong operating point
+With the top plates at VREFP, ota_ac's static phases left X at about 0.53 V (set by junction
+leakage, since no switch reaches X at DC), where the top-plate PMOS is weak and the OTA's input
+pair sits at the wrong common mode; the active-slot margin read 56.6° at tt. Held near its
+operating level through 1 GΩ (a scratch copy of the bench), the same case read 73.7°. The bench
+now gives X its operating level the same way.
+
 
 ### Chopper on the pin side kicked the input
 With the POL chopper between the pins and the sampler, the chopper's nodes swapped between INP
