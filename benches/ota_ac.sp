@@ -89,6 +89,7 @@ RECB ecmb xob.cmfb 1G
 set num_threads=1
 set pm_worst = 180
 set cm_worst = 180
+let failures = 0
 foreach case 1 2 3 4
   if $case = 1
     alterparam active=1
@@ -151,32 +152,63 @@ foreach case 1 2 3 4
   let i2 = ({$p4}.i(VPP) + {$p4}.i(VPN))/2
   let tcm = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
 
+* MEASURES OF THIS CASE
+* A failed meas keeps the value of the case before, so every measure starts from a
+* mark that no real result can take, and a mark still there is a failed case
   let dm_db = db(tdm)
   let dm_ph = 180/pi*cph(tdm)
   let cm_db = db(tcm)
   let cm_ph = 180/pi*cph(tcm)
+  let f_dm = -1e30
+  let ph_dm = -1e30
+  let f_cm = -1e30
+  let ph_cm = -1e30
+  let gain_dm = -1e30
   meas ac f_dm when dm_db=0 fall=1
-  meas ac ph_dm find dm_ph at=f_dm
-  meas ac f_cm when cm_db=0 fall=1
-  meas ac ph_cm find cm_ph at=f_cm
-  meas ac gain_dm find dm_db at=10k
-  let pm = 180 + ph_dm
-  let cm = 180 + ph_cm
-  let ugf = f_dm/1e6
-  let ugf_cm = f_cm/1e6
-  echo "pm_deg_$name = $&pm"
-  echo "ugf_mhz_$name = $&ugf"
-  echo "cmfb_pm_deg_$name = $&cm"
-  echo "cmfb_ugf_mhz_$name = $&ugf_cm"
-  echo "loop_gain_db_$name = $&gain_dm"
-  if pm lt $pm_worst
-    set pm_worst = $&pm
+  if f_dm gt 0
+    meas ac ph_dm find dm_ph at=$&f_dm
   end
-  if cm lt $cm_worst
-    set cm_worst = $&cm
+  meas ac f_cm when cm_db=0 fall=1
+  if f_cm gt 0
+    meas ac ph_cm find cm_ph at=$&f_cm
+  end
+  meas ac gain_dm find dm_db at=10k
+  let ok = (f_dm gt 0) * (ph_dm gt -1e29) * (f_cm gt 0) * (ph_cm gt -1e29) * (gain_dm gt -1e29)
+  if ok
+    let pm = 180 + ph_dm
+    let cm = 180 + ph_cm
+    let ugf = f_dm/1e6
+    let ugf_cm = f_cm/1e6
+    echo "pm_deg_$name = $&pm"
+    echo "ugf_mhz_$name = $&ugf"
+    echo "cmfb_pm_deg_$name = $&cm"
+    echo "cmfb_ugf_mhz_$name = $&ugf_cm"
+    echo "loop_gain_db_$name = $&gain_dm"
+    if pm lt $pm_worst
+      set pm_worst = $&pm
+    end
+    if cm lt $cm_worst
+      set cm_worst = $&cm
+    end
+  else
+    echo "pm_deg_$name = failed"
+    echo "ugf_mhz_$name = failed"
+    echo "cmfb_pm_deg_$name = failed"
+    echo "cmfb_ugf_mhz_$name = failed"
+    echo "loop_gain_db_$name = failed"
+    echo "Error: case $name has no 0 dB crossing or no gain at 10 kHz"
+    let failures = failures + 1
   end
 end
-echo "pm_deg = $pm_worst"
-echo "cmfb_pm_deg = $cm_worst"
+
+* WORST OVER THE CASES
+* A failed case has voided the run with ngspice's error mark; neither row gets a number
+if failures = 0
+  echo "pm_deg = $pm_worst"
+  echo "cmfb_pm_deg = $cm_worst"
+else
+  echo "pm_deg = failed"
+  echo "cmfb_pm_deg = failed"
+end
 .endc
 .end

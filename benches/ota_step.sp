@@ -1,6 +1,8 @@
 ota_step: path A active at code 55 with path B correcting, A's output steps 0.4 V differential
 .param vdd=1.2 vddd=1.2
 .param slot=125n
+* A's active slot 8 is held this much longer to find the value that the step settles to
+.param hold=2u
 * differential input sampled for B's slot 7, then for A's slot 8
 .param vin0=-0.29 vin1=0.28
 
@@ -28,11 +30,15 @@ CIP INP 0 2p
 CIN INN 0 2p
 
 * PHASES
-* Phase 1 in even slots (A active), phase 2 in odd slots; early edges for the top plates
-VP1E PH1E 0 PULSE(0 {vddd} 3n 0.2n 0.2n {slot-2.95n} {2*slot})
-VP1 PH1 0 PULSE(0 {vddd} 4.5n 0.2n 0.2n {slot-3.2n} {2*slot})
-VP2E PH2E 0 PULSE(0 {vddd} {slot+3n} 0.2n 0.2n {slot-2.95n} {2*slot})
-VP2 PH2 0 PULSE(0 {vddd} {slot+4.5n} 0.2n 0.2n {slot-3.2n} {2*slot})
+* Phase 1 in even slots (A active), phase 2 in odd slots; early edges for the top plates.
+* Slots 0 to 7 run as usual; phase 1 of slot 8 then stays high for the hold, and the
+* phases stand still, so the slot-end value and the held value come from one run
+VP1E PH1E P1EH PULSE(0 {vddd} 3n 0.2n 0.2n {slot-2.95n} {2*slot} 4)
+VP1EH P1EH 0 PULSE(0 {vddd} {8*slot+3n} 0.2n 0.2n {slot-2.95n+hold} {4*slot+hold} 1)
+VP1 PH1 P1H PULSE(0 {vddd} 4.5n 0.2n 0.2n {slot-3.2n} {2*slot} 4)
+VP1H P1H 0 PULSE(0 {vddd} {8*slot+4.5n} 0.2n 0.2n {slot-3.2n+hold} {4*slot+hold} 1)
+VP2E PH2E 0 PULSE(0 {vddd} {slot+3n} 0.2n 0.2n {slot-2.95n} {2*slot} 4)
+VP2 PH2 0 PULSE(0 {vddd} {slot+4.5n} 0.2n 0.2n {slot-3.2n} {2*slot} 4)
 * Integrators held at zero until slot 7 while both CMFB loops settle
 VRST RST 0 PWL(0 {vddd} {7*slot+1n} {vddd} {7*slot+1.2n} 0)
 VTIE LO 0 0
@@ -65,22 +71,30 @@ XwXBN XBN 0 cparasitic c=10f
 .control
 set num_threads=1
 save v(OAP) v(OAN) v(OBP) v(OBN) i(VDDA)
-tran 0.1n 1130n 0 0.5n
+* slot 8 runs from 1000 ns to 1125 ns; its phase 1 now ends at 3125 ns
+tran 0.1n 3130n 0 0.5n
 
 * STEP AND SETTLING
+* The held value is the reference: a tail that outlasts the slot shows as a settling
+* time beyond 125 ns and as a slot-end error
 let vd = v(OAP) - v(OAN)
 let vq = v(OBP) - v(OBN)
 meas tran vstart find vd at=1000n
 meas tran vfinal find vd at=1124n
-let step_v = vfinal - vstart
-* last sample outside the band; a step that never settles reads as the whole slot
-let outside = (abs(vd - vfinal) gt 2e-4) * (time ge 1000n) * (time le 1124n)
+meas tran vmid find vd at=2124n
+meas tran vheld find vd at=3124n
+let step_v = vheld - vstart
+* last sample outside the band; a step that never settles reads as the whole hold
+let outside = (abs(vd - vheld) gt 2e-4) * (time ge 1000n) * (time le 3124n)
 let tlast = vecmax(outside * time)
 let settle_ns = (tlast - 1000n) * 1e9
+let slot_end_err_mv = (vfinal - vheld) * 1e3
+* drift of the held value over its last microsecond (leakage into X or C_F)
+let held_drift_mv = (vheld - vmid) * 1e3
 meas tran vq_final find vq at=1124n
 let out_b_v = vq_final
 meas tran idd avg i(VDDA) from=500n to=750n
 let ota_ua = -idd * 1e6 / 2
-print step_v settle_ns out_b_v ota_ua
+print step_v settle_ns slot_end_err_mv held_drift_mv out_b_v ota_ua
 .endc
 .end

@@ -136,3 +136,88 @@ and 60 fF of switch gates plus the OTAs' CMFB phase inputs.
 The OTA's INN is the input that drives OUTP in the inverting sense, so X_p of the bank goes to
 the OTA's INN and C_F closes the loop from OUTP. Complements of the phases are made where they
 are used, next to the switches.
+
+## Block benches
+
+Each bench below is a plain deck in `benches/`, run by
+`signoff sim signoff/vouch_notch.toml BENCH --corner CORNER` on the schematics of vn_ota,
+vn_capbank and vn_sc (no layout yet). Every figure in this section comes from those runs.
+
+### ota_step: settling against the held value
+
+Both paths run in slot configuration at code 55; A's output steps in its active slot 8 while B
+corrects. Phase 1 of slot 8 then stays high for 2 µs more with every other phase still, so the
+same run gives both the value at the slot's end and the value the step settles to. The bench
+prints `settle_ns`, the last instant outside ±0.2 mV (0.05% of 0.4 V) of the held value,
+`slot_end_err_mv`, the slot-end value minus the held value, and `held_drift_mv` over the last
+microsecond of the hold, which shows that the held value is not a leakage ramp.
+
+| corner | settle_ns | slot_end_err_mv | held_drift_mv | step_v (V) |
+|---|---|---|---|---|
+| tt | 93.6 | -0.018 | 0.000 | 0.378 |
+| ss_hot | 183.2 | -1.818 | 0.000 | 0.289 |
+| ss_cold | 213.7 | -1.892 | 0.000 | 0.231 |
+| ff_cold | 59.8 | 0.000 | -0.000 | 0.392 |
+
+Judged against its own slot end, the same step read 122.0 ns at ss_hot and 123.5 ns at
+ss_cold: the tail that the switch resistance adds (a time constant of about 27 ns at ss_hot, a
+scratch run with the output sampled every 10 ns) was still 1.8 mV short when the slot ended.
+
+### ota_ac: every case under its own name
+
+The four cases (A active or correcting, codes 0 and 55) print `pm_deg_CASE`,
+`cmfb_pm_deg_CASE`, the crossovers and the loop gain at 10 kHz. Every measured value starts each
+case from a mark that no result can take; a case whose crossing or gain is not found prints
+`failed` and an ngspice error line, which voids the run, so no case can borrow another case's
+margin. `pm_deg` and `cmfb_pm_deg` are the worst over the four cases.
+
+| corner | pm_deg (worst case) | cmfb_pm_deg (worst case) |
+|---|---|---|
+| tt | 81.1 (correcting, code 0) | 96.0 (active, code 0) |
+| ss_hot | 74.0 (active, code 55) | 108.2 (correcting, code 0) |
+| ss_cold | 55.8 (correcting, code 55) | 104.6 (active, code 55) |
+| ff_cold | 74.8 (correcting, code 0) | 92.9 (correcting, code 0) |
+
+### cm_recover: common-mode recovery
+
+The pair of ota_step with the phases running from the first slot and RST low, so only the SC
+loops act. Each case starts both CMFB nodes and all four outputs at a rail (.ic; X follows its
+output, as reset leaves C_F empty): CMFB low or high times outputs low or high. Both references
+sit at VCM, so the DAC, which no comparator drives here, moves no charge and the differential
+stays at zero; the real DAC moves no common mode either. The common mode of each OTA is read 1
+to 3 ns before every slot end, and `cm_recover_slots` counts the slots until both stay within
+10 mV of VCM (worst case; 32, the run's length and the whole-circuit run's lead-in, if never).
+`cm_settle_slots` counts the same against the level each output ends at, which separates the
+loop's speed from its static error.
+
+| corner | cm_recover_slots | cm_settle_slots | settled common mode - VCM (mV) |
+|---|---|---|---|
+| tt | 14 | 13 | -4.4 |
+| ss_hot | 32 | 12 | -11.0 |
+| ss_cold | 32 | 31 | -20.5, and -42 still moving (CMFB low, outputs high) |
+| ff_cold | 12 | 12 | +2.0 |
+
+The worst case is the CMFB node high with the outputs low (a 1.4 V error on the sense
+capacitors): each slot's refresh unit (51 fF) against the sense capacitor (97 fF) removes about
+a third of the error, so about 12 slots are needed from a rail. The row asks for 4 (see
+`signoff/pending`).
+
+### ota_gain: DC gain over the swing
+
+One OTA (its 5 µA share of IBIAS) with its SC CMFB clocked as in operation. The loop is closed by
+kit capacitors, 41 units of cap_cmim for C_in and for C_F, so the outputs carry no DC load. After
+1.5 µs at rest the input walks the output to +0.62 V differential in 2 µs and then across to
+-0.62 V in 8 µs. The gain at each centre is the least-squares slope of the output against the
+OTA's own input (X_N - X_P) over 0.1 V of output, taken 30 to 124 ns into each slot, where no
+phase switches; centres run every 30 mV over ±0.51 V, the swing of code 55 at -6 dBFS.
+
+| corner | gain_db_mid | gain_db_min |
+|---|---|---|
+| tt | 76.97 | 74.90 |
+| ss_hot | 73.30 | 65.77 |
+| ss_cold | 76.16 | 74.63 |
+| ff_cold | 78.78 | 77.46 |
+
+The slope fits leave 0.3 to 0.7 µV rms of the OTA's input against 13 to 18 µV spanned per window
+(tt, scratch analysis of the same run). These figures become parameters of the model; the row
+ota_gain_swing only prints them.

@@ -49,6 +49,13 @@ measures 1.84 kΩ at ss_hot, about 8 ns with the 4.5 pF array. Four times wider 
 and code switches gave 106 ns at ss_hot, still short. Next: bootstrapped or boosted top-plate
 switches, or a lower common mode on the top plates with a PMOS-input OTA.
 
+### Common-mode recovery from stored charge (open)
+From the CMFB node and the outputs at the rails (benches/cm_recover.sp, RST low), the output
+common mode needs 14 slots at tt and 12 at ff_cold to come within 10 mV of VCM, against 4, and
+at ss_hot and ss_cold it never does: it settles 11 mV and 20 to 42 mV low. Cause: one 51 fF
+refresh unit against the 97 fF sense capacitor removes about a third of a stored error per
+slot, and the replica level VBREF is off at the slow corners. No fix yet.
+
 ### Gain-boost amplifiers with low gain
 Short-L inputs in strong inversion gave a boost gain near 12 and 71.7 dB at ss_hot. Fix: L =
 1 µm inputs and L = 2 µm NMOS loads.
@@ -153,3 +160,21 @@ both sides of the chopper rest at VCM when POL flips, and the kick is 0.015 mV.
 ### DAC select loaded the comparator latch
 Equal halves in the series DAC switches put 23 fF on YS, the latch output. Fix: the wide half
 on PHC and the narrow half on YS; YS sees 18 fF (12.8 fF before the change).
+
+## Benches
+
+### Settling judged against the slot's own end
+ota_step took its final value at the end of the slot, so a tail that outlasted the slot counted
+as settled: 122.0 ns at ss_hot. Fix: A's active phase is held 2 µs longer in the same run and
+the step is judged against the held value: 183.2 ns at ss_hot, and the slot ends 1.8 mV short.
+
+### A failed measure took the previous case's value
+In ota_ac a meas that found no crossing kept the value of the case before, so a case without a
+crossover would have read another case's margin. Fix: every measure starts each case from a
+mark, each case prints under its own name, and a failed case voids the run.
+
+### Common-mode hold left the mismatch bench open loop
+The first mismatch bench kept each OTA's common-mode hold on, so that the common mode would not
+move between slots. With mismatch the held level is open loop: in one sample at tt path A's
+outputs sat near 0.25 V, OUTP reached 0.06 V at code 55, and that path's beta read 3% low. Fix:
+the hold acts in the first two slots only, and the SC loops run through the measured slots.
