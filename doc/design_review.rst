@@ -186,8 +186,8 @@ the block benches and the bench code.
    * - DR-21
      - serious
      - The OTA outputs sat at 1.04 V (tt) through reset and needed about 12 slots after it.
-     - In reset the CMFB node holds VBREF, X goes to VREFP and OUT to VCM, so every common mode
-       and the CMFB sense charge start at their operating values.
+     - In reset the CMFB node holds VBREF and OUT goes to VCM besides the X-to-OUT reset, so
+       the output common mode and the CMFB sense charge start at their operating values.
      - project row ``cm_recover`` (``benches/cm_recover.sp``)
    * - DR-22
      - serious

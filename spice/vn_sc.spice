@@ -114,13 +114,14 @@ XtDVP2 BDP VCM PHA AB VCM VSS vn_tgw wn=1u wp=2u      $ C_D bottom reset, 20 koh
 XtDVN2 BDN VCM PHA AB VCM VSS vn_tgw wn=1u wp=2u
 
 * INTEGRATOR RESET
-* X goes to VREFP and OUT to VCM, so C_F leaves reset empty, both common modes at their
-* operating levels and the CMFB sense capacitors charged as in operation. Off, the X
-* switch sees no voltage across it, so it does not leak across C_F
-XpRP XP VREFP RSTB VDDD vn_psw w=1u
-XpRN XN VREFP RSTB VDDD vn_psw w=1u
-XtRP OUTP VCM RST RSTB VCM VSS vn_tgw wn=2u wp=16u      $ 2.6 kohm at ss_cold against the OTA's CM imbalance, up to 13 uA
-XtRN OUTN VCM RST RSTB VCM VSS vn_tgw wn=2u wp=16u
+* X to OUT empties C_F with the OTA in unity gain; OUT to VCM sets both common modes, so the
+* CMFB sense capacitors leave reset charged as in operation. X joins the top plates' level
+* within a few slots after release. Minimum X gate: its off leakage across C_F would make the
+* integrator lossy
+XtRP XP OUTP RST RSTB VDDD VSS vn_tg wn=0.5u wp=1u
+XtRN XN OUTN RST RSTB VDDD VSS vn_tg wn=0.5u wp=1u
+XtVP OUTP VCM RST RSTB VCM VSS vn_tgw wn=2u wp=16u      $ 2.6 kohm at ss_cold against the OTA's CM imbalance, up to 13 uA
+XtVN OUTN VCM RST RSTB VCM VSS vn_tgw wn=2u wp=16u
 
 * DITHER SELECT
 * Static levels: PMOS passes VREFP, NMOS passes VREFN, each side from its own select.

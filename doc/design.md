@@ -40,9 +40,8 @@ path's output), which removes about 0.5 V of body bias and makes them five times
 ## Reset
 
 While RST is high the phases stand still, so the switched-capacitor CMFB of each OTA cannot act.
-X goes to VREFP and OUT to VCM, so C_F leaves reset empty, both common modes start at their
-operating levels, and each OTA holds its CMFB node at the replica level VBREF through one NMOS
-switch. The CMFB sense capacitors then hold VCM - VBREF, as they do in operation, so the loop
+X is joined to OUT, which empties C_F with the OTA in unity gain, OUT goes to VCM, and each OTA
+holds its CMFB node at the replica level VBREF through one NMOS switch. The CMFB sense capacitors then hold VCM - VBREF, as they do in operation, so the loop
 needs no slots to recover its charge after release. Without the hold the operating point left
 the CMFB node near 0 V and both outputs at the rail through reset.
 
@@ -113,7 +112,7 @@ even slots. RST is high while the synchronised RSTN is low.
 | BD to VREFP on p, VREFN on n | PHC and YS = 1 |
 | BD to VREFN on p, VREFP on n | PHC and YS = 0 |
 | BD to VCM | PHA |
-| X to VREFP, OUT to VCM (reset) | RST |
+| X to OUT and OUT to VCM (reset) | RST |
 
 Straight means p to INP (or VREFP, OTHP); crossed means p to INN. The sign of β is set by the
 wiring of OTH in the top cell: path A takes OTHP = OUTP_B (straight, -β), path B takes

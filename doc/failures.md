@@ -84,8 +84,8 @@ With the CMFB node held at VBREF in reset, the outputs sat where the current bal
 0.47 to 0.50 V at tt and 0.40 V at ss_cold, and the integrator reset (X to OUT) kept the input
 there too. After release the SC loop needed about ten slots to recover the charge of its sense
 capacitors, which the OTA step bench (reset released one slot before the step) read as a slow,
-wrong step at ss_cold. Fix: in reset X goes to VREFP and OUT to VCM, so the sense capacitors
-hold VCM - VBREF as in operation; the tail was trimmed from 80.8 to 74 µm for the 0.85 V input
+wrong step at ss_cold. Fix: in reset OUT also goes to VCM (X stays joined to OUT), so the
+sense capacitors hold VCM - VBREF as in operation; the tail was trimmed from 80.8 to 74 µm for the 0.85 V input
 common mode, which leaves the needed CMFB gate within 20 mV of VBREF at every corner (DC runs
 of the OTA core, outputs held at 0.55 V).
 
