@@ -5,9 +5,10 @@ from pathlib import Path
 
 import gdstk
 
+import vn_capbank
 import vn_comp
 
-LEAVES = [vn_comp]
+LEAVES = [vn_comp, vn_capbank]
 
 
 def main():

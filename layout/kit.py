@@ -35,24 +35,27 @@ RULES = json.loads(RULE_FILE.read_text())["drc_rules"]
 GRID = RULES["grid"]
 
 # METAL STACK, bottom to top, with the cut below each metal
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4", "TopMetal1": "TopVia1"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4", "TopMetal1": "TopVia1",
+        "TopMetal2": "TopVia2"}
 WIDTH = {"Metal1": RULES["M1_a"], "Metal2": RULES["Mn_a"], "Metal3": RULES["Mn_a"],
-         "Metal4": RULES["Mn_a"], "Metal5": RULES["Mn_a"], "TopMetal1": RULES["TM1_a"]}
+         "Metal4": RULES["Mn_a"], "Metal5": RULES["Mn_a"], "TopMetal1": RULES["TM1_a"],
+         "TopMetal2": RULES["TM2_a"]}
 SPACE = {"Metal1": RULES["M1_b"], "Metal2": RULES["Mn_b"], "Metal3": RULES["Mn_b"],
-         "Metal4": RULES["Mn_b"], "Metal5": RULES["Mn_b"], "TopMetal1": RULES["TM1_b"]}
+         "Metal4": RULES["Mn_b"], "Metal5": RULES["Mn_b"], "TopMetal1": RULES["TM1_b"],
+         "TopMetal2": RULES["TM2_b"]}
 MIN_AREA = {"Metal1": RULES["M1_d"], "Metal2": RULES["Mn_d"], "Metal3": RULES["Mn_d"],
             "Metal4": RULES["Mn_d"], "Metal5": RULES["Mn_d"]}
 CUT_SIZE = {"Via1": RULES["V1_a"], "Via2": RULES["Vn_a"], "Via3": RULES["Vn_a"],
-            "Via4": RULES["Vn_a"], "TopVia1": RULES["TV1_a"]}
+            "Via4": RULES["Vn_a"], "TopVia1": RULES["TV1_a"], "TopVia2": RULES["TV2_a"]}
 CUT_SPACE = {"Via1": RULES["V1_b"], "Via2": RULES["Vn_b"], "Via3": RULES["Vn_b"],
-             "Via4": RULES["Vn_b"], "TopVia1": RULES["TV1_b"]}
+             "Via4": RULES["Vn_b"], "TopVia1": RULES["TV1_b"], "TopVia2": RULES["TV2_b"]}
 # Enclosure of a cut by the metal below and above. The kit asks 0.05 um on two opposite
 # sides at least (V1.c1, Vn.c1); we give it on all four, so a pad is square.
 CUT_BELOW = {"Via1": RULES["V1_c1"], "Via2": RULES["Vn_c1"], "Via3": RULES["Vn_c1"],
-             "Via4": RULES["Vn_c1"], "TopVia1": RULES["TV1_c"]}
+             "Via4": RULES["Vn_c1"], "TopVia1": RULES["TV1_c"], "TopVia2": RULES["TV2_c"]}
 CUT_ABOVE = {"Via1": RULES["Vn_c1"], "Via2": RULES["Vn_c1"], "Via3": RULES["Vn_c1"],
-             "Via4": RULES["Vn_c1"], "TopVia1": RULES["TV1_d"]}
+             "Via4": RULES["Vn_c1"], "TopVia1": RULES["TV1_d"], "TopVia2": RULES["TV2_d"]}
 
 # FRONT END
 CONT = RULES["Cnt_a"]              # contact side
@@ -111,7 +114,7 @@ def contact_column(cell, x, y0, y1):
     return start, start + used
 
 
-def mosfet(cell, kind, x, y, w, l, nets):
+def mosfet(cell, kind, x, y, w, l, nets, gap=None, shield=False):
     """An sg13_lv MOSFET whose Activ starts at (x, y).
 
     kind: "nmos" or "pmos" (pSD drawn here; the NWell is the caller's, one per row).
@@ -119,10 +122,19 @@ def mosfet(cell, kind, x, y, w, l, nets):
     nets: diffusions and gates from left to right, [sd, gate, sd, gate, ..., sd], so
     neighbouring fingers share a diffusion. A diffusion named None gets no contact (the
     inner node of a series stack).
+    gap: contact to gate (default Cnt.f). shield: a Metal1 strip on each gate, tied to it,
+    which stands between the source and drain contacts (needs gap >= 0.2).
+    A finger narrower than a contact gets Activ of a contact's height around each contact
+    column (a dogbone), kept Gat.d from the gate's end cap.
     Source and drain terminals leave upward from their contact columns, gate terminals
     downward from a poly contact below each finger. Returns (terminals, box of Activ).
     """
     assert len(nets) % 2 == 1 and len(nets) >= 3, "nets alternate diffusion and gate"
+    gap = CONT_TO_GATE if gap is None else gap
+    head = max(w, snap(CONT + 2 * CONT_IN_ACTIV))      # Activ height where the contacts are
+    narrow = head > w + GRID / 2
+    if narrow:
+        gap = max(gap, RULES["Gat_d"] + CONT_IN_ACTIV)
     terminals = []
     gate_pad = max(l, CONT + 2 * CONT_IN_POLY)
     cursor = x + CONT_IN_ACTIV      # left edge of the next contact column or gate
@@ -130,13 +142,16 @@ def mosfet(cell, kind, x, y, w, l, nets):
         if index % 2 == 0:
             # DIFFUSION
             column = cursor + CONT / 2
+            if narrow:
+                rect(cell, "Activ", column - CONT / 2 - CONT_IN_ACTIV, y,
+                     column + CONT / 2 + CONT_IN_ACTIV, y + head)
             if net is not None:
-                low, high = contact_column(cell, column, y, y + w)
+                low, high = contact_column(cell, column, y, y + head)
                 box = rect(cell, "Metal1", column - CONT / 2, low - M1_END,
                            column + CONT / 2, high + M1_END)
                 terminals.append(Terminal(net, box, "up"))
             right = cursor + CONT + CONT_IN_ACTIV
-            cursor += CONT + CONT_TO_GATE
+            cursor += CONT + gap
         else:
             # GATE
             centre = cursor + l / 2
@@ -148,18 +163,21 @@ def mosfet(cell, kind, x, y, w, l, nets):
             rect(cell, "Cont", centre - CONT / 2, cont_bottom, centre + CONT / 2, cont_bottom + CONT)
             box = rect(cell, "Metal1", centre - CONT / 2 - M1_END, cont_bottom - M1_END,
                        centre + CONT / 2 + M1_END, cont_bottom + CONT + M1_END)
+            if shield:
+                rect(cell, "Metal1", centre - CONT / 2, box[3] - M1_END, centre + CONT / 2, y + w)
             terminals.append(Terminal(net, box, "down"))
-            cursor += l + CONT_TO_GATE
+            cursor += l + gap
     activ = rect(cell, "Activ", x, y, right, y + w)
     if kind == "pmos":
         rect(cell, "pSD", x - PSD_AROUND_PMOS, y - PSD_AROUND_PMOS_END,
-             right + PSD_AROUND_PMOS, y + w + PSD_AROUND_PMOS_END)
+             right + PSD_AROUND_PMOS, y + head + PSD_AROUND_PMOS_END)
     return terminals, activ
 
 
-def mosfet_width(l, fingers):
+def mosfet_width(l, fingers, gap=None):
     """Activ length of a MOSFET of this many fingers along the row."""
-    return snap(2 * CONT_IN_ACTIV + CONT + fingers * (l + 2 * CONT_TO_GATE + CONT))
+    gap = CONT_TO_GATE if gap is None else gap
+    return snap(2 * CONT_IN_ACTIV + CONT + fingers * (l + 2 * gap + CONT))
 
 
 def tap(cell, kind, x, y, h, net, w=None):

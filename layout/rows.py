@@ -48,20 +48,23 @@ class Device:
 
 @dataclass
 class Tap:
-    """A substrate or well tap of a row, as tall as the row's widest device."""
+    """A substrate or well tap of a row, as tall as the row's widest device; w widens it
+    where a low row would leave it under the kit's minimum Activ or pSD area."""
     kind: str
     net: str
+    w: float = None
 
     def mirrored(self, partner):
-        return Tap(self.kind, partner.get(self.net, self.net))
+        return Tap(self.kind, partner.get(self.net, self.net), self.w)
 
     def span(self):
-        return snap(2 * kit.CONT_IN_ACTIV + kit.CONT)
+        return snap(self.w or 2 * kit.CONT_IN_ACTIV + kit.CONT)
 
 
 @dataclass
 class Row:
-    """Left half from the outside in, an optional centre item, and the row's well."""
+    """Left half from the outside in, an optional centre item (or list of items, drawn as
+    given and not mirrored), and the row's well."""
     left: list
     centre: object = None
     nwell: bool = False
@@ -69,7 +72,8 @@ class Row:
 
     def expand(self, partner):
         right = [item.mirrored(partner) for item in reversed(self.left)]
-        self.items = self.left + ([self.centre] if self.centre else []) + right
+        centre = self.centre if isinstance(self.centre, list) else [self.centre] if self.centre else []
+        self.items = self.left + centre + right
         return self.items
 
     def height(self):
@@ -96,7 +100,7 @@ def _draw_row(cell, row, y):
             found, box = kit.mosfet(cell, item.kind, x, y, item.w, item.l, item.nets)
             terminals += found
         else:
-            found, box = kit.tap(cell, item.kind, x, y, height, item.net)
+            found, box = kit.tap(cell, item.kind, x, y, height, item.net, item.w)
             terminals.append(found)
         boxes.append((item, box))
         x = snap(x + item.span() + (gaps[index] if index < len(gaps) else 0))
@@ -155,10 +159,11 @@ def _slots(wanted, pitch):
     return placed
 
 
-def build(name, rows, partner, ports):
+def build(name, rows, partner, ports, labels=True, spines=None):
     """Draw a leaf from its rows; partner maps each net to its mirror image (both ways).
 
-    Returns the gdstk cell.
+    Returns the gdstk cell. Each port gets a Metal3 spine, labelled unless labels is false
+    (a block inside a larger leaf); a dict given as spines receives every spine's boxes.
     """
     cell = gdstk.Cell(name)
 
@@ -289,5 +294,8 @@ def build(name, rows, partner, ports):
     for net in ports:
         if net not in spine_boxes:
             raise ValueError(f"port {net} has no wire in {name}")
-        kit.pin(cell, net, "Metal3", spine_boxes[net][0])
+        if labels:
+            kit.pin(cell, net, "Metal3", spine_boxes[net][0])
+    if spines is not None:
+        spines.update(spine_boxes)
     return cell

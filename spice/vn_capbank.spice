@@ -1,9 +1,8 @@
 * UNIT CAPACITOR
 * 5.77 um square cmim, about 51 fF: kT/C sets C_F = 41u near 2.05 pF, and 0.17% sigma per unit
-* Top plate (PLUS) on the accurate node; the bottom plate sees the substrate
+* Top plate (PLUS) on the accurate node
 .subckt vn_cu T B VSS
 XC1 T B cap_cmim w=5.77u l=5.77u
-Xwb B VSS cparasitic c=0.25f                   $ Metal5 bottom plate to substrate, estimate
 .ends vn_cu
 
 * Binary groups of separate units, so each unit draws its own mismatch
@@ -116,15 +115,4 @@ XS3N T3N XTN VREFP CODE3 CODEB3 VDDD vn_codesw w=1.2u
 XS4N T4N XTN VREFP CODE4 CODEB4 VDDD vn_codesw w=2.4u
 XS5N T5N XTN VREFP CODE5 CODEB5 VDDD vn_codesw w=4.8u
 
-* wiring inside the array, estimates
-XwXP XP VSS cparasitic c=15f
-XwXN XN VSS cparasitic c=15f
-XwTP XTP VSS cparasitic c=25f
-XwTN XTN VSS cparasitic c=25f
-XwDP XDP VSS cparasitic c=5f
-XwDN XDN VSS cparasitic c=5f
-XwBP BBP VSS cparasitic c=20f
-XwBN BBN VSS cparasitic c=20f
-XwOP OUTP VSS cparasitic c=15f
-XwON OUTN VSS cparasitic c=15f
 .ends vn_capbank

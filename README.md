@@ -33,8 +33,8 @@ are in `doc/failures.md`.
 ## Results
 
 Every figure below names the run that made it and says whether it comes from the schematic,
-an extracted layout or the model. Of the leaves, only vn_comp is drawn so far
-(`doc/layout.md`); every bench that holds a comparator simulates its extracted netlist.
+an extracted layout or the model. Of the leaves, vn_comp and vn_capbank are drawn so far
+(`doc/layout.md`); every bench that holds them simulates their extracted netlists.
 
 The comparator (`benches/comp.sp`, trip points by bisection over clocks, dither pair at ±FS/4)
 on its extracted layout, from `signoff sim signoff/vouch_notch.toml comp --corner X`:
@@ -49,6 +49,12 @@ on its extracted layout, from `signoff sim signoff/vouch_notch.toml comp --corne
 `signoff run signoff/vn_comp.toml` finds no DRC error, matches LVS, and holds the decision time
 within 2.5 ns at every corner (the DAC phase rises 3.5 ns after CK at ff_cold). The offset
 comes from the drawn wiring and is open (`doc/failures.md`).
+
+The capacitor bank (`benches/capbank.sp`) on its extracted layout, from
+`signoff run -j 2 signoff/vn_capbank.toml` (no DRC error, LVS match): the charge ratio of C_β
+to C_F differs from (26 + code)/41 by at most 22.7 ppm over codes 0, 32 and 55 and the four
+corners (row: 150 ppm), C_F is 2102 fF at tt, and X carries 331 fF of wiring besides C_F. The
+drawn bank is 488 µm by 255 µm, well over the plan's area (`signoff/pending`).
 
 All figures in the table below come from one run, `signoff run signoff/vouch_notch.toml --only spec`
 on 2026-12-21 (schematic of every leaf, before the comparator was drawn; 596 MOSFETs after expansion), with the four tran runs side by side
@@ -103,7 +109,7 @@ off. SIGNOFF OPEN means that everything that failed is on the list of open items
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block: vn_ota, vn_comp, vn_capbank, vn_sc, vn_phasegen; the parents vn_path and vouch_notch |
-| `benches/` | ngspice decks: ota_step, ota_ac, startup, comp |
+| `benches/` | ngspice decks: ota_step, ota_ac, startup, comp, capbank |
 | `layout/` | gdstk scripts: the kit's layers, rules and primitives, mirrored rows, the drawn leaves |
 | `vouch_notch/` | Python: the ideal loop model, the demodulation, and the whole-circuit tran bench |
 | `sizing/` | gm/ID tables from ngspice sweeps and the scripts that size the OTA and the comparator |

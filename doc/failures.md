@@ -218,3 +218,43 @@ both sides of the chopper rest at VCM when POL flips, and the kick is 0.015 mV.
 ### DAC select loaded the comparator latch
 Equal halves in the series DAC switches put 23 fF on YS, the latch output. Fix: the wide half
 on PHC and the narrow half on YS; YS sees 18 fF (12.8 fF before the change).
+
+## Capacitor bank
+
+### A unit's charge depended on its neighbours
+In a scratch extraction of a few columns at 7.65 µm row pitch, a top plate coupled about 40 aF
+(0.08% of a unit) to the bottom plate of the unit above or below it, so a C_β unit beside a
+C_in unit or a dummy moved less charge than one among C_β units, tens of ppm over the array.
+Cause: fringe from the TopMetal1 plate across the 1.88 µm gap to the next Metal5 plate. Fix:
+rows 9.96 µm apart with a grounded TopMetal1 strip between them; in the same test the
+neighbours' share no longer shows, and P and N units and dummies can sit anywhere in a column.
+
+### Bit tracks coupled past the end of the grounded tracks
+In the same scratch cell the column tracks ran 16 µm beyond the array without grounded tracks
+between them, and a bit's track took 0.46 fF from the XT track of the next column, about 350
+ppm of C_β. Fix: the grounded TopMetal2 tracks run on through the top region; bit tracks go
+only up, the top plates of X, XT and XD only down.
+
+### Metal5 plane wider than 30 µm
+The first plane over the top region and beside the array broke the kit's slit rule (Slt.c).
+Fix: no Metal5 beside the array, and 1 µm openings on the middle of every column between the
+joiner levels, over grounded Metal3, and between the two bus bands below the array.
+
+### Bottom plates loaded to ground
+With eight Metal4 tracks under every column (unused ones grounded, 0.35 µm apart) and the mesh
+0.24 µm from each plate, BBP carried 2.0 pF of wiring, 1.7 pF of it to ground, against the
+schematic's estimate of 42 fF. Fix: only the tracks that a column uses, each from its highest
+unit down, dummies grounded through short stubs, and the mesh 0.8 µm from the plates: 0.78 pF
+(0.48 pF to ground). The wider gaps let the top-plate tracks see the BB tracks: the worst β
+error at tt went from 11 to 23 ppm (capbank bench, extracted).
+
+### Bench: BB stopped short of its source
+On the schematic the first bench read β 170 to 190 ppm low at tt. Cause: the keepers draw
+current from BB through the clear bits while their tops relax, and BB settled 15 µV short of
+its source behind 50 Ω. Fix: each window's charge is taken per volt that the stepped pin moved.
+
+### Bench: XT slower than the window
+At code 55 the first bench read 1460 ppm. Cause: XT joined the virtual ground through 1 kΩ,
+a 7 ns time constant with 89 units and the set bits behind their switches, and the 60 ns
+window left 2.5e-4 of the charge. Fix: 100 Ω, windows of 100 ns and the charge taken over the
+first 40 ns after each step.

@@ -1,7 +1,7 @@
 # Layout of the leaves
 
 We draw each leaf of one path with a short gdstk script under `layout/`; the path cell will
-place them. So far vn_comp is drawn; vn_ota, vn_sc and vn_capbank follow on the same
+place them. So far vn_comp and vn_capbank are drawn; vn_ota and vn_sc follow on the same
 primitives.
 
 | file | contents |
@@ -9,6 +9,7 @@ primitives.
 | `layout/kit.py` | the kit's layers and rules, and the primitives |
 | `layout/rows.py` | rows of devices mirrored about the cell's axis, wired through Metal2 channels |
 | `layout/vn_comp.py` | the comparator's rows |
+| `layout/vn_capbank.py` | the capacitor bank: unit grid, column tracks, buses and pins, switch stacks, inverters |
 | `layout/build.py` | writes `build/gds/{cell}.gds` for every drawn leaf |
 
 ## Build
@@ -24,10 +25,10 @@ no number of the kit is restated. Coordinates snap to the 5 nm grid.
 
 | primitive | arguments | draws |
 |---|---|---|
-| `mosfet` | cell, kind ("nmos", "pmos"), x, y, w (per finger), l, nets | fingers along x from the Activ corner (x, y); nets alternate diffusion and gate, `[sd, g, sd, g, ..., sd]`, so neighbouring fingers share a diffusion; a diffusion named None (the inner node of a stack) gets no contact. One contact column a diffusion (Cnt.c, Cnt.f), a poly contact below each finger, pSD for a PMOS (the NWell is the row's) |
-| `mosfet_width` | l, fingers | the Activ length along the row |
+| `mosfet` | cell, kind ("nmos", "pmos"), x, y, w (per finger), l, nets, gap, shield | fingers along x from the Activ corner (x, y); nets alternate diffusion and gate, `[sd, g, sd, g, ..., sd]`, so neighbouring fingers share a diffusion; a diffusion named None (the inner node of a stack) gets no contact. One contact column a diffusion (Cnt.c, Cnt.f, or gap from the gate), a poly contact below each finger, pSD for a PMOS (the NWell is the row's). A finger narrower than a contact gets contact-high Activ around each contact column, Gat.d from the gate's end cap. shield puts a Metal1 strip on each gate, tied to it, between its source and drain contacts |
+| `mosfet_width` | l, fingers, gap | the Activ length along the row |
 | `tap` | cell, kind ("ptap", "ntap"), x, y, h, net, w | a substrate tap with pSD, or a well tap inside the row's NWell |
-| `via` | cell, x, y, bottom, top, alone | one cut a level from metal bottom to metal top with square pads; alone pads are stretched to the metal's minimum area |
+| `via` | cell, x, y, bottom, top, alone | one cut a level from metal bottom to metal top (up to TopMetal2) with square pads; alone pads are stretched to the metal's minimum area |
 | `cap_cmim` | cell, x, y, w, l | MIM, Metal5 bottom plate (MIM.c), TopVia1 grid and TopMetal1 top plate as the kit's PCell places them |
 | `rhigh` | cell, x, y, w, l, nets | a straight rhigh: PolyRes body under SalBlock, poly heads with a contact row, pSD, nSD and EXTBlock over all |
 | `pin` | cell, net, metal, box | a port: pin shape and label on the metal, in the top cell |
@@ -42,6 +43,10 @@ A leaf is a stack of rows. Each row is given by its left half from the outside i
 optional centre device; the right half is the left half reversed with every net replaced by its
 partner (XP by XN, ON by OP, Q by QB), so matched devices are exact mirror images about x = 0.
 A PMOS row has one NWell and one pSD over all its PMOS (pSD.b).
+
+A row's centre may be a list of items, drawn as given (not mirrored), and a tap may be made
+wider where a low row would leave it under the minimum Activ or pSD area. A block drawn with
+`labels=False` inside a larger leaf gets no pins, and hands its spines to the caller.
 
 Below each row lies a gate channel and above it a source-drain channel, one Metal2 track for
 each net that the row brings there; a terminal reaches its track with a Metal1 line and one
@@ -99,3 +104,128 @@ than at tt. The schematic alone, with no wiring (`signoff sim signoff/vouch_notc
 
 We checked cap_cmim, rhigh and a via stack up to Metal5 once through the same DRC and LVS in
 a cell that is not kept: 0 errors and a match.
+
+## vn_capbank
+
+![vn_capbank, drawn](vn_capbank_layout.png)
+
+The figure is the drawn cell from `make layout` (layout only, no simulation); the second one
+shows the left switch stack over the top rows.
+
+![vn_capbank, left switch stack](vn_capbank_stack.png)
+
+### Floorplan
+
+The array is 33 columns by 12 rows of units at 12.0 µm by 9.96 µm in a ring of dummies (35 by
+14 sites: 292 units and 198 dummies). Each column carries one kind of top plate, P and N: C_F
+(X), C_in and the fixed C_β (XT), C_D (XD), or one β bit. Two TopMetal2 tracks run over every
+column, P 2 µm left of its axis and N 2 µm right, and each unit reaches its own track through
+one TopVia2. Each bottom plate drops to a Metal4 track under its column, one for each bottom
+net that the column uses.
+
+Below the array the bottom-net tracks end on Metal3 buses and the X, XT and XD tracks on
+TopMetal1 buses, with grounded Metal5 between the two. The pins are on the bottom edge, on
+TopMetal2 for the top plates and Metal4 for the bottom plates, P left of the axis and N
+mirrored: X and OUT in the channel next to the centre column, then XT and BB, XD and BD, BI1,
+BI2. The bit tracks go up instead, each to a Metal3 joiner of its own that runs to the code
+switch and keeper of its bit: P in a stack at the top left, N at the top right, each with its
+well tap. XT reaches the stacks on TopMetal2 up the sides of the array. The six code inverters
+sit at the top centre, with the CODE pins above them, and the code, VREFP and VDDD lines run
+across the top on Metal2. The cell is 488 µm by 255 µm (0.124 mm²), much more than the plan's
+0.05 mm² for both banks (open, below).
+
+### Common centroid
+
+The right half of the array mirrors the left with P and N exchanged. In every column a type
+takes pairs of rows r and 11 − r, its P unit on one and its N unit on the other, so every type
+of every column has its centroid on the array's middle row, and each mirror pair of columns
+puts P and N on the same centre in x. Column order from the centre outward (each on both
+sides): C_F (the centre column), bit 0, C_F, bit 5, XT (C_in 2u and C_β), bit 1, C_F, bit 4,
+C_D, bit 5, XT (C_in 6u and C_β), bit 2, C_F, bit 3, bit 5, XT (C_β), bit 4. So C_F and the
+bits alternate, and every type's P and N units share the array's centre exactly, with two
+exceptions that the counts force: C_F has 41 units a side, so the centre column holds 5 a side
+and C_F's centroid sits 0.12 µm off in y; bit 0 has one unit a side, in the columns next to the
+centre, 12 µm off in x and 5 µm in y (a gradient moves 1u by that distance).
+
+### Identical surroundings
+
+Every site holds a unit on the same grid, dummies too, and every top plate is widened the same
+way on both sides whether its TopVia2 is on the left or the right. A grounded TopMetal1 grid
+runs between all rows and columns, 1.64 µm from each top plate, a grounded TopMetal2 track
+over each column strip, and a grounded Metal5 mesh 0.8 µm around each bottom plate; all three
+join at every crossing. Dummies tie their top plates to the grid and their bottom plates to
+the mesh.
+
+We found in a scratch extraction that without the TopMetal1 strips between rows a top plate
+couples about 40 aF to the bottom plate of the unit above or below it, 0.08% of a unit, so a
+unit's charge depended on what its neighbours were (`doc/failures.md`). With the strips the
+rows are 9.96 µm apart, and in the same test the neighbours' share no longer shows.
+
+### Shielding
+
+The top-plate nodes (X, XT, XD and the bit tops) are on TopMetal1 and TopMetal2, above grounded
+Metal5; the nets that move in the active slot on the other side of the array (BB, the other
+path's output, and OUT) are on Metal5, Metal4 and Metal3 below it. The only places where the
+two kinds of plate face each other are a unit's own MIM and the 0.8 µm gaps in the mesh. Every
+column's pair of tracks runs between grounded TopMetal2 tracks, and the grounded tracks go on
+through the top region, where the bit tracks (which ride on BB while their bit is clear) pass
+over the joiners of other bits only with the Metal5 plane between. The joiners run on Metal3
+under that plane, with a grounded Metal3 line between any two levels. In the bottom band the
+Metal3 buses of the bottom plates lie under the plane and the TopMetal1 buses of the top plates
+over it. In the code switch a Metal1 strip on the gate, tied to it, stands between the drain
+(bit top) and source (XT) contacts; XT leaves the switch downward and through the plane to
+TopMetal2, the bit top upward to its joiner, with a grounded Metal3 line between.
+
+### Results
+
+From `signoff run -j 2 signoff/vn_capbank.toml` on the GDS of `make layout`:
+
+| check | result |
+|---|---|
+| DRC (the kit's KLayout deck, main and maximal rules, density and antennas aside) | 0 errors |
+| LVS (Magic extraction, netgen) | match, 328 devices, 25 ports |
+| capbank_beta (row, at most 150 ppm) | 22.7 ppm at tt, 21.7 at ss_hot, 21.0 at ss_cold, 22.1 at ff_cold: met |
+
+The bank bench (`benches/capbank.sp`) drives the bank alone at its pins: X held at 0.85 V
+through 10 Ω, XT joined to it through 100 Ω, every other plate at VCM through 50 Ω, and six
+windows of 100 ns in which OUTP, OUTN, BBP, BBN, XP and XN each step by 0.1 V with a 1 ns edge.
+The network is linear, so the differential drive of the active slot is the difference of the
+single steps. Each window's charge is the integral of the holding currents over 40 ns less the
+leakage before the step, per volt that the stepped pin itself moved. Signed β errors from the
+same run, extracted, in ppm:
+
+| corner | code 0 P / N | code 32 P / N | code 55 P / N | C_F, fF | parasitic on X, fF |
+|---|---|---|---|---|---|
+| tt | 11.6 / 4.7 | 5.1 / -10.9 | 21.8 / 22.7 | 2101.9 | 331.1 |
+| ss_hot | 3.6 / -2.0 | 6.0 / -8.9 | 20.0 / 21.7 | 2307.1 | 331.1 |
+| ss_cold | 6.4 / 0.3 | 8.6 / -8.8 | 19.4 / 21.0 | 2306.3 | 331.1 |
+| ff_cold | 22.1 / 16.2 | 2.7 / -16.3 | 19.0 / 21.6 | 1896.8 | 331.1 |
+
+The schematic (`signoff sim signoff/vn_capbank.toml capbank --corner X --schematic`) reads 31.8,
+26.2, 27.9 and 42.9 ppm at tt, ss_hot, ss_cold and ff_cold, every error negative (β low). It
+comes from the keepers: the same bench with the keepers taken out of a scratch copy of the
+schematic reads under 1 ppm. The drawn bank adds +21 to +53 ppm of its own at tt; it grew
+when we opened the mesh gaps around the bottom plates from 0.24 to 0.8 µm and shrank when each
+bottom-plate track stopped at its highest unit, so most of it is the top-plate tracks' coupling
+to the BB tracks through those gaps. The same figures
+come from `signoff sim signoff/vouch_notch.toml capbank --corner X` at the four corners.
+
+Wiring capacitance of the extracted bank (`signoff extract signoff/vn_capbank.toml`, sum of
+each net's capacitors, P side; the N side is within 4%), where the schematic had estimates of
+15, 25, 15 and 20 fF on X, XT, OUT and BB and 0.25 fF a unit on every bottom plate:
+
+| net | total, fF | to VSS and VDDD, fF | the rest |
+|---|---|---|---|
+| XP | 350 | 218 | 108 fF to XN (the two tracks over each C_F column), 18 fF to OUTP |
+| XTP | 390 | 239 | mostly XTN |
+| XDP | 137 | 75 | |
+| OUTP | 312 | 196 | |
+| BBP | 781 | 476 | BBN and the bit tops |
+| BI1P, BI2P, BDP | 57, 117, 101 | 24, 45, 55 | |
+| T5P | 263 | 180 | |
+
+Open: the area is about five times the plan's share, set by the TopMetal2 pitch (two tracks
+and a grounded track a column, 12 µm) and the TopMetal1 strip between rows (9.96 µm), by 104
+dummies inside the array (columns of one kind, so the small bits fill few sites of their
+columns) and by the switch stacks at the corners. The 331 fF on X and the 0.78 pF on BB load
+the OTAs more than the estimates did; the OTA benches now see them through the extracted bank.
