@@ -6,8 +6,9 @@ from pathlib import Path
 import gdstk
 
 import vn_comp
+import vn_ota
 
-LEAVES = [vn_comp]
+LEAVES = [vn_comp, vn_ota]
 
 
 def main():

@@ -10,6 +10,9 @@ Metal2 track for every net that a terminal of the row brings into it; a terminal
 track with a Metal1 line and one Via1. A net with tracks in more than one channel, or a port,
 gets a Metal3 spine near the mean of its wires, with a Via2 on each of its tracks: a net and
 its partner at mirrored places, a net that is its own partner on both sides.
+
+Besides MOSFETs and taps a row may hold rhigh resistors and cap_cmim capacitors; a capacitor
+reaches its row's channels through via stacks, and no spine crosses a stack's Metal3 pad.
 """
 
 from dataclasses import dataclass, field
@@ -45,6 +48,13 @@ class Device:
     def span(self):
         return kit.mosfet_width(self.l, len(self.nets) // 2)
 
+    def height(self):
+        return self.w
+
+    def draw(self, cell, x, y, height):
+        terminals, box = kit.mosfet(cell, self.kind, x, y, self.w, self.l, self.nets)
+        return terminals, box, []
+
 
 @dataclass
 class Tap:
@@ -58,10 +68,96 @@ class Tap:
     def span(self):
         return snap(2 * kit.CONT_IN_ACTIV + kit.CONT)
 
+    def height(self):
+        return 0.0
+
+    def draw(self, cell, x, y, height):
+        terminal, box = kit.tap(cell, self.kind, x, y, height, self.net)
+        return [terminal], box, []
+
+
+# Resistor body to the side of its item: the implants and SalBlock clear a neighbour's
+RESISTOR_SIDE = 0.3
+# Resistor heads and implants below and above the body
+RESISTOR_END = snap(kit.RULES["Rhi_d"] + kit.CONT + kit.CONT_IN_POLY + kit.RULES["Rhi_c"])
+
+
+@dataclass
+class Resistor:
+    """A straight rhigh of body w by l; nets = [bottom head, top head]."""
+    w: float
+    l: float
+    nets: list
+
+    def mirrored(self, partner):
+        return Resistor(self.w, self.l, [partner.get(n, n) for n in self.nets])
+
+    def span(self):
+        return snap(self.w + 2 * RESISTOR_SIDE)
+
+    def height(self):
+        return snap(self.l + 2 * RESISTOR_END)
+
+    def draw(self, cell, x, y, height):
+        terminals = kit.rhigh(cell, x + RESISTOR_SIDE, y + RESISTOR_END, self.w, self.l, self.nets)
+        return terminals, (x, y, x + self.span(), y + self.height()), []
+
+
+# Capacitor: the Metal5 plate fills the item's width (MIM.c on both sides), so two
+# neighbours' plates lie a row gap apart and their MIMs 1.8 um apart (MIM.b)
+CAP_SIDE = kit.RULES["Mim_c"]
+CAP_STACK = 0.45      # bottom stack's centre above the item's bottom
+CAP_BELOW = 1.5       # MIM's bottom above the item's bottom
+# Top stack's centre above the MIM: its Metal5 island clears the bottom plate (Mn.e)
+CAP_ABOVE = snap(kit.RULES["Mim_c"] + kit.RULES["Mn_e"]
+                 + kit.CUT_SIZE["TopVia1"] / 2 + kit.RULES["TV1_c"] + 0.05)
+
+
+@dataclass
+class Capacitor:
+    """A cap_cmim of w by l; nets = [top plate, bottom plate].
+
+    The bottom plate (Metal5) reaches a via stack below the MIM and leaves downward; the top
+    plate (TopMetal1) runs up over the MIM's edge to a stack above it and leaves upward.
+    """
+    w: float
+    l: float
+    nets: list
+
+    def mirrored(self, partner):
+        return Capacitor(self.w, self.l, [partner.get(n, n) for n in self.nets])
+
+    def span(self):
+        return snap(self.w + 2 * CAP_SIDE)
+
+    def height(self):
+        return snap(CAP_BELOW + self.l + CAP_ABOVE + kit.WIDTH["TopMetal1"] / 2)
+
+    def draw(self, cell, x, y, height):
+        centre = snap(x + self.span() / 2)
+        plates = kit.cap_cmim(cell, x + CAP_SIDE, y + CAP_BELOW, self.w, self.l)
+        # BOTTOM PLATE TO ITS STACK
+        low = snap(y + CAP_STACK)
+        pads_low = kit.via(cell, centre, low, "Metal1", "Metal5")
+        island = kit.pad_size("Metal4", "Metal5")
+        kit.rect(cell, "Metal5", centre - island / 2, pads_low["Metal5"][1],
+                 centre + island / 2, plates["bottom"][1])
+        # TOP PLATE TO ITS STACK
+        high = snap(y + CAP_BELOW + self.l + CAP_ABOVE)
+        pads_high = kit.via(cell, centre, high, "Metal1", "TopMetal1")
+        strip = kit.WIDTH["TopMetal1"] / 2
+        kit.rect(cell, "TopMetal1", centre - strip, plates["top"][3] - strip, centre + strip, high)
+        top, bottom = self.nets
+        terminals = [kit.Terminal(bottom, pads_low["Metal1"], "down"),
+                     kit.Terminal(top, pads_high["Metal1"], "up")]
+        blocked = [pads_low["Metal3"], pads_high["Metal3"]]
+        return terminals, (x, y, x + self.span(), y + self.height()), blocked
+
 
 @dataclass
 class Row:
-    """Left half from the outside in, an optional centre item, and the row's well."""
+    """Left half from the outside in, an optional centre item or list of items (drawn as
+    given, not mirrored: devices with no partner), and the row's well."""
     left: list
     centre: object = None
     nwell: bool = False
@@ -69,11 +165,15 @@ class Row:
 
     def expand(self, partner):
         right = [item.mirrored(partner) for item in reversed(self.left)]
-        self.items = self.left + ([self.centre] if self.centre else []) + right
+        if self.centre is None:
+            centre = []
+        else:
+            centre = list(self.centre) if isinstance(self.centre, (list, tuple)) else [self.centre]
+        self.items = self.left + centre + right
         return self.items
 
     def height(self):
-        return max(item.w for item in self.items if isinstance(item, Device))
+        return max(item.height() for item in self.items)
 
 
 def _gaps(items):
@@ -84,20 +184,18 @@ def _gaps(items):
 
 
 def _draw_row(cell, row, y):
-    """Draw a row with its Activ bottom at y; returns its terminals and Activ boxes."""
+    """Draw a row with its Activ bottom at y; returns its terminals, the items' boxes and
+    the Metal3 boxes that no spine may cross."""
     items = row.items
     gaps = _gaps(items)
     total = sum(item.span() for item in items) + sum(gaps)
     x = snap(-total / 2)
     height = row.height()
-    terminals, boxes = [], []
+    terminals, boxes, blocked = [], [], []
     for index, item in enumerate(items):
-        if isinstance(item, Device):
-            found, box = kit.mosfet(cell, item.kind, x, y, item.w, item.l, item.nets)
-            terminals += found
-        else:
-            found, box = kit.tap(cell, item.kind, x, y, height, item.net)
-            terminals.append(found)
+        found, box, stops = item.draw(cell, x, y, height)
+        terminals += found
+        blocked += stops
         boxes.append((item, box))
         x = snap(x + item.span() + (gaps[index] if index < len(gaps) else 0))
     if row.nwell:
@@ -112,7 +210,7 @@ def _draw_row(cell, row, y):
             side, end = kit.PSD_AROUND_PMOS, kit.PSD_AROUND_PMOS_END
             kit.rect(cell, "pSD", min(b[0] for b in pmos) - side, y - end,
                      max(b[2] for b in pmos) + side, y + height + end)
-    return terminals, boxes
+    return terminals, boxes, blocked
 
 
 def _order(nets, partner, side):
@@ -137,29 +235,35 @@ def _order(nets, partner, side):
     return lower + alone + upper
 
 
-def _slots(wanted, pitch):
+def _slots(wanted, pitch, free=None):
     """Spine offsets from the axis, one per entry of wanted (name, desired offset), at least
-    a pitch apart, each as near its wish as the ones placed before allow."""
+    a pitch apart, each as near its wish as the ones placed before allow. free(name, offset),
+    when given, refuses offsets where the name's spines would cross a blocked box."""
     taken, placed = [], {}
     for name, offset in sorted(wanted, key=lambda item: item[1]):
         slot = max(0, round((offset - pitch / 2) / pitch))
-        for step in range(200):
+        for step in range(400):
             for candidate in (slot + step, slot - step):
-                if candidate >= 0 and candidate not in taken:
+                if (candidate >= 0 and candidate not in taken
+                        and (free is None or free(name, snap(pitch / 2 + candidate * pitch)))):
                     break
             else:
                 continue
             break
+        else:
+            raise ValueError(f"no place for the spine of {name}")
         taken.append(candidate)
         placed[name] = snap(pitch / 2 + candidate * pitch)
     return placed
 
 
-def build(name, rows, partner, ports):
+def build(name, rows, partner, ports, edges=None):
     """Draw a leaf from its rows; partner maps each net to its mirror image (both ways).
 
-    Returns the gdstk cell.
+    edges maps a port to "bottom" or "top": its spine runs on to that edge of the cell, and
+    its pin is drawn there. Returns the gdstk cell.
     """
+    edges = edges or {}
     cell = gdstk.Cell(name)
 
     # ROWS, each drawn at y = 0 first
@@ -167,12 +271,12 @@ def build(name, rows, partner, ports):
     for row in rows:
         row.expand(partner)
         scratch = gdstk.Cell("scratch")
-        terminals, boxes = _draw_row(scratch, row, 0.0)
-        drawn.append((scratch, terminals, boxes))
+        terminals, boxes, blocked = _draw_row(scratch, row, 0.0)
+        drawn.append((scratch, terminals, boxes, blocked))
 
     # NETS OF EACH CHANNEL, bottom to top: gate channel, row, source-drain channel
     xs_of = {}
-    for _, terminals, _ in drawn:
+    for _, terminals, _, _ in drawn:
         for terminal in terminals:
             xs_of.setdefault(terminal.net, []).append(terminal.x)
 
@@ -183,7 +287,7 @@ def build(name, rows, partner, ports):
     # A pair's lower track goes to the net whose wires in that channel lean left, so where
     # the crossed rows swap sides the two nets swap tracks too
     channels = []
-    for scratch, terminals, _ in drawn:
+    for scratch, terminals, _, _ in drawn:
         for direction in ("down", "up"):
             here = [t for t in terminals if t.side == direction]
             nets = {t.net for t in here}
@@ -213,8 +317,10 @@ def build(name, rows, partner, ports):
 
     # ROWS IN PLACE AND THEIR TERMINAL WIRES
     reach = {}            # (channel, net) -> list of x where a wire lands
-    for index, (scratch, terminals, boxes) in enumerate(drawn):
+    blocked = []          # Metal3 boxes that no spine may cross
+    for index, (scratch, terminals, boxes, stops) in enumerate(drawn):
         shift = row_y[index]
+        blocked += [(b[0], b[1] + shift, b[2], b[3] + shift) for b in stops]
         for polygon in scratch.polygons:
             cell.add(polygon.copy().translate(0, shift))
         for terminal in terminals:
@@ -250,7 +356,35 @@ def build(name, rows, partner, ports):
             wanted.append((net, sum(abs(x) for x in xs) / len(xs)))
         else:
             wanted.append((net, abs(sum(xs) / len(xs))))
-    offsets = _slots(wanted, SPINE_PITCH)
+    # Each spine spans its net's tracks, and a port with an edge runs on to that edge
+    top_edge = y
+    span_of = {}
+    for net in spined:
+        ys = [track_y[c][net] for c in where[net]]
+        half = SPINE_WIDTH / 2
+        low, high = min(ys) - half, max(ys) + half
+        if high - low < SPINE_MIN_LENGTH:
+            grow = (SPINE_MIN_LENGTH - (high - low)) / 2
+            low, high = low - grow, high + grow
+        if edges.get(net) == "bottom":
+            low = 0.0
+        elif edges.get(net) == "top":
+            high = top_edge
+        span_of[net] = (snap(low), snap(high))
+    clear = kit.SPACE["Metal3"] + SPINE_WIDTH / 2
+
+    def free(net, offset):
+        mate = partner.get(net, net)
+        for member in {net, mate} & set(spined):
+            low, high = span_of[member]
+            for x in (-offset, offset):
+                for b in blocked:
+                    if (b[0] - clear < x < b[2] + clear
+                            and b[1] - kit.SPACE["Metal3"] < high and low < b[3] + kit.SPACE["Metal3"]):
+                        return False
+        return True
+
+    offsets = _slots(wanted, SPINE_PITCH, free if blocked else None)
     spine_x = {}
     for net, offset in offsets.items():
         mate = partner.get(net, net)
@@ -270,17 +404,17 @@ def build(name, rows, partner, ports):
             if not xs:
                 continue
             half = TRACK_WIDTH / 2
-            kit.rect(cell, "Metal2", min(xs) - half, ty - half, max(xs) + half, ty + half)
+            # a track between two close wires is stretched to the Metal2 minimum area (M2.d)
+            left, right = min(xs) - half, max(xs) + half
+            short = kit.MIN_AREA["Metal2"] / TRACK_WIDTH - (right - left)
+            if short > 0:
+                left, right = left - short / 2 - kit.GRID, right + short / 2 + kit.GRID
+            kit.rect(cell, "Metal2", left, ty - half, right, ty + half)
             for x in spine_x.get(net, []):
                 kit.via(cell, x, ty, "Metal2", "Metal3", alone=False)
     for net, xs in spine_x.items():
-        ys = [track_y[c][net] for c in where[net]]
+        low, high = span_of[net]
         half = SPINE_WIDTH / 2
-        # a spine on one track alone is stretched to the Metal3 minimum area (M3.d)
-        low, high = min(ys) - half, max(ys) + half
-        if high - low < SPINE_MIN_LENGTH:
-            grow = (SPINE_MIN_LENGTH - (high - low)) / 2
-            low, high = low - grow, high + grow
         for x in xs:
             box = kit.rect(cell, "Metal3", x - half, low, x + half, high)
             spine_boxes.setdefault(net, []).append(box)
@@ -289,5 +423,10 @@ def build(name, rows, partner, ports):
     for net in ports:
         if net not in spine_boxes:
             raise ValueError(f"port {net} has no wire in {name}")
-        kit.pin(cell, net, "Metal3", spine_boxes[net][0])
+        box = spine_boxes[net][0]
+        if edges.get(net) == "bottom":
+            box = (box[0], box[1], box[2], box[1] + SPINE_MIN_LENGTH)
+        elif edges.get(net) == "top":
+            box = (box[0], box[3] - SPINE_MIN_LENGTH, box[2], box[3])
+        kit.pin(cell, net, "Metal3", box)
     return cell

@@ -1,0 +1,134 @@
+"""vn_ota drawn: folded-cascode OTA with gain boost, bias and SC CMFB (spice/vn_ota.spice).
+
+Rows from the bottom: the tail with the CMFB sinks; the input pair in two crossed rows; the
+NMOS cascodes with their boost loads and the CMFB switches; the NMOS of the PMOS-cascode boost
+and the bias; the PMOS cascodes with their boost amplifiers; the folding PMOS with the bias
+PMOS and the CMFB transmission gates; the resistors and refresh capacitors; the sense and
+level-shift capacitors. Each row is mirrored about the cell's axis: the OUTP side (FOLDP,
+SNKP, GPP, GNP, ...) on the left, the OUTN side on the right. Devices with no partner (bias,
+tail, phase inverters) stand in the middle of their row.
+"""
+
+from rows import Capacitor, Device, Resistor, Row, Tap, build
+
+PORTS = ["VDDA", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS", "PHA", "PHC", "RST"]
+
+# Inputs at the bottom edge, outputs and the CMFB's pins at the top edge
+EDGES = {"INP": "bottom", "INN": "bottom", "IBIAS": "bottom",
+         "OUTP": "top", "OUTN": "top", "VCM": "top", "PHA": "top", "PHC": "top", "RST": "top"}
+
+PARTNER = {}
+for a, b in (("INP", "INN"), ("FOLDP", "FOLDN"), ("OUTP", "OUTN"), ("GPP", "GPN"),
+             ("GNP", "GNN"), ("SNKP", "SNKN"), ("AN1", "AN2"), ("SRCN1", "SRCN2"),
+             ("SHP", "SHN"), ("AP1", "AP2"), ("SRCP1", "SRCP2"), ("T1P", "T1N"),
+             ("B1P", "B1N"), ("T2P", "T2N"), ("B2P", "B2N")):
+    PARTNER[a], PARTNER[b] = b, a
+
+
+def fingers(drain, gate, source, count):
+    """Nets of a multi-finger device whose outer diffusions are source for an even count."""
+    nets = [source]
+    for index in range(count):
+        nets += [gate, drain if index % 2 == 0 else source]
+    return nets
+
+
+def pair_row(left_drain, left_gate, right_drain, right_gate):
+    """One row of the input pair: five fingers of one device, then five of the other, on one
+    diffusion that shares TAIL in the middle."""
+    left = [left_drain]
+    for index in range(5):
+        left += [left_gate, "TAIL" if index % 2 == 0 else left_drain]
+    right = []
+    for index in range(5):
+        right += [right_gate, right_drain if index % 2 == 0 else "TAIL"]
+    return left + right
+
+
+ROWS = [
+    # TAIL AND CMFB SINKS
+    # XM0, eight fingers; XM9 and XM10 mirrored beside it
+    Row(left=[Tap("ptap", "VSS"), Device("nmos", 5.3, 0.5, fingers("SNKP", "CMFB", "VSS", 2))],
+        centre=Device("nmos", 9.25, 1.0, fingers("TAIL", "IBIAS", "VSS", 8))),
+
+    # INPUT PAIR, FIRST ROW
+    # Five fingers of XM2 (INN, FOLDP) left and five of XM1 right; the crossed row above puts
+    # each device's centroid on the centre of the pair. Dummies at both ends
+    Row(left=[Tap("ptap", "VSS"), Device("nmos", 9.8, 0.5, ["VSS", "VSS", "VSS"])],
+        centre=Device("nmos", 9.8, 0.5, pair_row("FOLDP", "INN", "FOLDN", "INP"))),
+
+    # INPUT PAIR, SECOND ROW, CROSSED
+    Row(left=[Tap("ptap", "VSS"), Device("nmos", 9.8, 0.5, ["VSS", "VSS", "VSS"])],
+        centre=Device("nmos", 9.8, 0.5, pair_row("FOLDN", "INP", "FOLDP", "INN"))),
+
+    # NMOS CASCODES, THEIR BOOST LOADS, CMFB SWITCHES
+    # From the outside: the bottom-plate switches XG3, XG7, XG15, XG11 on one diffusion, the
+    # NMOS of the gates XG1, XG5, XG13, XG9 on another, the boost loads XA3-XA4, the cascode
+    # XM7; in the middle the phase inverters' NMOS and the common-mode hold XH1
+    Row(left=[Tap("ptap", "VSS"),
+              Device("nmos", 0.5, 0.13, ["CMFB", "PHA", "B1P", "PHC", "VBREF", "PHA", "B2P", "PHC", "CMFB"]),
+              Device("nmos", 0.5, 0.13, ["OUTP", "PHA", "T1P", "PHC", "VCM", "PHA", "T2P", "PHC", "OUTP"]),
+              Device("nmos", 4.0, 2.0, ["AN1", "AN1", "VSS", "AN1", "GNP"]),
+              Device("nmos", 10.0, 0.25, fingers("OUTP", "GNP", "SNKP", 2))],
+        centre=[Device("nmos", 0.5, 0.13, ["PHAB", "PHA", "VSS", "PHC", "PHCB"]),
+                Device("nmos", 0.5, 0.13, ["CMFB", "RST", "VBREF"])]),
+
+    # NMOS OF THE PMOS-CASCODE BOOST, AND THE BIAS NMOS
+    # From the outside: the boost tail XB5, its pair XB1-XB2, the level-shift sink XS1; in the
+    # middle XN4, XN5, XN6, the IBIAS diode XN0, XN1-XN2, XN3
+    Row(left=[Tap("ptap", "VSS"),
+              Device("nmos", 6.72, 1.0, ["VSS", "IBIAS", "SRCP1"]),
+              Device("nmos", 1.6, 1.0, ["AP1", "VREFPS", "SRCP1", "SHP", "GPP"]),
+              Device("nmos", 4.32, 1.0, ["VSS", "IBIAS", "SHP"])],
+        centre=[Device("nmos", 7.3, 0.4, ["VREFN", "NBC", "NBC"]),
+                Device("nmos", 7.3, 0.4, ["VBREF", "NBC", "N1"]),
+                Device("nmos", 2.5, 0.5, ["N1", "VBREF", "VSS"]),
+                Device("nmos", 4.2, 1.0, ["IBIAS", "IBIAS", "VSS"]),
+                Device("nmos", 3.6, 1.0, ["PB", "IBIAS", "VSS", "IBIAS", "PBC"]),
+                Device("nmos", 3.6, 1.0, ["VSS", "IBIAS", "VREFPS"])]),
+
+    # PMOS CASCODES AND THEIR BOOST AMPLIFIERS
+    # From the outside: the boost tail XA5, its pair XA1-XA2, the PMOS-cascode boost loads
+    # XB3-XB4, the cascode XM5; in the middle the bias cascodes XP2, XP3, XP6
+    Row(left=[Tap("ntap", "VDDA"),
+              Device("pmos", 10.0, 0.5, ["VDDA", "PB", "SRCN1"]),
+              Device("pmos", 5.2, 1.0, ["AN1", "VREFN", "SRCN1", "SNKP", "GNP"]),
+              Device("pmos", 6.6, 1.0, ["AP1", "AP1", "VDDA", "AP1", "GPP"]),
+              Device("pmos", 9.0, 0.25, fingers("OUTP", "GPP", "FOLDP", 4))],
+        centre=[Device("pmos", 9.1, 0.25, ["PB", "PBC", "R1"]),
+                Device("pmos", 9.1, 0.25, ["VREFP", "PBC", "PBC"]),
+                Device("pmos", 9.1, 0.25, ["R2", "PBC", "VBREF"])],
+        nwell=True),
+
+    # FOLDING PMOS, BIAS PMOS, CMFB TRANSMISSION GATES
+    # From the outside: the PMOS of XG1, XG5, XG13, XG9, then XM3, twelve fingers; in the
+    # middle XP1-XP4, XP5, the phase inverters' PMOS and a well tap
+    Row(left=[Tap("ntap", "VDDA"),
+              Device("pmos", 1.0, 0.13, ["OUTP", "PHAB", "T1P", "PHCB", "VCM", "PHAB", "T2P", "PHCB", "OUTP"]),
+              Device("pmos", 9.9, 0.5, fingers("FOLDP", "PB", "VDDA", 12))],
+        centre=[Device("pmos", 6.25, 0.5, ["R1", "PB", "VDDA", "PB", "NBC"]),
+                Device("pmos", 6.25, 0.5, ["VDDA", "PB", "R2"]),
+                Tap("ntap", "VDDA"),
+                Device("pmos", 1.0, 0.13, ["PHAB", "PHA", "VDDA", "PHC", "PHCB"])],
+        nwell=True),
+
+    # RESISTORS AND REFRESH CAPACITORS
+    # From the outside: the level shift XR1, the refresh capacitors XCR1 and XCR3; in the
+    # middle the references XR4, XR5 (two halves in series, 11.85 um each) and XR6
+    Row(left=[Resistor(0.5, 11.0, ["SHP", "FOLDP"]),
+              Capacitor(5.77, 5.77, ["T1P", "B1P"]),
+              Capacitor(5.77, 5.77, ["T2P", "B2P"])],
+        centre=[Resistor(0.5, 7.7, ["VDDA", "VREFP"]),
+                Resistor(0.5, 11.85, ["VDDA", "R5M"]),
+                Resistor(0.5, 11.85, ["VREFPS", "R5M"]),
+                Resistor(0.5, 7.9, ["VSS", "VREFN"])]),
+
+    # SENSE AND LEVEL-SHIFT CAPACITORS
+    # The bypass XC1 outside, the sense capacitor XCS1 inside
+    Row(left=[Capacitor(5.77, 5.77, ["FOLDP", "SHP"]),
+              Capacitor(8.0, 8.0, ["OUTP", "CMFB"])]),
+]
+
+
+def draw():
+    return build("vn_ota", ROWS, PARTNER, PORTS, EDGES)
