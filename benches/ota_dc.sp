@@ -2,7 +2,7 @@ ota_dc: input offset and supply current of one OTA, phases static, outputs servo
 
 * The OTA works alone, with the 5 uA share of IBIAS that it takes in the modulator. With the
 * phases static the SC common-mode loop has no DC path, so RST holds the CMFB node at its reset
-* level VBREF and a slow bench servo injects the small common-mode current that this leaves.
+* level VBREF and a bench servo injects the small common-mode current that this leaves.
 * A second servo drives the differential input until the differential output is zero.
 .param vicm=0.85
 .param vocm=0.55
@@ -27,9 +27,9 @@ RRS rst_s RST 50
 
 * DIFFERENTIAL SERVO
 * The servo output VS is the differential input: INP - INN = VS, about the 0.85 V common mode.
-* Gain 1e4 with a 1 ms pole; INP drives OUTP in the non-inverting sense, so VS falls as
-* OUTP - OUTN rises
-EDS vs_raw 0 OUTN OUTP 1e4
+* Gain 1000, bounded to +-0.25 V so that no operating point lies at absurd voltages; INP
+* drives OUTP in the non-inverting sense, so VS falls as OUTP - OUTN rises
+BDS vs_raw 0 V = 0.25*tanh(4e3*(v(OUTN) - v(OUTP)))
 RDS vs_raw VS 1meg
 CDS VS 0 1n
 EIP inp_s 0 VS 0 0.5
@@ -42,14 +42,13 @@ CIP INP 0 2p
 CIN INN 0 2p
 
 * COMMON-MODE SERVO
-* Through 100 kOhm on each output; its current is the mismatch between the sinks at VBREF
-* and the folded branches
-ECS cs_raw 0 vcm_ref OCM 1e3
-VCR vcm_ref 0 {vocm}
+* Through 10 kOhm on each output, bounded to +-100 uA; its current is the mismatch between
+* the sinks at VBREF and the folded branches
+BCS cs_raw 0 V = {vocm} + tanh(1e3*({vocm} - v(OCM)))
 ROP OUTP OCM 10meg
 RON OUTN OCM 10meg
-RCSP cs_raw cs_p 100k
-RCSN cs_raw cs_n 100k
+RCSP cs_raw cs_p 10k
+RCSN cs_raw cs_n 10k
 VMP cs_p OUTP 0
 VMN cs_n OUTN 0
 

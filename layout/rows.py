@@ -30,6 +30,7 @@ SPINE_WIDTH = 0.3
 SPINE_PITCH = 0.56
 SPINE_MIN_LENGTH = 0.6
 CHANNEL_MARGIN = 0.45  # first and last track centre to the channel's edge
+TRACK_CLEAR = 0.5      # end to end of two tracks that share a level
 GATE_CLEAR = 0.8       # last gate track to the Activ of the row above it
 SD_CLEAR = 0.5         # Activ top of the widest device to the first source-drain track
 
@@ -257,11 +258,44 @@ def _slots(wanted, pitch, free=None):
     return placed
 
 
-def build(name, rows, partner, ports, edges=None):
+def _levels(nets, extent, partner):
+    """Levels of a channel's tracks, packed: a track takes the lowest level where it clears
+    every track already there; a pair whose two tracks clear each other shares one level.
+    extent(net) is the (left, right) of the net's track."""
+    placed = []           # per level, list of (left, right)
+    level_of = {}
+
+    def fits(level, spans):
+        return all(right + TRACK_CLEAR <= a or b + TRACK_CLEAR <= left
+                   for a, b in placed[level] for left, right in spans)
+
+    for net in nets:
+        if net in level_of:
+            continue
+        mate = partner.get(net, net)
+        unit = [net]
+        if mate != net and mate in nets and mate not in level_of:
+            (a, b), (c, d) = extent(net), extent(mate)
+            if b + TRACK_CLEAR <= c or d + TRACK_CLEAR <= a:
+                unit.append(mate)
+        spans = [extent(n) for n in unit]
+        level = 0
+        while level < len(placed) and not fits(level, spans):
+            level += 1
+        if level == len(placed):
+            placed.append([])
+        placed[level] += spans
+        for n in unit:
+            level_of[n] = level
+    return level_of
+
+
+def build(name, rows, partner, ports, edges=None, pack=False):
     """Draw a leaf from its rows; partner maps each net to its mirror image (both ways).
 
     edges maps a port to "bottom" or "top": its spine runs on to that edge of the cell, and
-    its pin is drawn there. Returns the gdstk cell.
+    its pin is drawn there. With pack, tracks that do not overlap share a level of their
+    channel. Returns the gdstk cell.
     """
     edges = edges or {}
     cell = gdstk.Cell(name)
@@ -298,52 +332,20 @@ def build(name, rows, partner, ports, edges=None):
 
             channels.append(_order(nets, partner, lean))
 
-    # VERTICAL PLACES
-    # A gate channel's last track sits GATE_CLEAR below its row's Activ, and a source-drain
-    # channel's first track SD_CLEAR above the Activ of the row's widest device
-    track_y = []          # per channel, {net: y}
-    row_y = []
-    y = 0.0
-    for index, row in enumerate(rows):
-        for nets in (channels[2 * index], channels[2 * index + 1]):
-            first = snap(y + CHANNEL_MARGIN)
-            track_y.append({net: snap(first + i * TRACK_PITCH) for i, net in enumerate(nets)})
-            last = first + max(len(nets) - 1, 0) * TRACK_PITCH
-            if len(track_y) % 2 == 1:
-                row_y.append(snap(last + GATE_CLEAR))
-                y = snap(row_y[-1] + row.height() + SD_CLEAR - CHANNEL_MARGIN)
-            else:
-                y = snap(last + CHANNEL_MARGIN)
-
-    # ROWS IN PLACE AND THEIR TERMINAL WIRES
+    # WIRES OF EACH CHANNEL
     reach = {}            # (channel, net) -> list of x where a wire lands
-    blocked = []          # Metal3 boxes that no spine may cross
-    for index, (scratch, terminals, boxes, stops) in enumerate(drawn):
-        shift = row_y[index]
-        blocked += [(b[0], b[1] + shift, b[2], b[3] + shift) for b in stops]
-        for polygon in scratch.polygons:
-            cell.add(polygon.copy().translate(0, shift))
+    for index, (_, terminals, _, _) in enumerate(drawn):
         for terminal in terminals:
             channel = 2 * index + (1 if terminal.side == "up" else 0)
-            tracks = track_y[channel]
-            if terminal.net not in tracks:
-                continue
-            x, ty = terminal.x, tracks[terminal.net]
-            half = kit.CONT / 2
-            if terminal.side == "up":
-                kit.rect(cell, "Metal1", x - half, terminal.box[1] + shift, x + half, ty)
-            else:
-                kit.rect(cell, "Metal1", x - half, ty, x + half, terminal.box[3] + shift)
-            kit.via(cell, x, ty, "Metal1", "Metal2", alone=False)
-            reach.setdefault((channel, terminal.net), []).append(x)
+            reach.setdefault((channel, terminal.net), []).append(terminal.x)
 
-    # SPINES
+    # SPINES WANTED
     # A net needs one when it has tracks in two channels or is a port. A spine stands near
     # the mean of its net's wires: a pair's two nets at mirrored places, a net that is its
     # own partner on both sides at the mean distance of its wires from the axis
     where = {}
-    for channel, tracks in enumerate(track_y):
-        for net in tracks:
+    for channel, nets in enumerate(channels):
+        for net in nets:
             where.setdefault(net, []).append(channel)
     spined = [net for net in sorted(where) if len(where[net]) > 1 or net in ports]
     wanted = []
@@ -356,6 +358,91 @@ def build(name, rows, partner, ports, edges=None):
             wanted.append((net, sum(abs(x) for x in xs) / len(xs)))
         else:
             wanted.append((net, abs(sum(xs) / len(xs))))
+    stops = [(index, box) for index, (_, _, _, row_stops) in enumerate(drawn) for box in row_stops]
+    clear = kit.SPACE["Metal3"] + SPINE_WIDTH / 2
+
+    def place_spines(free):
+        offsets = _slots(wanted, SPINE_PITCH, free if stops else None)
+        placed = {}
+        for net, offset in offsets.items():
+            mate = partner.get(net, net)
+            if mate == net:
+                placed[net] = [-offset, offset]
+            else:
+                sign = -1 if side(net) <= 0 else 1
+                placed[net] = [sign * offset]
+                if mate in spined:
+                    placed[mate] = [-sign * offset]
+        return placed
+
+    # LEVELS OF THE TRACKS IN EACH CHANNEL
+    if pack:
+        # A spine crosses row r when its net has tracks below and above it: from the gate
+        # channel 2r or lower to the source-drain channel 2r + 1 or higher
+        def crosses(net, index):
+            low, high = min(where[net]), max(where[net])
+            if edges.get(net) == "bottom":
+                low = -1
+            elif edges.get(net) == "top":
+                high = len(channels)
+            return low <= 2 * index and high >= 2 * index + 1
+
+        def free_of_rows(net, offset):
+            mate = partner.get(net, net)
+            return not any(b[0] - clear < x < b[2] + clear and crosses(member, index)
+                           for member in {net, mate} & set(spined)
+                           for x in (-offset, offset) for index, b in stops)
+
+        spine_x = place_spines(free_of_rows)
+
+        def extent(channel, net):
+            xs = reach.get((channel, net), []) + spine_x.get(net, [])
+            left, right = min(xs) - TRACK_WIDTH / 2, max(xs) + TRACK_WIDTH / 2
+            short = kit.MIN_AREA["Metal2"] / TRACK_WIDTH - (right - left)
+            if short > 0:
+                left, right = left - short / 2 - kit.GRID, right + short / 2 + kit.GRID
+            return left, right
+
+        levels = [_levels(nets, lambda net, c=c: extent(c, net), partner)
+                  for c, nets in enumerate(channels)]
+    else:
+        levels = [{net: i for i, net in enumerate(nets)} for nets in channels]
+
+    # VERTICAL PLACES
+    # A gate channel's last track sits GATE_CLEAR below its row's Activ, and a source-drain
+    # channel's first track SD_CLEAR above the Activ of the row's widest device
+    track_y = []          # per channel, {net: y}
+    row_y = []
+    y = 0.0
+    for index, row in enumerate(rows):
+        for level_of in (levels[2 * index], levels[2 * index + 1]):
+            first = snap(y + CHANNEL_MARGIN)
+            track_y.append({net: snap(first + level * TRACK_PITCH) for net, level in level_of.items()})
+            last = first + max(list(level_of.values()) + [0]) * TRACK_PITCH
+            if len(track_y) % 2 == 1:
+                row_y.append(snap(last + GATE_CLEAR))
+                y = snap(row_y[-1] + row.height() + SD_CLEAR - CHANNEL_MARGIN)
+            else:
+                y = snap(last + CHANNEL_MARGIN)
+
+    # ROWS IN PLACE AND THEIR TERMINAL WIRES
+    blocked = []          # Metal3 boxes that no spine may cross
+    for index, (scratch, terminals, boxes, row_stops) in enumerate(drawn):
+        shift = row_y[index]
+        blocked += [(b[0], b[1] + shift, b[2], b[3] + shift) for b in row_stops]
+        for polygon in scratch.polygons:
+            cell.add(polygon.copy().translate(0, shift))
+        for terminal in terminals:
+            channel = 2 * index + (1 if terminal.side == "up" else 0)
+            x, ty = terminal.x, track_y[channel][terminal.net]
+            half = kit.CONT / 2
+            if terminal.side == "up":
+                kit.rect(cell, "Metal1", x - half, terminal.box[1] + shift, x + half, ty)
+            else:
+                kit.rect(cell, "Metal1", x - half, ty, x + half, terminal.box[3] + shift)
+            kit.via(cell, x, ty, "Metal1", "Metal2", alone=False)
+
+    # SPINE SPANS
     # Each spine spans its net's tracks, and a port with an edge runs on to that edge
     top_edge = y
     span_of = {}
@@ -371,30 +458,21 @@ def build(name, rows, partner, ports, edges=None):
         elif edges.get(net) == "top":
             high = top_edge
         span_of[net] = (snap(low), snap(high))
-    clear = kit.SPACE["Metal3"] + SPINE_WIDTH / 2
 
-    def free(net, offset):
-        mate = partner.get(net, net)
-        for member in {net, mate} & set(spined):
-            low, high = span_of[member]
-            for x in (-offset, offset):
-                for b in blocked:
-                    if (b[0] - clear < x < b[2] + clear
-                            and b[1] - kit.SPACE["Metal3"] < high and low < b[3] + kit.SPACE["Metal3"]):
-                        return False
-        return True
+    if not pack:
+        def free(net, offset):
+            mate = partner.get(net, net)
+            for member in {net, mate} & set(spined):
+                low, high = span_of[member]
+                for x in (-offset, offset):
+                    for b in blocked:
+                        if (b[0] - clear < x < b[2] + clear
+                                and b[1] - kit.SPACE["Metal3"] < high
+                                and low < b[3] + kit.SPACE["Metal3"]):
+                            return False
+            return True
 
-    offsets = _slots(wanted, SPINE_PITCH, free if blocked else None)
-    spine_x = {}
-    for net, offset in offsets.items():
-        mate = partner.get(net, net)
-        if mate == net:
-            spine_x[net] = [-offset, offset]
-        else:
-            sign = -1 if side(net) <= 0 else 1
-            spine_x[net] = [sign * offset]
-            if mate in spined:
-                spine_x[mate] = [-sign * offset]
+        spine_x = place_spines(free)
 
     # TRACKS AND SPINES
     spine_boxes = {}

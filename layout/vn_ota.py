@@ -131,4 +131,4 @@ ROWS = [
 
 
 def draw():
-    return build("vn_ota", ROWS, PARTNER, PORTS, EDGES)
+    return build("vn_ota", ROWS, PARTNER, PORTS, EDGES, pack=True)

@@ -33,8 +33,13 @@ are in `doc/failures.md`.
 ## Results
 
 Every figure below names the run that made it and says whether it comes from the schematic,
-an extracted layout or the model. Of the leaves, only vn_comp is drawn so far
-(`doc/layout.md`); every bench that holds a comparator simulates its extracted netlist.
+an extracted layout or the model. Of the leaves, vn_comp and vn_ota are drawn so far
+(`doc/layout.md`); every bench that holds a comparator or an OTA simulates its extracted
+netlist, except ota_ac, which cannot take the drawn OTA yet (`doc/failures.md`).
+
+`signoff run signoff/vn_ota.toml` finds no DRC error in the drawn OTA, matches LVS, and holds
+its supply current at 285 µA or less at every corner (`benches/ota_dc.sp`, extracted:
+255.9 µA at tt, 217.2 to 280.7 µA over the corners).
 
 The comparator (`benches/comp.sp`, trip points by bisection over clocks, dither pair at ±FS/4)
 on its extracted layout, from `signoff sim signoff/vouch_notch.toml comp --corner X`:

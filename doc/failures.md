@@ -167,6 +167,28 @@ partner, and DRC and LVS passed all the same. Found by comparing each layer with
 image. Fix: every contact column sits 0.11 µm from its gates (Cnt.f), and a finger is now
 0.38 µm plus L long.
 
+### OTA track below the Metal2 minimum area
+The first OTA drawing had two DRC errors (M2.d, 0.129 µm² against 0.144): a net with one
+terminal in a channel and its spine 0.13 µm beside it got a track only 0.43 µm long. Fix: the
+rows module stretches a track to the minimum area. No track of vn_comp changed.
+
+### First OTA drawing 183 µm tall
+With one track a net in every channel, the rows that mix the cascodes, the boost amplifiers,
+the bias and the CMFB brought 15 to 22 nets into a channel: 147 tracks in all, half of the
+cell's 182.7 µm, and 1234 fF of wiring (`signoff run signoff/vn_ota.toml`). Fix: the tracks
+are packed, so a pair whose two nets keep to their halves shares a level, and a spine is kept
+off a capacitor's stacks only in the rows it crosses: 143.5 µm by 39.7 µm, 5693 µm², 1016 fF.
+The pairs also became more even (OUTP and OUTN 45.4 and 53.1 fF before, 40.5 fF each after).
+
+### ota_ac cannot simulate the drawn OTA (open)
+With vn_ota drawn, `signoff sim signoff/vouch_notch.toml ota_ac` stops at "unknown subckt
+vn_ota_core": the bench builds path A's OTA from vn_ota_core and vn_ota_cmfb so that its probes
+sit between the core and the CMFB, and an extracted cell is one flat subcircuit. So ota_pm and
+cmfb_pm have no extracted figure (signoff/pending). The differential probe can move to the OTA's
+inputs, which gives the bench's own figure on the schematic (56.58° at tt); the CMFB loop has
+no point outside the cell where it can be cut, so it needs either a probe inside the drawn cell
+or the CMFB drawn as a leaf of its own.
+
 ## Phase generator
 
 ### Gaps from kit delay cells

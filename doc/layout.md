@@ -1,7 +1,7 @@
 # Layout of the leaves
 
 We draw each leaf of one path with a short gdstk script under `layout/`; the path cell will
-place them. So far vn_comp is drawn; vn_ota, vn_sc and vn_capbank follow on the same
+place them. So far vn_comp and vn_ota are drawn; vn_sc and vn_capbank follow on the same
 primitives.
 
 | file | contents |
@@ -9,7 +9,9 @@ primitives.
 | `layout/kit.py` | the kit's layers and rules, and the primitives |
 | `layout/rows.py` | rows of devices mirrored about the cell's axis, wired through Metal2 channels |
 | `layout/vn_comp.py` | the comparator's rows |
+| `layout/vn_ota.py` | the OTA's rows |
 | `layout/build.py` | writes `build/gds/{cell}.gds` for every drawn leaf |
+| `layout/picture.py` | a PNG of a drawn leaf in the kit's colours |
 
 ## Build
 
@@ -52,6 +54,20 @@ at equal distances from the middle; the net whose wires in that channel lean lef
 lower track, so where crossed rows swap sides the pair swaps tracks too. Ports are labelled on
 their spine, on Metal3.
 
+| item | arguments | in its row |
+|---|---|---|
+| `Device` | kind, w (per finger), l, nets | a MOSFET, as `mosfet` draws it |
+| `Tap` | kind, net | a tap as tall as the row |
+| `Resistor` | w, l, nets (bottom, top) | a straight rhigh, 0.3 µm clear of its neighbours on each side; its heads leave down and up |
+| `Capacitor` | w, l, nets (top, bottom) | a cap_cmim whose Metal5 plate fills the item's width; the bottom plate reaches a Metal1 to Metal5 stack below the MIM, the top plate runs up on TopMetal1 over the MIM's edge to a stack above it |
+
+A row's centre may be a list of items, drawn as given and not mirrored: the devices that have
+no partner. No spine crosses a capacitor's stack: a spine that would is moved to the next free
+place. A port may be given an edge (bottom or top): its spine runs on to that edge of the cell
+and its pin is drawn there. With `pack`, a track takes the lowest level of its channel where it
+clears the tracks already there, and a pair whose two tracks clear each other shares one level;
+vn_comp does not use it (see doc/failures.md, "Systematic offset from the drawn wiring").
+
 ## vn_comp
 
 Rows from the bottom:
@@ -68,7 +84,7 @@ Rows from the bottom:
 
 The cell is 14.6 µm by 38.7 µm (566 µm²).
 
-## Results
+## vn_comp results
 
 All from `signoff run signoff/vn_comp.toml` on the GDS of `make layout`:
 
@@ -99,3 +115,84 @@ than at tt. The schematic alone, with no wiring (`signoff sim signoff/vouch_notc
 
 We checked cap_cmim, rhigh and a via stack up to Metal5 once through the same DRC and LVS in
 a cell that is not kept: 0 errors and a match.
+
+## vn_ota
+
+![vn_ota](vn_ota_layout.png)
+
+The drawn OTA, 39.7 µm by 143.5 µm (5693 µm²); the picture comes from
+`$PYTHON_EXE layout/picture.py build/gds/vn_ota.gds doc/vn_ota_layout.png 260` after
+`make layout` ($PYTHON_EXE is the Python with the klayout module). Rows from the bottom:
+
+1. the tail XM0, eight fingers on the axis, with the CMFB sinks XM9 and XM10 mirrored beside it;
+2. the first row of the input pair, one diffusion of ten fingers: five of XM2 (INN, FOLDP) left
+   and five of XM1 right, sharing TAIL in the middle; an all-VSS dummy and a substrate tap at
+   each end;
+3. the second row of the pair, crossed, so each device's centroid is the centre of the pair;
+4. the NMOS cascodes XM7 and XM8 next to the axis, their boost loads, the NMOS of the CMFB
+   transmission gates and the bottom-plate switches outside; the phase inverters' NMOS and the
+   common-mode hold XH1 in the middle;
+5. the NMOS of the PMOS-cascode boost (tail, pair, level-shift sink) mirrored, the bias NMOS in
+   the middle;
+6. the PMOS cascodes XM5 and XM6 next to the axis, the PMOS-cascode boost loads and the
+   NMOS-cascode boost pairs and tails outside; the bias cascodes in the middle;
+7. the folding PMOS XM3 and XM4, twelve fingers each, mirrored, with the CMFB gates' PMOS
+   outside; the bias PMOS, a well tap and the inverters' PMOS in the middle;
+8. the level-shift resistors XR1 and XR2 and the refresh capacitors mirrored, the reference
+   resistors XR4, XR5 and XR6 in the middle;
+9. the level-shift bypasses XC1 and XC2 outside and the sense capacitors XCS1 and XCS2 inside.
+
+The OUTP side is on the left and the OUTN side its mirror image. INP, INN and IBIAS have their
+pins at the bottom edge; OUTP, OUTN, VCM, PHA, PHC and RST at the top edge, where the CMFB sits;
+VDDA and VSS are pinned on their spines. Every PMOS row has well taps at both ends and in the
+middle; every NMOS row has substrate taps at both ends. The tracks are packed (`pack`).
+
+XR5 (23.7 µm) is drawn as two halves of 11.85 µm in series, so that it fits the row of the
+other resistors; LVS merges them, and the extracted netlist keeps two resistors, whose extra
+heads add about 0.3 kΩ (0.4%) to its 90 kΩ. Every other device has the schematic's W, L and
+finger count.
+
+### vn_ota results
+
+`signoff run -j 2 signoff/vn_ota.toml` on the GDS of `make layout`:
+
+| check | result |
+|---|---|
+| DRC (main and maximal rules, density and antennas aside) | 0 errors |
+| LVS (Magic extraction, netgen) | match, 99 devices and 51 nets after merging |
+| ota_idd, supply current (`benches/ota_dc.sp`, extracted) | 255.9 µA tt, 237.5 ss_hot, 217.2 ss_cold, 280.7 ff_cold; limit 285 |
+
+Wiring capacitance of the extracted OTA (`signoff extract signoff/vn_ota.toml`, sum of each
+net's capacitors; 1016 fF in all): INP and INN 18.5 fF each, OUTP and OUTN 40.5 fF each,
+FOLDP 66.0 fF and FOLDN 64.8 fF, TAIL 30.8 fF, CMFB 76.9 fF, PB 81.0 fF. Between the two nets
+of a pair the couplings to any third net differ by less than 0.05 fF for INP/INN, OUTP/OUTN and
+the PMOS-cascode gates; the fold nodes differ by 2.1 fF to VSS and 1.4 fF to TAIL, and SNKP
+takes 0.5 fF from the inverted phase PHAB where SNKN takes none.
+
+`benches/ota_dc.sp` (extracted, phases static, RST holding the CMFB node at VBREF, a bench
+servo nulling the differential output and holding the common mode at 0.55 V) gives an offset of
+0.000 mV at every corner, as it must with capacitance-only extraction of a symmetric cell; the
+common-mode servo supplies -1.3 µA at tt and 18.3 µA at ss_cold, the distance between VBREF
+and the sink gate that the outputs need. Over 30 mismatch samples at tt (a scratch
+configuration with a stretch row on offset_mv, samples = 30, extracted) the offset has a sigma
+of 1.72 mV (-3.6 to 4.8 mV) and the current a sigma of 12.3 µA (233 to 279 µA).
+
+The OTA in its path, tt, `signoff sim signoff/vouch_notch.toml BENCH --corner tt`, with
+vn_capbank and vn_sc still schematics:
+
+| figure | schematic (`--schematic`) | extracted vn_ota |
+|---|---|---|
+| ota_step settle_ns | 84.39 | 78.03 |
+| ota_step step_v, V | 0.3859 | 0.3864 |
+| ota_step ota_ua | 262.3 | 262.5 |
+| ota_ac pm_deg (worst of 4 cases) | 56.58 | not run (below) |
+| ota_ac cmfb_pm_deg | 82.65 | not run |
+
+ota_ac cannot simulate the drawn OTA: it builds path A's OTA from vn_ota_core and vn_ota_cmfb
+to put its probes between the core and the CMFB, and the extracted vn_ota is one flat cell
+(doc/failures.md). In a scratch copy of the bench with the differential probe moved to the
+OTA's inputs and the common-mode probe between the CMFB node and the sink gates (cut in a copy
+of the extracted netlist and in the schematic alike), the worst differential margin is 56.58°
+on the schematic, equal to the bench's, and 56.70° extracted, with the crossover down from 223
+to 190 MHz (active, code 55); the worst margin of the CMFB loop cut at the sink gates is 88.40°
+on the schematic and 87.32° extracted.
