@@ -7,8 +7,9 @@ import gdstk
 
 import vn_capbank
 import vn_comp
+import vn_ota
 
-LEAVES = [vn_comp, vn_capbank]
+LEAVES = [vn_comp, vn_capbank, vn_ota]
 
 
 def main():
