@@ -11,9 +11,11 @@ VDDD vddd_s 0 {vddd}
 RDDD vddd_s VDDD 1
 VCMS vcm_s 0 0.55
 RCM vcm_s VCM 50
-VRP vrefp_s 0 0.85
+* Both references at VCM: the DAC's charge would land in the reset slots, and at the slow
+* corners the reset switch (about 30 kOhm on 2 pF) leaves tens of millivolts of it
+VRP vrefp_s 0 0.55
 RRP vrefp_s VREFP 50
-VRN vrefn_s 0 0.25
+VRN vrefn_s 0 0.55
 RRN vrefn_s VREFN 50
 IBS 0 IBIAS 10u
 RBS IBIAS 0 1meg
@@ -42,17 +44,17 @@ VRSTB RSTB 0 PULSE({vddd} 0 {9*slot+1n} 0.2n 0.2n {slot-0.2n} {2*slot})
 * input +X, -X, then other-path output +V, -V; each value stands from the start of the
 * correction slot, where the input is sampled, to the end of the active slot. The
 * differences of the +/- pairs cancel the offsets
-VXPA xpa_s 0 PWL(0 {0.55+xin/2} {slot+4n} {0.55+xin/2} {3*slot+2n} {0.55+xin/2} {3*slot+4n} {0.55-xin/2}
+VXPA xpa_s 0 PWL(0 0.55 {slot+2n} 0.55 {slot+4n} {0.55+xin/2} {3*slot+2n} {0.55+xin/2} {3*slot+4n} {0.55-xin/2}
 + {5*slot+2n} {0.55-xin/2} {5*slot+4n} 0.55 {9*slot+2n} 0.55 {9*slot+4n} {0.55+xin/2}) r={slot+4n} td={6*slot}
-VXNA xna_s 0 PWL(0 {0.55-xin/2} {slot+4n} {0.55-xin/2} {3*slot+2n} {0.55-xin/2} {3*slot+4n} {0.55+xin/2}
+VXNA xna_s 0 PWL(0 0.55 {slot+2n} 0.55 {slot+4n} {0.55-xin/2} {3*slot+2n} {0.55-xin/2} {3*slot+4n} {0.55+xin/2}
 + {5*slot+2n} {0.55+xin/2} {5*slot+4n} 0.55 {9*slot+2n} 0.55 {9*slot+4n} {0.55-xin/2}) r={slot+4n} td={6*slot}
 VOPA opa_s 0 PWL(0 0.55 {slot+4n} 0.55 {5*slot+2n} 0.55 {5*slot+4n} {0.55+voth/2} {7*slot+2n} {0.55+voth/2}
 + {7*slot+4n} {0.55-voth/2} {9*slot+2n} {0.55-voth/2} {9*slot+4n} 0.55) r={slot+4n} td={6*slot}
 VONA ona_s 0 PWL(0 0.55 {slot+4n} 0.55 {5*slot+2n} 0.55 {5*slot+4n} {0.55-voth/2} {7*slot+2n} {0.55-voth/2}
 + {7*slot+4n} {0.55+voth/2} {9*slot+2n} {0.55+voth/2} {9*slot+4n} 0.55) r={slot+4n} td={6*slot}
-VXPB xpb_s 0 PWL(0 {0.55+xin/2} {slot+4n} {0.55+xin/2} {3*slot+2n} {0.55+xin/2} {3*slot+4n} {0.55-xin/2}
+VXPB xpb_s 0 PWL(0 0.55 {slot+2n} 0.55 {slot+4n} {0.55+xin/2} {3*slot+2n} {0.55+xin/2} {3*slot+4n} {0.55-xin/2}
 + {5*slot+2n} {0.55-xin/2} {5*slot+4n} 0.55 {9*slot+2n} 0.55 {9*slot+4n} {0.55+xin/2}) r={slot+4n} td={7*slot}
-VXNB xnb_s 0 PWL(0 {0.55-xin/2} {slot+4n} {0.55-xin/2} {3*slot+2n} {0.55-xin/2} {3*slot+4n} {0.55+xin/2}
+VXNB xnb_s 0 PWL(0 0.55 {slot+2n} 0.55 {slot+4n} {0.55-xin/2} {3*slot+2n} {0.55-xin/2} {3*slot+4n} {0.55+xin/2}
 + {5*slot+2n} {0.55+xin/2} {5*slot+4n} 0.55 {9*slot+2n} 0.55 {9*slot+4n} {0.55-xin/2}) r={slot+4n} td={7*slot}
 VOPB opb_s 0 PWL(0 0.55 {slot+4n} 0.55 {5*slot+2n} 0.55 {5*slot+4n} {0.55+voth/2} {7*slot+2n} {0.55+voth/2}
 + {7*slot+4n} {0.55-voth/2} {9*slot+2n} {0.55-voth/2} {9*slot+4n} 0.55) r={slot+4n} td={7*slot}
@@ -127,13 +129,15 @@ if abs(ota_offset_b_mv) gt ota_offset_mv
 end
 
 * CHARGE OF EACH ACTIVE SLOT
-* Output change from the end of the correction slot to 1 ns before the active slot ends;
-* A's active slots are 8, 10, ... 30 and B's 9, 11, ... 31
+* Output change from 2.5 ns into the active slot, after the reset switch has opened and
+* before the top plates close, to 1 ns before the slot ends. A reset that has not finished
+* leaves its charge on C_F, where it no longer moves. A's active slots are 8, 10, ... 30
+* and B's 9, 11, ... 31
 compose stepa values 0 0 0 0 0 0 0 0 0 0 0 0
 compose stepb values 0 0 0 0 0 0 0 0 0 0 0 0
 let i = 0
 while i lt 12
-  let t0 = (8 + 2*i)*slot - 1n
+  let t0 = (8 + 2*i)*slot + 2.5n
   let t1 = (9 + 2*i)*slot - 1n
   meas tran a0 find va at=$&t0
   meas tran a1 find va at=$&t1

@@ -72,17 +72,22 @@ XwXBN XBN 0 cparasitic c=10f
 
 * OPERATING POINT
 * The X nodes and the CMFB nodes hold only charge. 1 GOhm paths give them the DC that the
-* clocked circuit settles to (X at the output through C_F, the CMFB node at VBREF plus the
-* output common-mode error, as the refresh capacitors leave it) and vanish above 1 kHz
-RDAP OAP XAP 1G
-RDAN OAN XAN 1G
-RDBP OBP XBP 1G
-RDBN OBN XBN 1G
+* clocked circuit settles to (X at its output's level plus VREFP - VCM, since the top-plate
+* resets put X's common mode at VREFP; the CMFB node at VBREF plus the output common-mode
+* error, as the refresh capacitors leave it) and vanish above 1 kHz
+EXAP exap 0 vol='v(OAP) + v(VREFP) - v(VCM)'
+EXAN exan 0 vol='v(OAN) + v(VREFP) - v(VCM)'
+EXBP exbp 0 vol='v(OBP) + v(VREFP) - v(VCM)'
+EXBN exbn 0 vol='v(OBN) + v(VREFP) - v(VCM)'
+RDAP exap XAP 1G
+RDAN exan XAN 1G
+RDBP exbp XBP 1G
+RDBN exbn XBN 1G
 ECA ecma 0 vol='v(VBA) + 0.5*(v(OAP)+v(OAN)) - v(VCM)'
 RECA ecma CMA 1G
 ECB ecmb 0 vol='v(xob.vbref) + 0.5*(v(OBP)+v(OBN)) - v(VCM)'
 RECB ecmb xob.cmfb 1G
-.nodeset v(XAP)=0.55 v(XAN)=0.55 v(XBP)=0.55 v(XBN)=0.55 v(OAP)=0.55 v(OAN)=0.55
+.nodeset v(XAP)=0.85 v(XAN)=0.85 v(XBP)=0.85 v(XBN)=0.85 v(OAP)=0.55 v(OAN)=0.55
 .nodeset v(OXP)=0.55 v(OXN)=0.55 v(OBP)=0.55 v(OBN)=0.55 v(CMA)=0.37 v(xob.cmfb)=0.37
 
 .control

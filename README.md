@@ -62,28 +62,47 @@ to C_F differs from (26 + code)/41 by at most 22.7 ppm over codes 0, 32 and 55 a
 corners (row: 150 ppm), C_F is 2102 fF at tt, and X carries 331 fF of wiring besides C_F. The
 drawn bank is 488 µm by 255 µm, well over the plan's area (`signoff/pending`).
 
-All figures in the table below come from one run, `signoff run signoff/vouch_notch.toml --only spec`
-on 2026-12-21 (schematic of every leaf, before the comparator was drawn; 596 MOSFETs after expansion), with the four tran runs side by side
-on the 8 cores of the machine next to other work. The tran bench (`vouch_notch/tran.py`) runs
-the whole circuit for 32 + 512 clocks with a -6 dBFS tone at fs/8 through 1 kΩ, code 32 and the
-dither bit static, and demodulates the 512 recorded clocks.
+### Whole circuit
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | met |
-|---|---|---|---|---|---|---|
-| tone_tt, tone: demodulated tone | -6.52 to -5.52 dBFS | -6.045 | -6.124 | -8.343 | stalled at 47.01 µs | tt yes, tone no |
-| power: mean over the 512 clocks | ≤ 0.8 mW at tt | 0.620 | 0.514 | 0.482 | | yes |
-| tran wall time, one thread | 40 min (plan) | 57 min | 56 min | 59 min | 43 min to the stall | no |
-| ota_settle: 0.4 V step to 0.05% | ≤ 90 ns | 92.6 | 120.8 | 119.9 | 60.3 | no |
-| ota_pm: differential loop, worst of 4 cases | ≥ 60° | 81.1 | 74.0 | 55.8 | 74.8 | no |
-| cmfb_pm: common-mode loop, worst of 4 cases | ≥ 45° | 96.0 | 108.2 | 104.6 | 92.9 | yes |
-| startup_order: slots with path B first | 0 | 0 | 0 | 0 | 0 | yes |
+The tran bench (`vouch_notch/tran.py`) runs the whole circuit for 32 + 512 clocks with a
+-6 dBFS tone at fs/8 through 1 kΩ, code 32 and the dither bit static, and demodulates the 512
+recorded clocks; every leaf but the comparator is its schematic. The first cut (596 MOSFETs)
+was run by `signoff run signoff/vouch_notch.toml --only spec` on 2026-12-21. The circuit with
+the rebuilt switches (560 MOSFETs, `doc/failures.md`, "Switches at mid-supply") was run by
+`signoff sim signoff/vouch_notch.toml tran --corner X` in clean clones the same day (ff_cold
+before the clear-bit keepers and the drawn comparator went in, the other corners after). All
+runs shared the 8 cores with other work, so wall times are high by up to about a third.
 
-At ss_cold the bit stream is an exact period-8 pattern: the transmission gates work at
-VCM = 0.55 V on 1.08 V, where a 1u/1u gate measures about 120 kΩ at ss_cold (15 kΩ at tt), so
-the loop's coefficients are wrong there. The same gates add the settling tail at tt and the
-slow corners. The ff_cold run stopped with "timestep too small" 2.9 ns after a CLK rise (see
-`doc/failures.md`). The start-up bench's non-overlap gaps run from 1.24 ns (ff_cold) to
-2.81 ns (ss_cold).
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| tone, first cut | -6.52 to -5.52 dBFS | -6.045 | -6.124 | -8.343 | stopped at 47.01 µs |
+| tone, rebuilt switches | -6.52 to -5.52 dBFS | -6.048 | -6.049 | -6.254 | -6.027 |
+| power, first cut | ≤ 0.8 mW at tt | 0.620 | 0.514 | 0.482 | |
+| power, rebuilt switches | ≤ 0.8 mW at tt | 0.644 | 0.538 | 0.496 | 0.775 |
+| tran wall time, first cut | 40 min (plan) | 57 min | 56 min | 59 min | 43 min to the stop |
+| tran wall time, rebuilt switches | 40 min (plan) | 59 min | 59 min | 62 min | 50 min |
+
+With the first cut the ss_cold bit stream was an exact period-8 pattern, because a
+transmission gate at VCM = 0.55 V on 1.08 V is nearly off at ss_cold. The rebuilt switches ran
+once more at ss_cold before the keepers went in and stopped with "timestep too small" at
+57.89 µs (its 416 recorded slots read -6.32 dBFS); such stops remain open (design review
+DR-17).
+
+### Blocks in their path
+
+From `signoff sim signoff/vouch_notch.toml BENCH --corner X` on 2026-12-21, with the rebuilt
+switches, the extracted bank and comparator and the OTA's schematic:
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| ota_settle: 0.4 V step to 0.05% of its held value | ≤ 90 ns | 169.7 | 402.7 | 781.2 | 111.9 |
+| ota_pm: differential loop, worst of 4 cases | ≥ 60° | 62.0 | 87.5 | 57.1 | 60.6 |
+| cmfb_pm: common-mode loop, worst of 4 cases | ≥ 45° | 82.0 | 97.7 | 81.7 | 82.5 |
+
+The step bench judges the step against the value reached with the phase held 2 µs longer; the
+slot end misses it by 0.37 mV at tt and 45.7 mV at ss_cold, where the bench still starts X
+below its operating level. The start-up bench finds path A first after every reset at every
+corner, with non-overlap gaps of 1.24 ns (ff_cold) to 2.81 ns (ss_cold).
 
 The ideal loop model (`vouch_notch/loop.py`, pytest) reproduces the plan's swing peaks
 (0.281 V at code 0, 0.351 V at code 32, 0.512 V at code 55) and gives, at code 32 with a

@@ -305,6 +305,15 @@ move between slots. With mismatch the held level is open loop: in one sample at 
 outputs sat near 0.25 V, OUTP reached 0.06 V at code 55, and that path's beta read 3% low. Fix:
 the hold acts in the first two slots only, and the SC loops run through the measured slots.
 
+### Reset residue read as offset
+The mismatch bench first took each OTA's offset at the end of a reset slot in which the DAC had
+dumped its charge, and the step of each active slot from 1 ns before the reset opened. At
+ss_hot every sample read about -27 mV: the 0.5/1 µm reset gate (about 30 kΩ there) on 2 pF
+leaves tens of millivolts of a slot's charge, and it was still moving when the step began.
+Fix: both references at VCM in that bench, inputs at VCM until the first sampling slot, and
+each step read from 2.5 ns into the active slot, after the reset gate has opened; nominal
+offsets are now 0.04 mV (ss_hot) and 0.01 mV (tt).
+
 ## Capacitor bank
 
 ### A unit's charge depended on its neighbours
