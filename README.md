@@ -98,10 +98,10 @@ switches, the extracted bank and comparator and the OTA's schematic:
 | ota_settle: 0.4 V step to 0.05% of its held value | ≤ 90 ns | 169.7 | 402.7 | 781.2 | 111.9 |
 | ota_pm: differential loop, worst of 4 cases | ≥ 60° | 62.0 | 87.5 | 57.1 | 60.6 |
 | cmfb_pm: common-mode loop, worst of 4 cases | ≥ 45° | 82.0 | 97.7 | 81.7 | 82.5 |
-| ota_offset: worst of both OTAs over 10 mismatch samples | ≤ 5 mV | 2.39 | 3.42 | | 1.87 |
+| ota_offset: worst of both OTAs over 10 mismatch samples | ≤ 5 mV | 2.39 | 3.42 | 6.11 | 1.87 |
 
-The offset figures come from `benches/mismatch.sp` with `--samples 10` (ss_cold was still
-running when this was written; CI runs all four corners). The step bench judges the step
+The offset figures come from `benches/mismatch.sp` with `--samples 10`; two of the ten ss_cold
+samples miss the 5 mV budget. The step bench judges the step
 against the value reached with the phase held 2 µs longer; the
 slot end misses it by 0.37 mV at tt and 45.7 mV at ss_cold, where the bench still starts X
 below its operating level. The start-up bench finds path A first after every reset at every
