@@ -77,6 +77,7 @@ runs shared the 8 cores with other work, so wall times are high by up to about a
 |---|---|---|---|---|---|
 | tone, first cut | -6.52 to -5.52 dBFS | -6.045 | -6.124 | -8.343 | stopped at 47.01 µs |
 | tone, rebuilt switches | -6.52 to -5.52 dBFS | -6.048 | -6.049 | -6.254 | -6.027 |
+| tone, with the drawn bank (`.ci/run`) | -6.52 to -5.52 dBFS | -6.045 | -6.046 | -6.626 | -6.022 |
 | power, first cut | ≤ 0.8 mW at tt | 0.620 | 0.514 | 0.482 | |
 | power, rebuilt switches | ≤ 0.8 mW at tt | 0.644 | 0.538 | 0.496 | 0.775 |
 | tran wall time, first cut | 40 min (plan) | 57 min | 56 min | 59 min | 43 min to the stop |
@@ -96,7 +97,7 @@ switches, the extracted bank and comparator and the OTA's schematic:
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | ota_settle: 0.4 V step to 0.05% of its held value | ≤ 90 ns | 169.7 | 402.7 | 781.2 | 111.9 |
-| ota_pm: differential loop, worst of 4 cases | ≥ 60° | 62.0 | 87.5 | 57.1 | 60.6 |
+| ota_pm: differential loop, worst of 4 cases (`.ci/run`) | ≥ 60° | 93.4 | 85.4 | 75.1 | 89.1 |
 | cmfb_pm: common-mode loop, worst of 4 cases | ≥ 45° | 82.0 | 97.7 | 81.7 | 82.5 |
 | ota_offset: worst of both OTAs over 10 mismatch samples | ≤ 5 mV | 2.39 | 3.42 | 6.11 | 1.87 |
 
