@@ -70,7 +70,7 @@ PORTS = ["XP", "XN", "OUTP", "OUTN", "XTP", "XTN", "XDP", "XDN", "BI1P", "BI1N",
 # SWITCHES
 # widths as in spice/vn_capbank.spice
 SWITCH_W = [0.3, 0.3, 0.6, 1.2, 2.4, 4.8]
-KEEPER_W, KEEPER_L = 0.15, 10.0
+KEEPER_W, KEEPER_L = 0.6, 0.13
 
 
 def column_x(index):
@@ -270,7 +270,9 @@ def switch_row(cell, w, drops, vref_x, vdd_x, xt_x):
 
 
 def keeper_length():
-    return kit.mosfet_width(KEEPER_L, 1, gap=kit.RULES["Gat_d"] + kit.CONT_IN_ACTIV)
+    narrow = KEEPER_W < kit.CONT + 2 * kit.CONT_IN_ACTIV
+    gap = kit.RULES["Gat_d"] + kit.CONT_IN_ACTIV if narrow else None
+    return kit.mosfet_width(KEEPER_L, 1, gap=gap)
 
 
 # INVERTERS

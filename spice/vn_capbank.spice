@@ -37,7 +37,7 @@ X2 T B VSS vn_cu16
 * corner; at mid-supply a transmission gate is tens of kilohms at ss_cold
 .subckt vn_codesw T XT VREFP CODE CODEB VDDD w=0.3u
 XMs T CODEB XT VDDD sg13_lv_pmos w={w} l=0.13u ad={w*0.34u} as={w*0.34u} pd={2*w+0.68u} ps={2*w+0.68u}
-XMd T CODE VREFP VDDD sg13_lv_pmos w=0.15u l=10u ad=0.05p as=0.05p pd=0.98u ps=0.98u   $ megohms: sets the DC level of a clear bit, whose top then rides on BB within a slot
+XMd T CODE VREFP VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u   $ holds a clear bit's top at VREFP within a few ns: a floating top that rides on BB and relaxes slowly leaves a tail of 0.2 mV in the next slot
 .ends vn_codesw
 
 * CODE INVERTER
