@@ -256,12 +256,13 @@ def switch_row(cell, w, drops, vref_x, vdd_x, xt_x):
                               KEEPER_L, ["T", "CODE", "VREFP"])
     gate = next(t for t in terminals if t.net == "CODE")
     vref = next(t for t in terminals if t.net == "VREFP")
-    assert abs(vref.x - vref_x) < 0.01, (vref.x, vref_x)
+    assert vref.x <= vref_x + 0.01, (vref.x, vref_x)
+    rect(cell, "Metal1", vref.box[0], vref.box[1], vref_x + half, vref.box[1] + kit.CONT)
     rect(cell, "Metal1", gate.x - half, ROW_CODE, gate.x + half, gate.box[1])
     stack(cell, gate.x, ROW_CODE, "Metal1", "Metal2")
     rect(cell, "Metal2", drops[1] - 0.2, ROW_CODE - 0.2, gate.x, ROW_CODE + 0.2)
     stack(cell, drops[1], ROW_CODE, "Metal2", "Metal4")
-    stack(cell, vref.x, (vref.box[1] + vref.box[3]) / 2, "Metal1", "Metal4")
+    stack(cell, vref_x, vref.box[1] + half, "Metal1", "Metal4")
 
     # WELL TAP on the VDDD line
     kit.tap(cell, "ntap", vdd_x - 0.15, KEEPER_BOTTOM - 0.1, 0.8, "VDDD")
@@ -270,9 +271,10 @@ def switch_row(cell, w, drops, vref_x, vdd_x, xt_x):
 
 
 def keeper_length():
-    narrow = KEEPER_W < kit.CONT + 2 * kit.CONT_IN_ACTIV
-    gap = kit.RULES["Gat_d"] + kit.CONT_IN_ACTIV if narrow else None
-    return kit.mosfet_width(KEEPER_L, 1, gap=gap)
+    """The span from the keeper's T contact to the VREFP line, kept at the first keeper's
+    (0.15/10 um), which sets the plane's slits around the stacks; the short keeper reaches
+    the line by a Metal1 strap."""
+    return kit.mosfet_width(10.0, 1, gap=kit.RULES["Gat_d"] + kit.CONT_IN_ACTIV)
 
 
 # INVERTERS
