@@ -18,6 +18,25 @@ XMp A ENB B W sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*wp+0
 XMp A ENB B VDDD sg13_lv_pmos w={w} l=0.13u ad={w*0.34u} as={w*0.34u} pd={2*w+0.68u} ps={2*w+0.68u}
 .ends vn_psw
 
+* BOOTSTRAPPED SWITCH
+* One NMOS whose gate rides VDDD above the driven side A, so its resistance holds across
+* 0.25 to 0.85 V: a transmission gate of 12u/36u reads 13.5 kohm at 0.6 V at ss_cold
+* (both devices near threshold), 55 ns on the beta array. Off: CB charges to VDDD, G is
+* held low through a cascode. On: CB stands between A and G. No junction or gate sees more
+* than VDDD; the PMOS wells ride on the top plate T
+.subckt vn_boot A B ON OFF VDDD VSS w=12u
+XMs B G A VSS sg13_lv_nmos w={w} l=0.13u ad={w*0.34u} as={w*0.34u} pd={2*w+0.68u} ps={2*w+0.68u}
+XMa K G A VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ CB bottom onto A
+XMk K OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ CB bottom to ground
+XMt VDDD G T T sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ charges CB; off once G rises
+XMg G P T T sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ CB top onto G
+XMp P ON VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ holds XMg off
+XMq P ON K VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ turns XMg on
+XMc G VDDD C VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ cascode: G reaches A + VDDD
+XMd C OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XCB T K cap_cmim w=14u l=14u   $ 0.29 pF against about 60 fF on G: VGS near 0.9 VDDD
+.ends
+
 * INVERTER
 .subckt vn_sc_inv Y A VDDD VSS wn=0.5u wp=1u
 XMn Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34u} as={wn*0.34u} pd={2*wn+0.68u} ps={2*wn+0.68u}
@@ -94,11 +113,12 @@ XMWAN VCM PHA WN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.6
 XMWCN VCM PHC WN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * BETA BOTTOM PLATE
-* Up to 89u (4.5 pF) behind the code switches. Wells on the other path's output and on VCM
-XtBOP BBP OTHP PHA AB OTHP VSS vn_tgw wn=12u wp=36u     $ 1.2 kohm at ss_cold, 320 ohm at tt
-XtBON BBN OTHN PHA AB OTHN VSS vn_tgw wn=12u wp=36u
-XtBVP BBP VCM PHC CB VCM VSS vn_tgw wn=6u wp=24u       $ reset, 1.8 kohm at ss_cold
-XtBVN BBN VCM PHC CB VCM VSS vn_tgw wn=6u wp=24u
+* Up to 89u (4.5 pF) behind the code switches, swinging with the other path's output
+* across mid-supply: bootstrapped, about 170 ohm from 0.3 to 0.85 V at ss_cold
+XbBOP OTHP BBP PHA AB VDDD VSS vn_boot w=12u
+XbBON OTHN BBN PHA AB VDDD VSS vn_boot w=12u
+XbBVP VCM BBP PHC CB VDDD VSS vn_boot w=6u      $ reset, from either end of the swing
+XbBVN VCM BBN PHC CB VDDD VSS vn_boot w=6u
 
 * REFERENCE DAC
 * One PHC device per reference, then YS steers it to one side. When YS changes, PHC is
@@ -114,12 +134,13 @@ XtDVP2 BDP VCM PHA AB VCM VSS vn_tgw wn=1u wp=2u      $ C_D bottom reset, 20 koh
 XtDVN2 BDN VCM PHA AB VCM VSS vn_tgw wn=1u wp=2u
 
 * INTEGRATOR RESET
-* X to OUT empties C_F with the OTA in unity gain; OUT to VCM sets both common modes, so the
-* CMFB sense capacitors leave reset charged as in operation. X joins the top plates' level
-* within a few slots after release. Minimum X gate: its off leakage across C_F would make the
-* integrator lossy
-XtRP XP OUTP RST RSTB VDDD VSS vn_tg wn=0.5u wp=1u
-XtRN XN OUTN RST RSTB VDDD VSS vn_tg wn=0.5u wp=1u
+* X to VREFP and OUT to VCM leave C_F charged as in operation, with the OTA's inputs at
+* the top plates' level; the CMFB sense capacitors leave reset charged as in operation.
+* X held at VCM instead starts the first slots with the OTA's input common mode 0.3 V low
+* and its tail squeezed (475 ns to settle at ss_cold in ota_step). One PMOS near VREFP; small, since
+* its off leakage across C_F would make the integrator lossy
+XpRP XP VREFP RSTB VDDD vn_psw w=1u
+XpRN XN VREFP RSTB VDDD vn_psw w=1u
 XtVP OUTP VCM RST RSTB VCM VSS vn_tgw wn=2u wp=16u      $ 2.6 kohm at ss_cold against the OTA's CM imbalance, up to 13 uA
 XtVN OUTN VCM RST RSTB VCM VSS vn_tgw wn=2u wp=16u
 
