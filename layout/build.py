@@ -8,8 +8,9 @@ import gdstk
 import vn_capbank
 import vn_comp
 import vn_ota
+import vn_sc
 
-LEAVES = [vn_comp, vn_capbank, vn_ota]
+LEAVES = [vn_comp, vn_capbank, vn_ota, vn_sc]
 
 
 def main():

@@ -139,31 +139,4 @@ XCDN DN VSS cap_cmim w=5.77u l=5.77u
 * DOUT = YS XOR POL as a POL-steered mux of YS and YSB; 5 fF off the block
 XtOS DOUT YS POLB POL VDDD VSS vn_tg wn=0.5u wp=1u   $ YS when POL = 0; 5 fF, minimum
 XtOX DOUT YSB POL POLB VDDD VSS vn_tg wn=0.5u wp=1u  $ YSB when POL = 1
-
-* WIRING, ESTIMATES
-XwAEB AEB VSS cparasitic c=5f
-XwCEB CEB VSS cparasitic c=5f
-XwAB AB VSS cparasitic c=5f
-XwCB CB VSS cparasitic c=5f
-XwPOLB POLB VSS cparasitic c=2f
-XwYSB YSB VSS cparasitic c=2f
-XwTB TESTB VSS cparasitic c=2f
-XwHB CHOPB VSS cparasitic c=1f
-XwRB RSTB VSS cparasitic c=1f
-XwUP UP VSS cparasitic c=3f
-XwUN UN VSS cparasitic c=3f
-XwVP VP VSS cparasitic c=3f
-XwVN VN VSS cparasitic c=3f
-XwQP QP VSS cparasitic c=1f
-XwQN QN VSS cparasitic c=1f
-XwWP WP VSS cparasitic c=0.5f
-XwWN WN VSS cparasitic c=0.5f
-XwCP CP VSS cparasitic c=2f
-XwCN CN VSS cparasitic c=2f
-XwBIP1 BI1P VSS cparasitic c=5f
-XwBIN1 BI1N VSS cparasitic c=5f
-XwBIP2 BI2P VSS cparasitic c=8f
-XwBIN2 BI2N VSS cparasitic c=8f
-XwBDP BDP VSS cparasitic c=5f
-XwBDN BDN VSS cparasitic c=5f
 .ends vn_sc

@@ -196,6 +196,14 @@ inputs, which gives the bench's own figure on the schematic (56.58° at tt); the
 no point outside the cell where it can be cut, so it needs either a probe inside the drawn cell
 or the CMFB drawn as a leaf of its own.
 
+### vn_sc's VCM well had no tie
+The first drawing of vn_sc had nine DRC errors LU.a (P+ Activ in an NWell more than 20 µm from
+a well tie), all in the VCM well that holds the resets of both sides with its tap in the
+middle. Cause: the well group drew one pSD from its first PMOS to its last, over the tap
+between them, which made the tap P+ and left the well with no tie. Fix: one pSD over each run of PMOS between
+taps, never over a tap. The same covered tap stood in the middle of vn_sc's logic PMOS row,
+whose row draws one pSD over all its PMOS; we took that tap out, as the end taps tie the well.
+
 ## Phase generator
 
 ### Gaps from kit delay cells

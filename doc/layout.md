@@ -1,8 +1,7 @@
 # Layout of the leaves
 
 We draw each leaf of one path with a short gdstk script under `layout/`; the path cell will
-place them. So far vn_comp, vn_capbank and vn_ota are drawn; vn_sc follows on the same
-primitives.
+place them. vn_comp, vn_capbank, vn_ota and vn_sc are drawn.
 
 | file | contents |
 |---|---|
@@ -11,8 +10,9 @@ primitives.
 | `layout/vn_comp.py` | the comparator's rows |
 | `layout/vn_capbank.py` | the capacitor bank: unit grid, column tracks, buses and pins, switch stacks, inverters |
 | `layout/vn_ota.py` | the OTA's rows |
+| `layout/vn_sc.py` | one path's switches: rows, PMOS well groups on their own nets |
 | `layout/build.py` | writes `build/gds/{cell}.gds` for every drawn leaf |
-| `layout/picture.py` | a PNG of a drawn leaf in the kit's colours |
+| `layout/picture.py` | a PNG of a drawn leaf in the kit's colours, or of a path's leaves placed side by side |
 
 ## Build
 
@@ -328,3 +328,127 @@ of the extracted netlist and in the schematic alike), the worst differential mar
 on the schematic, equal to the bench's, and 56.70° extracted, with the crossover down from 223
 to 190 MHz (active, code 55); the worst margin of the CMFB loop cut at the sink gates is 88.40°
 on the schematic and 87.32° extracted.
+
+## vn_sc
+
+![vn_sc, drawn](vn_sc_layout.png)
+
+The drawn switches of one path, 45.0 µm by 97.4 µm (4380 µm², 98 MOSFETs and the two dither
+capacitors); the picture comes from `$PYTHON_EXE layout/picture.py build/gds/vn_sc.gds
+doc/vn_sc_layout.png 320` after `make layout` (layout only, no simulation).
+
+### Floorplan
+
+Rows from the bottom, the OTA's side, to the top, the bank's side:
+
+1. the logic NMOS: the dither capacitors XCDP and XCDN outside, the dither selects, the
+   self-test NMOS and the DAC's steering NMOS mirrored, and in the middle the phase and select
+   inverters' NMOS on shared sources, XMQN, XMDCN and the de-chop NMOS;
+2. the logic PMOS on one VDDD well, in the same order;
+3. the input chain's NMOS: TEST select, sampler, the chopper's two gates of a side on one
+   diffusion, the join of BI2, BI1's reset and BI2's TEST hold;
+4. the input chain's PMOS, each on a well of its own tied to its quiet side (INP, UP, VP, BI1P
+   and their partners), every well with its tap;
+5. the NMOS of the beta branch (BB to the other path's output, BB to VCM), of BD's reset and
+   of OUT's reset to VCM;
+6. their PMOS: XtBOP on a well tied to OTHP outside, and one VCM well across the middle for the
+   resets of BB, BD, OUT and BI1 of both sides;
+7. next to the bank's pins, the top-plate switches: the integrator reset XtR (its NMOS outside
+   the well), then on a VDDD well the C_D top switches on one diffusion and XpTX and XpTV of 24
+   µm in six fingers each, XT to X nearest the axis.
+
+The P side of every pair is on the left and the N side is its mirror image, so the two sides
+have the same wiring (P and N wiring capacitances below agree to 0.01 fF, except on BI1).
+Wide switches are split into 4 µm fingers with W kept (XtBO's PMOS, 36 µm, is nine). We draw a
+PMOS well group in `layout/vn_sc.py` (a well tap and its PMOS under one NWell, pSD over each run
+of PMOS but never over the tap, NW.b1 of PWell to the next group), because a row of
+`layout/rows.py` has one NWell and seven of vn_sc's well nets differ from VDDD. The bank's
+nets and VREFP leave on the top edge (Metal3), the pins, the other path's outputs, the
+references, VCM, the phases and the selects on the bottom edge; VDDD and VSS are pinned on their
+spines. The tracks are packed.
+
+The X, XT and XD switches sit in the top row, so their nets have no wire below it; BB, OTH and
+OUT come from rows 5 and 6 on spines that pass the top row to the top edge. What remains
+between the two kinds, from `signoff extract signoff/vn_sc.toml` (P side; the N side is equal):
+XP to OUTP 0.99 fF (the reset switch XtR joins them in the top row), XDP to OUTP 0.76 fF, XDP
+to BBP 0.51 fF, XP to BBP 0.007 fF, XP to OTHP 0.002 fF. See "Open" below.
+
+### Results
+
+From `signoff run -j 1 signoff/vn_sc.toml` on the GDS of `make layout`:
+
+| check | result |
+|---|---|
+| DRC (main and maximal rules, density and antennas aside) | 0 errors |
+| LVS (Magic extraction, netgen) | match |
+| sc_switch_tau (row, at most 6.3 ns) | 1.06 ns tt, 2.45 ss_hot, 5.97 ss_cold, 0.85 ff_cold: met |
+| fault sampler_well_on_vddd | caught by LVS (the sampler wells on VDDD leave UP and UN unmatched) |
+
+`benches/sc_switch.sp` drives vn_sc alone at its pins: VDDD through 1 Ω, the references and
+VCM through 50 Ω, X through 10 Ω at 0.80 V, the other path's outputs and the input pins
+through 10 Ω at VCM ± 0.1 V, path A's phases as in ota_step through 50 Ω with 0.2 ns edges.
+Each plate carries the bank's capacitor for it: 97u on XT, 89u on BB (code 55), 8u on XD and
+BD, 2u and 6u on BI1 and BI2. The time constant of each switch is read on its plate between
+the instants where the residual falls to 20% and to 5% of its step. Extracted, in ns, worst
+side:
+
+| corner | XT to X | XD to X | BB to OTH | BI to VCM | BD to reference | resets (worst) | input sampling |
+|---|---|---|---|---|---|---|---|
+| tt | 1.06 | 0.49 | 0.83 | 0.94 | 1.02 | 1.78 (XT to VREFP) | 1.22 |
+| ss_hot | 1.27 | 0.62 | 2.03 | 2.45 | 1.23 | 4.01 (BD to VCM) | 2.49 |
+| ss_cold | 1.33 | 0.65 | 3.94 | 5.97 | 1.24 | 10.7 (BD to VCM) | 4.62 |
+| ff_cold | 0.85 | 0.41 | 0.47 | 0.45 | 0.83 | 1.64 (XT to VREFP) | 0.60 |
+
+The same runs give the on-resistance of the worst top-plate switch XpTX, 213 Ω at tt and 270 Ω
+at ss_cold, and of the beta switch XtBO at its operating level, 182 Ω at tt and 869 Ω at
+ss_cold (N side, stepping below VCM). The XT reset reads slower than XT to X because both
+sides' 4.9 pF share VREFP's 50 Ω source in the bench. BB's reset to VCM reads 7.90 ns at
+ss_cold; every reset has a whole slot. The row's limit: the OTA has 90 ns to
+settle to 0.05%, so the loop's slowest mode may be at most 90/ln(2000) = 11.8 ns; a switch of
+time constant t in series with that mode delays the settling by 11.8 ns × ln(11.8/(11.8 - t)),
+and a tenth of the window, 9 ns, allows t up to 6.3 ns. At ss_cold BI1's reset to VCM (the 2/4
+µm gate XtI1V, with BI2's 6u behind the join) leaves 5% of margin.
+
+Wiring capacitance of the extracted cell (`signoff extract signoff/vn_sc.toml`, sum of each
+net's capacitors; 983 fF in all), where the schematic had estimates of 5 fF on each phase
+complement and 0.5 to 8 fF on the inner and bottom-plate nets: XP 10.2 fF, XTP 7.8 fF, XDP
+4.5 fF, OUTP 14.3 fF, BBP 18.2 fF, BDP 31.7 fF, BI1P 21.8 fF (BI1N 25.3 fF: the chopper's
+shared diffusion is not its own mirror image), BI2P 12.9 fF; the phase complements AEB 72.6
+fF, CEB 61.4 fF, AB 65.3 fF, CB 89.1 fF. The schematic's estimated wire loads are gone from
+`spice/vn_sc.spice`; `signoff/vouch_notch.toml` gives vn_sc its layout key, so every bench of
+the modulator simulates the extracted switches.
+
+The OTA's step in its path, `signoff sim signoff/vouch_notch.toml ota_step --corner tt`:
+
+| figure | all schematics (`--schematic`) | extracted bank and comparator, schematic vn_sc | extracted bank, comparator and vn_sc |
+|---|---|---|---|
+| settle_ns | 192.7 | 169.7 | 130.7 |
+| slot_end_err_mv | -0.241 | -0.369 | -0.222 |
+| step_v, V | 0.3806 | 0.3858 | 0.3865 |
+| ota_ua | 262.2 | 262.2 | 262.2 |
+
+The middle column comes from a scratch copy of the configuration without vn_sc's layout key.
+settle_ns is the last instant outside ±0.2 mV of the held value, so a slow tail near the band's
+edge moves it by tens of ns; the slot-end error is the steadier reading. The OTA's schematic is
+simulated in all three.
+
+### Open
+
+- The reset switch XtR joins X to OUT, and its wiring adds 0.99 fF from X to OUT, which acts as
+  C_F (about 470 ppm of 2.1 pF; the bank's own X to OUT wiring is 18 fF). XD couples 0.76 fF
+  to OUT and 0.51 fF to BB, where the spines of OUT and BB pass the top row next to XD's; BB
+  moves at the start of the correction slot while XD is joined to X, so that share reaches X
+  as a charge proportional to the other path's output. The model bench is to weigh them; the
+  spines would need a fixed order at the top edge to keep them apart.
+- The pins at the top edge do not follow the bank's order (X and OUT, XT and BB, XD and BD,
+  BI1, BI2 outward from the axis, 12 µm apart); the path cell will route between them.
+
+## One path's drawn leaves
+
+![one path's drawn leaves, placed](vn_path_placement.png)
+
+A placement of the drawn leaves of one path, not a path cell: no wire joins them yet. The bank
+is on top with its pins on its bottom edge, vn_sc below it with its bank pins facing them, the
+OTA below vn_sc with its outputs at its top edge, and the comparator beside the OTA's outputs,
+10 µm apart. The picture comes from `$PYTHON_EXE layout/picture.py --path build/gds
+doc/vn_path_placement.png 700` after `make layout` (layout only, no simulation).
