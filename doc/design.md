@@ -40,8 +40,11 @@ path's output), which removes about 0.5 V of body bias and makes them five times
 ## Reset
 
 While RST is high the phases stand still, so the switched-capacitor CMFB of each OTA cannot act.
-X is joined to OUT, which empties C_F with the OTA in unity gain, OUT goes to VCM, and each OTA
-holds its CMFB node at the replica level VBREF through one NMOS switch. The CMFB sense capacitors then hold VCM - VBREF, as they do in operation, so the loop
+X is held at VREFP by one PMOS a side and OUT at VCM, so C_F leaves reset charged as in
+operation, with the OTA's inputs already at the top plates' level, and each OTA holds its CMFB
+node at the replica level VBREF through one NMOS switch. The first reset joined X to OUT (X at
+VCM): the first active slot after release then moved the OTA's input common mode by 0.3 V
+while the step settled, and ota_step read 475 ns at ss_cold (doc/failures.md). The CMFB sense capacitors then hold VCM - VBREF, as they do in operation, so the loop
 needs no slots to recover its charge after release. Without the hold the operating point left
 the CMFB node near 0 V and both outputs at the rail through reset.
 
@@ -112,7 +115,7 @@ even slots. RST is high while the synchronised RSTN is low.
 | BD to VREFP on p, VREFN on n | PHC and YS = 1 |
 | BD to VREFN on p, VREFP on n | PHC and YS = 0 |
 | BD to VCM | PHA |
-| X to OUT and OUT to VCM (reset) | RST |
+| X to VREFP and OUT to VCM (reset) | RST |
 
 Straight means p to INP (or VREFP, OTHP); crossed means p to INN. The sign of β is set by the
 wiring of OTH in the top cell: path A takes OTHP = OUTP_B (straight, -β), path B takes
@@ -132,10 +135,22 @@ has one PHC device per reference, which YS then steers to the p or n side. The t
 switches are single PMOS devices; the bottom-plate ones are transmission gates whose n gates
 take the phase ports, and one inverter a phase drives the p gates, about 0.1 ns later.
 
+The four β bottom-plate switches (BB to OTH and BB to VCM) are bootstrapped NMOS devices
+(vn_boot): BB carries up to 4.5 pF and follows the other path's output across mid-supply, where
+the 12u/36u transmission gate they replace reads 3.8 kΩ at 0.55 V and 13.5 kΩ at 0.6 V at
+ss_cold (a DC sweep of the gate alone), 55 ns on the array. In vn_boot a 0.29 pF capacitor,
+charged to VDDD while the switch is off, stands between the driven side and the gate while it
+is on, so the gate rides about 0.9 VDDD above the signal and the switch gives a 0.6 to 0.8 ns
+time constant on 4 pF from 0.3 to 0.85 V at ss_cold (scratch bench of vn_boot alone). No
+junction or gate oxide sees more than VDDD: the gate's pull-down has a cascode, and the two
+PMOS devices that touch the capacitor's top have their wells on it.
+
 The β bits have their bottom plates on BB and their tops on their own nodes. A set bit joins its
 top to XT through a PMOS code switch (0.15 µm a unit, 1 kΩ on 32u at ss_cold); a clear bit's top
-is held at VREFP by a 0.15/10 µm keeper of some megohms, so within a slot it rides on BB and
-loads neither XT nor the other path's output. The code switches are static, so their charge
+is held at VREFP by a 0.6/0.13 µm keeper. The first keeper (0.15/10 µm, megohms) let a clear
+bit's top ride on BB and relax over microseconds, which left a 0.2 mV tail in the next slots
+through the other path's output (ota_step, doc/failures.md); a clear bit now loads the other
+path's output with its capacitance to VREFP. The code switches are static, so their charge
 never reaches X.
 Each path loads φ and φE with about 45 and 30 fF (tt), so each phase output carries about 90
 and 60 fF of switch gates plus the OTAs' CMFB phase inputs.

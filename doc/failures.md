@@ -79,6 +79,24 @@ and code switches gave 106 ns at ss_hot, still short. The switches were then reb
 "Switches at mid-supply" below): ota_step at tt fell to 86.7 ns, while ss_hot (118.9 ns) and
 ss_cold (123 ns) still miss (scratch runs of the bench, 2026-12-21, schematic).
 
+### A floating clear bit left a slow tail
+With the held-value reference, ota_step at tt kept a 0.2 mV error that decayed over
+microseconds (169.7 ns to the band, 0.37 mV at the slot's end). Every node's drift over the
+hold pointed at the clear β bits: their tops, held at VREFP by a 0.15/10 µm keeper of
+megohms, rode on BB by up to 80 mV and relaxed through the keeper, drawing their charge through
+BB from the other path's output, which fed it back into X through C_β. Fix: a 0.6/0.13 µm
+keeper holds a clear bit's top within a few nanoseconds; with the schematic bank the
+slot-end error fell from 0.24 to 0.019 mV and the settling from 198 to 96 ns at tt (scratch
+runs of the bench, schematic).
+
+### Reset left X at VCM
+At the slow corners the bench's step comes one slot after reset, and reset held X at VCM
+through the X-to-OUT switch while the top plates sit at VREFP: the first active slot moved the
+OTA's input common mode by about 0.3 V (0.55 to 0.83 V) and its tail with it while the step
+settled. Fix: reset holds X at VREFP through one PMOS a side and OUT at VCM; with the keeper
+fix, ota_step at tt fell from 95.6 to 85.5 ns on the schematic bank (scratch run). The whole
+circuit gains the same clean start after reset.
+
 ### OTA output common mode through reset
 With the CMFB node held at VBREF in reset, the outputs sat where the current balance put them:
 0.47 to 0.50 V at tt and 0.40 V at ss_cold, and the integrator reset (X to OUT) kept the input
@@ -276,6 +294,21 @@ ss_cold), and the β switch to the other path's output grew to 12u/36u. With the
 switches the whole circuit at ss_cold read -6.32 dBFS over the 416 recorded slots it reached
 before a "timestep too small" stop at 57.89 µs (`signoff sim ... tran --corner ss_cold`,
 scratch, schematic), against -8.34 dBFS before.
+
+### Beta switch in its dead zone at ss_cold
+With the rebuilt switches ota_step still read 575 ns at ss_cold, with the slot's end 47 mV
+short of the held value. The waveforms showed BBN 16 mV behind the other path's output at the
+slot's end and creeping on over hundreds of nanoseconds: the 12u/36u transmission gate from
+BB to OTH, whose PMOS well is already on the quiet side, reads 3.8 kΩ at 0.55 V and 13.5 kΩ at
+0.6 V at ss_cold (DC sweep of the gate alone, 1 mV across it), so on the 4.5 pF array the β
+charge settles with 55 ns where the other path's output sits just above mid-supply. Widening
+cannot help where both devices are near threshold. Fix: the four β bottom-plate switches
+(to OTH and to VCM) are bootstrapped NMOS devices (vn_boot, doc/design.md), 0.6 to 0.8 ns on
+4 pF from 0.3 to 0.85 V at ss_cold: ota_step at ss_cold went to 125.3 ns with a 0.22 mV
+slot-end error (`signoff sim signoff/vouch_notch.toml ota_step --corner ss_cold`, 2026-12-21,
+schematic OTA and switches, extracted bank and comparator, with the reset and keeper changes
+below). The input chain (three 4u/8u gates in series, one of them the sampler) sits in the
+same zone for tones above about 0.55 V and is still a transmission-gate chain (open).
 
 ### AC bench read a wrong operating point
 With the top plates at VREFP, ota_ac's static phases left X at about 0.53 V (set by junction
