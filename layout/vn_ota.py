@@ -48,7 +48,7 @@ def pair_row(left_drain, left_gate, right_drain, right_gate):
 ROWS = [
     # TAIL AND CMFB SINKS
     # XM0, eight fingers; XM9 and XM10 mirrored beside it
-    Row(left=[Tap("ptap", "VSS"), Device("nmos", 5.3, 0.5, fingers("SNKP", "CMFB", "VSS", 2))],
+    Row(left=[Tap("ptap", "VSS"), Device("nmos", 7.5, 0.7, fingers("SNKP", "CMFB", "VSS", 2))],
         centre=Device("nmos", 9.25, 1.0, fingers("TAIL", "IBIAS", "VSS", 8))),
 
     # INPUT PAIR, FIRST ROW
@@ -66,8 +66,8 @@ ROWS = [
     # NMOS of the gates XG1, XG5, XG13, XG9 on another, the boost loads XA3-XA4, the cascode
     # XM7; in the middle the phase inverters' NMOS and the common-mode hold XH1
     Row(left=[Tap("ptap", "VSS"),
-              Device("nmos", 0.5, 0.13, ["CMFB", "PHA", "B1P", "PHC", "VBREF", "PHA", "B2P", "PHC", "CMFB"]),
-              Device("nmos", 0.5, 0.13, ["OUTP", "PHA", "T1P", "PHC", "VCM", "PHA", "T2P", "PHC", "OUTP"]),
+              Device("nmos", 1.0, 0.13, ["CMFB", "PHA", "B1P", "PHC", "VBREF", "PHA", "B2P", "PHC", "CMFB"]),
+              Device("nmos", 1.0, 0.13, ["OUTP", "PHA", "T1P", "PHC", "VCM", "PHA", "T2P", "PHC", "OUTP"]),
               Device("nmos", 4.0, 2.0, ["AN1", "AN1", "VSS", "AN1", "GNP"]),
               Device("nmos", 10.0, 0.25, fingers("OUTP", "GNP", "SNKP", 2))],
         centre=[Device("nmos", 0.5, 0.13, ["PHAB", "PHA", "VSS", "PHC", "PHCB"]),
@@ -75,14 +75,17 @@ ROWS = [
 
     # NMOS OF THE PMOS-CASCODE BOOST, AND THE BIAS NMOS
     # From the outside: the boost tail XB5, its pair XB1-XB2, the level-shift sink XS1; in the
-    # middle XN4, XN5, XN6, the IBIAS diode XN0, XN1-XN2, XN3
+    # middle XN4, the replica XN5-XN10, the IBIAS diode XN0, XN1-XN2, XN3
     Row(left=[Tap("ptap", "VSS"),
               Device("nmos", 6.72, 1.0, ["VSS", "IBIAS", "SRCP1"]),
-              Device("nmos", 1.6, 1.0, ["AP1", "VREFPS", "SRCP1", "SHP", "GPP"]),
-              Device("nmos", 4.32, 1.0, ["VSS", "IBIAS", "SHP"])],
+              Device("nmos", 3.2, 2.0, ["AP1", "VREFPS", "SRCP1", "SHP", "GPP"]),
+              Device("nmos", 6.1, 2.0, ["VSS", "IBIAS", "SHP"])],
         centre=[Device("nmos", 7.3, 0.4, ["VREFN", "NBC", "NBC"]),
-                Device("nmos", 7.3, 0.4, ["VBREF", "NBC", "N1"]),
-                Device("nmos", 2.5, 0.5, ["N1", "VBREF", "VSS"]),
+                Device("nmos", 3.0, 0.4, ["VBREF", "NBC", "N1"]),
+                Device("nmos", 2.45, 3.0, ["N1", "VBREF", "VSS"]),
+                Device("nmos", 2.58, 0.5, ["R2", "INP", "RT", "INN", "R2"]),
+                Device("nmos", 2.92, 1.0, ["RT", "IBIAS", "VSS"]),
+                Device("nmos", 0.69, 4.0, ["VSS", "IBIAS", "R2"]),
                 Device("nmos", 4.2, 1.0, ["IBIAS", "IBIAS", "VSS"]),
                 Device("nmos", 3.6, 1.0, ["PB", "IBIAS", "VSS", "IBIAS", "PBC"]),
                 Device("nmos", 3.6, 1.0, ["VSS", "IBIAS", "VREFPS"])]),
@@ -104,7 +107,7 @@ ROWS = [
     # From the outside: the PMOS of XG1, XG5, XG13, XG9, then XM3, twelve fingers; in the
     # middle XP1-XP4, XP5, the phase inverters' PMOS and a well tap
     Row(left=[Tap("ntap", "VDDA"),
-              Device("pmos", 1.0, 0.13, ["OUTP", "PHAB", "T1P", "PHCB", "VCM", "PHAB", "T2P", "PHCB", "OUTP"]),
+              Device("pmos", 2.0, 0.13, ["OUTP", "PHAB", "T1P", "PHCB", "VCM", "PHAB", "T2P", "PHCB", "OUTP"]),
               Device("pmos", 9.9, 0.5, fingers("FOLDP", "PB", "VDDA", 12))],
         centre=[Device("pmos", 6.25, 0.5, ["R1", "PB", "VDDA", "PB", "NBC"]),
                 Device("pmos", 6.25, 0.5, ["VDDA", "PB", "R2"]),
@@ -115,9 +118,9 @@ ROWS = [
     # RESISTORS AND REFRESH CAPACITORS
     # From the outside: the level shift XR1, the refresh capacitors XCR1 and XCR3; in the
     # middle the references XR4, XR5 (two halves in series, 11.85 um each) and XR6
-    Row(left=[Resistor(0.5, 11.0, ["SHP", "FOLDP"]),
-              Capacitor(5.77, 5.77, ["T1P", "B1P"]),
-              Capacitor(5.77, 5.77, ["T2P", "B2P"])],
+    Row(left=[Resistor(1.0, 23.0, ["SHP", "FOLDP"]),
+              Capacitor(10.0, 10.0, ["T1P", "B1P"]),
+              Capacitor(10.0, 10.0, ["T2P", "B2P"])],
         centre=[Resistor(0.5, 7.7, ["VDDA", "VREFP"]),
                 Resistor(0.5, 11.85, ["VDDA", "R5M"]),
                 Resistor(0.5, 11.85, ["VREFPS", "R5M"]),
@@ -126,7 +129,7 @@ ROWS = [
     # SENSE AND LEVEL-SHIFT CAPACITORS
     # The bypass XC1 outside, the sense capacitor XCS1 inside
     Row(left=[Capacitor(5.77, 5.77, ["FOLDP", "SHP"]),
-              Capacitor(8.0, 8.0, ["OUTP", "CMFB"])]),
+              Capacitor(5.77, 5.77, ["OUTP", "CMFB"])]),
 ]
 
 

@@ -19,8 +19,8 @@ XM5 OUTP GPP FOLDP VDDA sg13_lv_pmos w=36u l=0.25u ng=4 ad=6.84p as=9.54p pd=37.
 XM6 OUTN GPN FOLDN VDDA sg13_lv_pmos w=36u l=0.25u ng=4 ad=6.84p as=9.54p pd=37.5u ps=56.1u
 XM7 OUTP GNP SNKP VSS sg13_lv_nmos w=20u l=0.25u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u  $ 30 uA, gm/ID 18, low VGS leaves the boost amplifier headroom
 XM8 OUTN GNN SNKN VSS sg13_lv_nmos w=20u l=0.25u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u
-XM9 SNKP CMFB VSS VSS sg13_lv_nmos w=10.6u l=0.5u ng=2 ad=2.01p as=3.6p pd=11.4u ps=22.6u  $ size_ota.py: 30 uA, small gate on the CMFB node
-XM10 SNKN CMFB VSS VSS sg13_lv_nmos w=10.6u l=0.5u ng=2 ad=2.01p as=3.6p pd=11.4u ps=22.6u
+XM9 SNKP CMFB VSS VSS sg13_lv_nmos w=15u l=0.7u ng=2 ad=2.85p as=5.1p pd=15.8u ps=31.4u  $ 30 uA; twice the gate area of size_ota.py, as its mismatch reaches the input
+XM10 SNKN CMFB VSS VSS sg13_lv_nmos w=15u l=0.7u ng=2 ad=2.85p as=5.1p pd=15.8u ps=31.4u
 
 * BOOST OF THE NMOS CASCODES
 * PMOS inputs hold SNK at VREFN
@@ -37,19 +37,19 @@ XA10 SRCN2 PB VDDA VDDA sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.7u 
 
 * BOOST OF THE PMOS CASCODES
 * The fold node sits near VDDA, so a 0.25 V resistor shift brings it to NMOS inputs
-XR1 FOLDP SHP VSS rhigh w=0.5u l=11u  $ 42 kOhm, 0.25 V at 6 uA; a larger R leaves a slow doublet
-XR2 FOLDN SHN VSS rhigh w=0.5u l=11u
+XR1 FOLDP SHP VSS rhigh w=1u l=23u  $ 42 kOhm, 0.25 V at 6 uA; a larger R leaves a slow doublet; wide, as its mismatch shifts the fold node
+XR2 FOLDN SHN VSS rhigh w=1u l=23u
 XC1 FOLDP SHP cap_cmim w=5.77u l=5.77u  $ bypass of the shift
 XC2 FOLDN SHN cap_cmim w=5.77u l=5.77u
-XS1 SHP IBIAS VSS VSS sg13_lv_nmos w=4.32u l=1u ng=1 ad=1.47p as=1.47p pd=9.32u ps=9.32u  $ 6 uA
-XS2 SHN IBIAS VSS VSS sg13_lv_nmos w=4.32u l=1u ng=1 ad=1.47p as=1.47p pd=9.32u ps=9.32u
-XB1 AP1 VREFPS SRCP1 VSS sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ 4 uA, gm/ID 10
-XB2 GPP SHP SRCP1 VSS sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XS1 SHP IBIAS VSS VSS sg13_lv_nmos w=6.1u l=2u ng=1 ad=2.07p as=2.07p pd=12.9u ps=12.9u  $ 6 uA; long, as its mismatch shifts the fold node
+XS2 SHN IBIAS VSS VSS sg13_lv_nmos w=6.1u l=2u ng=1 ad=2.07p as=2.07p pd=12.9u ps=12.9u
+XB1 AP1 VREFPS SRCP1 VSS sg13_lv_nmos w=3.2u l=2u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u  $ 4 uA; four times the area of size_ota.py, as its offset shifts the fold node
+XB2 GPP SHP SRCP1 VSS sg13_lv_nmos w=3.2u l=2u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
 XB3 AP1 AP1 VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=1 ad=2.24p as=2.24p pd=13.9u ps=13.9u  $ size_ota.py: mirror load, long for gain
 XB4 GPP AP1 VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=1 ad=2.24p as=2.24p pd=13.9u ps=13.9u
 XB5 SRCP1 IBIAS VSS VSS sg13_lv_nmos w=6.72u l=1u ng=1 ad=2.28p as=2.28p pd=14.1u ps=14.1u  $ 8 uA tail
-XB6 AP2 VREFPS SRCP2 VSS sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XB7 GPN SHN SRCP2 VSS sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XB6 AP2 VREFPS SRCP2 VSS sg13_lv_nmos w=3.2u l=2u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
+XB7 GPN SHN SRCP2 VSS sg13_lv_nmos w=3.2u l=2u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
 XB8 AP2 AP2 VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=1 ad=2.24p as=2.24p pd=13.9u ps=13.9u
 XB9 GPN AP2 VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=1 ad=2.24p as=2.24p pd=13.9u ps=13.9u
 XB10 SRCP2 IBIAS VSS VSS sg13_lv_nmos w=6.72u l=1u ng=1 ad=2.28p as=2.28p pd=14.1u ps=14.1u
@@ -69,11 +69,18 @@ XN3 VREFPS IBIAS VSS VSS sg13_lv_nmos w=3.6u l=1u ng=1 ad=1.22p as=1.22p pd=7.88
 XP4 NBC PB VDDA VDDA sg13_lv_pmos w=6.25u l=0.5u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u
 XN4 NBC NBC VREFN VSS sg13_lv_nmos w=7.3u l=0.4u ng=1 ad=2.48p as=2.48p pd=15.3u ps=15.3u  $ NMOS cascode / 6
 XR6 VREFN VSS VSS rhigh w=0.5u l=7.9u  $ 30 kOhm, 0.15 V at 5 uA
-* sink gate for the CMFB reference, replica held at 0.15 V VDS
-XP5 R2 PB VDDA VDDA sg13_lv_pmos w=6.25u l=0.5u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u
+* SINK GATE FOR THE CMFB REFERENCE
+* A replica of one half at 1/19: the top, its share of the input pair and tail, the level
+* shift and the sink. The replica pair takes INP and INN, so its tail sits at TAIL's level
+* and follows the input common mode, which moves the tail current by about 15 %
+XP5 R2 PB VDDA VDDA sg13_lv_pmos w=6.25u l=0.5u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u  $ top / 19
 XP6 VBREF PBC R2 VDDA sg13_lv_pmos w=9.1u l=0.25u ng=1 ad=3.09p as=3.09p pd=18.9u ps=18.9u  $ holds XP5 at the top's VSD
-XN5 VBREF NBC N1 VSS sg13_lv_nmos w=7.3u l=0.4u ng=1 ad=2.48p as=2.48p pd=15.3u ps=15.3u
-XN6 N1 VBREF VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ sink / 6, widened for the fold current the mirrors really give
+XN7 R2 INP RT VSS sg13_lv_nmos w=2.58u l=0.5u ng=1 ad=0.877p as=0.877p pd=5.84u ps=5.84u  $ input device / 38
+XN8 R2 INN RT VSS sg13_lv_nmos w=2.58u l=0.5u ng=1 ad=0.877p as=0.877p pd=5.84u ps=5.84u
+XN9 RT IBIAS VSS VSS sg13_lv_nmos w=2.92u l=1u ng=1 ad=0.993p as=0.993p pd=6.52u ps=6.52u  $ tail / 38 by simulation: narrow fingers carry less per width
+XN10 R2 IBIAS VSS VSS sg13_lv_nmos w=0.69u l=4u ng=1 ad=0.235p as=0.235p pd=2.06u ps=2.06u  $ level shift / 19 by simulation
+XN5 VBREF NBC N1 VSS sg13_lv_nmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ NMOS cascode at the bias density
+XN6 N1 VBREF VSS VSS sg13_lv_nmos w=2.45u l=3u ng=1 ad=0.833p as=0.833p pd=5.58u ps=5.58u  $ sink / 19 by simulation; long, so its VGS follows the sinks over temperature
 .ends
 
 .subckt vn_ota_cmfb VDDA VSS OUTP OUTN VCM PHA PHC RST CMFB VBREF
@@ -91,16 +98,16 @@ XI3 PHCB PHC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 XI4 PHCB PHC VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * SENSE CAPACITORS
-XCS1 OUTP CMFB cap_cmim w=8u l=8u  $ 97 fF, twice the sink gate
-XCS2 OUTN CMFB cap_cmim w=8u l=8u
+XCS1 OUTP CMFB cap_cmim w=5.77u l=5.77u  $ 51 fF, a direct path past the refresh switches
+XCS2 OUTN CMFB cap_cmim w=5.77u l=5.77u
 
 * REFRESH CAPACITORS
 * Two sets swap every phase, so the output sees the same load in both slots. The bottom
 * plates sit near 0.35 V (CMFB, VBREF), where one NMOS switches; the tops need a gate
-XCR1 T1P B1P cap_cmim w=5.77u l=5.77u  $ one unit, half of the sense cap
-XCR2 T1N B1N cap_cmim w=5.77u l=5.77u
-XCR3 T2P B2P cap_cmim w=5.77u l=5.77u
-XCR4 T2N B2N cap_cmim w=5.77u l=5.77u
+XCR1 T1P B1P cap_cmim w=10u l=10u  $ 152 fF, three times the sense cap
+XCR2 T1N B1N cap_cmim w=10u l=10u
+XCR3 T2P B2P cap_cmim w=10u l=10u
+XCR4 T2N B2N cap_cmim w=10u l=10u
 XG1 OUTP T1P PHA PHAB VDDA VSS vn_ota_tg
 XG2 OUTN T1N PHA PHAB VDDA VSS vn_ota_tg
 XG3 CMFB B1P PHA VSS vn_ota_nsw
@@ -120,10 +127,10 @@ XG16 VBREF B2N PHA VSS vn_ota_nsw
 .ends
 
 .subckt vn_ota_nsw A B ON VSS
-XMN A ON B VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ 0.35 V level, 0.25 V overdrive at ss_cold
+XMN A ON B VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.35 V level, 0.25 V overdrive at ss_cold
 .ends
 
 .subckt vn_ota_tg A B ON OFF VDDA VSS
-XMN A ON B VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum, 50 fF refresh
-XMP A OFF B VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMN A ON B VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 150 fF refresh in a few ns
+XMP A OFF B VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends
