@@ -37,6 +37,30 @@ mid-supply is about 120 kΩ·µm at ss_cold (15 kΩ·µm at tt). The OTA's NMOS 
 their PMOS devices have their wells on the quiet side of the switch (VCM, the pin, the other
 path's output), which removes about 0.5 V of body bias and makes them five times stronger.
 
+## OTA common mode and bias
+
+The SC CMFB leaves the output common mode off VCM by exactly the distance between VBREF and
+the sink gate that the folded branches need, so VBREF comes from a replica of one half at
+1/19: the top PMOS (XP5), a replica pair on INP and INN with its own tail (XN7-XN9), the level
+shift (XN10) and the sink (XN6). The replica pair's tail follows TAIL, so VBREF follows the
+tail current, which moves by about 15% between the 0.55 V input common mode of reset and the
+0.85 V of operation. Narrow fingers carry less current per width in this kit (a 2.6 µm finger
+about a third less than a 9.8 µm one at tt, more at ss_cold), so the replica widths are set by
+simulation, and the long replica sink follows the sinks over temperature. DC runs of the core
+with the outputs held at 0.55 V (scratch, schematic) put VBREF within 7.4 mV of the needed
+gate at the 0.55 V input common mode and within 15 mV at 0.85 V, at every corner.
+
+Each refresh capacitor (152 fF) is three times the direct sense capacitor (51 fF). The two
+refresh sets swap every slot, so one set always senses, and each slot removes about three
+quarters of a stored error (one 51 fF unit against 97 fF removed a third).
+
+The OTA's input offset is set mostly by the input pair and the sinks (σ 0.56 and 0.5 mV of
+each device's share at tt); the level-shift sinks, the shift resistors and the boost pairs,
+which move the fold node, were 0.7, 0.58 and 0.27 mV each before they were lengthened or
+widened (input-referred gate shifts from DC runs of the core times the kit's σVth). Over 40
+seeds of the kit's mismatch model, the core alone gives σ 1.11 mV at tt and 1.12 mV at ss_cold
+(1.46 mV before).
+
 ## Reset
 
 While RST is high the phases stand still, so the switched-capacitor CMFB of each OTA cannot act.

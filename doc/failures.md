@@ -100,7 +100,32 @@ From the CMFB node and the outputs at the rails (benches/cm_recover.sp, RST low)
 common mode needs 14 slots at tt and 12 at ff_cold to come within 10 mV of VCM, against 4, and
 at ss_hot and ss_cold it never does: it settles 11 mV and 20 to 42 mV low. Cause: one 51 fF
 refresh unit against the 97 fF sense capacitor removes about a third of a stored error per
-slot, and the replica level VBREF is off at the slow corners. No fix yet.
+slot, and the replica level VBREF is off at the slow corners. The replica was a top and a
+sink alone, so its current missed the input pair's share and the level-shift current, and it
+could not follow the tail current, which is about 15% lower with the inputs at 0.55 V than at
+0.85 V (DC runs of the core: the needed gate 20 mV above VBREF at tt with the inputs at
+0.55 V, 1 mV at 0.85 V). Fix: a replica of the whole half with its own input pair on INP and
+INN (doc/design.md, "OTA common mode and bias"), and refresh capacitors three times the direct
+sense capacitor; scratch runs of the bench with the worst start (CMFB high, outputs low) came
+within 10 mV in 4 slots at tt and ss_cold.
+
+### Replica devices with narrow fingers
+The first full replica scaled the main devices by 1/19 and 1/38 in width and put VBREF 70 mV
+above the needed gate at tt and 120 mV at ss_cold. Cause: in this kit a narrow finger carries
+much less current per width than a wide one at the same gate voltage (at 0.36 V and tt, 2.5
+µA/µm for a 0.79 µm finger against 3.7 µA/µm for 7.5 µm fingers; at ss_cold 0.47 against
+1.15), and longer devices carry more per square. Fix: replica widths set by simulation at the
+bench's input common mode, and a long replica sink (2.45/3 µm), whose temperature behaviour
+offsets that of the narrow replica tail.
+
+### Level-shift sinks set the fold node
+The 6 µA level-shift sinks (4.32/1 µm) and their 42 kΩ resistors move the fold node by their
+mismatch, worth about 0.7 and 0.6 mV of input offset each device at tt. Lengthening the sinks to
+3 µm at the same width ratio gave 14 µA, not 6, because longer devices carry more per square
+here, and the fold node collapsed; at 2 µm, 6.1 µm wide gives the 6 µA. A lower shift current
+lowered the fold node and raised the top PMOS current by 3.5 µA each, which took ota_idd to
+287.7 µA at ff_cold; the shift voltage was then restored (6.1 µm, 1 by 23 µm resistors).
+
 
 ### Gain-boost amplifiers with low gain
 Short-L inputs in strong inversion gave a boost gain near 12 and 71.7 dB at ss_hot. Fix: L =
