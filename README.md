@@ -40,7 +40,7 @@ cannot take the drawn OTA yet (`signoff/pending`).
 
 `signoff run signoff/vn_ota.toml` finds no DRC error in the drawn OTA, matches LVS, and holds
 its supply current at 285 µA or less at every corner (`benches/ota_dc.sp`, extracted:
-255.9 µA at tt, 217.2 to 280.7 µA over the corners).
+256.6 µA at tt, 211.9 to 282.1 µA over the corners).
 
 The comparator (`benches/comp.sp`, trip points by bisection over clocks, dither pair at ±FS/4)
 on its extracted layout, from `signoff sim signoff/vouch_notch.toml comp --corner X`:
@@ -102,7 +102,12 @@ switches, the extracted bank and comparator and the OTA's schematic:
 | ota_offset: worst of both OTAs over 10 mismatch samples | ≤ 5 mV | 2.39 | 3.42 | 6.11 | 1.87 |
 
 The offset figures come from `benches/mismatch.sp` with `--samples 10`; two of the ten ss_cold
-samples miss the 5 mV budget. The step bench judges the step
+samples miss the 5 mV budget. With the OTA's replica bias, larger refresh capacitors and the
+enlarged level-shift sinks, shift resistors, boost pairs and CMFB sinks (`doc/design.md`, "OTA
+common mode and bias"), the same runs give, so far at tt and ss_cold only: ota_pm 90.6° and
+66.6°, cmfb_pm 89.2° and 81.8°, cm_recover 3 slots at both, and ota_offset 3.81 mV at ss_cold;
+`signoff run signoff/vn_ota.toml` passes with 256.6 µA at tt and 211.9 to 282.1 µA over the
+corners (extracted). The step bench judges the step
 against the value reached with the phase held 2 µs longer; the
 slot end misses it by 0.37 mV at tt and 45.7 mV at ss_cold, where the bench still starts X
 below its operating level. The start-up bench finds path A first after every reset at every

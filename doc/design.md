@@ -48,7 +48,7 @@ tail current, which moves by about 15% between the 0.55 V input common mode of r
 about a third less than a 9.8 µm one at tt, more at ss_cold), so the replica widths are set by
 simulation, and the long replica sink follows the sinks over temperature. DC runs of the core
 with the outputs held at 0.55 V (scratch, schematic) put VBREF within 7.4 mV of the needed
-gate at the 0.55 V input common mode and within 15 mV at 0.85 V, at every corner.
+gate at the 0.55 V input common mode and within 14 mV at 0.85 V, at every corner.
 
 Each refresh capacitor (152 fF) is three times the direct sense capacitor (51 fF). The two
 refresh sets swap every slot, so one set always senses, and each slot removes about three
@@ -235,15 +235,14 @@ loop's speed from its static error.
 
 | corner | cm_recover_slots | cm_settle_slots | settled common mode - VCM (mV) |
 |---|---|---|---|
-| tt | 14 | 13 | -4.4 |
-| ss_hot | 32 | 12 | -11.0 |
-| ss_cold | 32 | 31 | -20.5, and -42 still moving (CMFB low, outputs high) |
-| ff_cold | 12 | 12 | +2.0 |
+| tt | 3 (14 before) | 3 | +0.8 (A), +2.4 (B) |
+| ss_cold | 3 (32 before) | 3 | -3.5 (A), -2.7 (B) |
 
-The worst case is the CMFB node high with the outputs low (a 1.4 V error on the sense
-capacitors): each slot's refresh unit (51 fF) against the sense capacitor (97 fF) removes about
-a third of the error, so about 12 slots are needed from a rail. The row asks for 4 (see
-`signoff/pending`).
+From `signoff sim signoff/vouch_notch.toml cm_recover --corner tt,ss_cold` (schematic OTA and
+switches, extracted bank, replica bias and 152 fF refresh capacitors); ss_hot and ff_cold are
+still to be run. Before, one 51 fF refresh unit against the 97 fF sense capacitor removed about
+a third of a stored error per slot, and VBREF was up to 20 mV off the needed sink gate: 14
+slots at tt, 12 at ff_cold, and never within 10 mV at ss_hot (-11.0 mV) and ss_cold (-20.5 mV).
 
 ### ota_gain: DC gain over the swing
 

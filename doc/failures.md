@@ -95,7 +95,7 @@ cold corner, so the PMOS cascode left the outputs only about 0.67 V at the top. 
 step: the reference resistor from 40 to 29 kΩ (0.2 V at tt, 0.23 V at ss_cold). The swing over
 the whole range that code 55 needs at the slow corners is still to be shown.
 
-### Common-mode recovery from stored charge (open)
+### Common-mode recovery from stored charge
 From the CMFB node and the outputs at the rails (benches/cm_recover.sp, RST low), the output
 common mode needs 14 slots at tt and 12 at ff_cold to come within 10 mV of VCM, against 4, and
 at ss_hot and ss_cold it never does: it settles 11 mV and 20 to 42 mV low. Cause: one 51 fF
@@ -106,8 +106,8 @@ could not follow the tail current, which is about 15% lower with the inputs at 0
 0.85 V (DC runs of the core: the needed gate 20 mV above VBREF at tt with the inputs at
 0.55 V, 1 mV at 0.85 V). Fix: a replica of the whole half with its own input pair on INP and
 INN (doc/design.md, "OTA common mode and bias"), and refresh capacitors three times the direct
-sense capacitor; scratch runs of the bench with the worst start (CMFB high, outputs low) came
-within 10 mV in 4 slots at tt and ss_cold.
+sense capacitor: 3 slots from every start at tt and ss_cold (`signoff sim signoff/vouch_notch.toml
+cm_recover --corner tt,ss_cold`, schematic); ss_hot and ff_cold are still to be run.
 
 ### Replica devices with narrow fingers
 The first full replica scaled the main devices by 1/19 and 1/38 in width and put VBREF 70 mV

@@ -250,7 +250,7 @@ the OTAs more than the estimates did; the OTA benches now see them through the e
 
 ![vn_ota](vn_ota_layout.png)
 
-The drawn OTA, 39.7 µm by 143.5 µm (5693 µm²); the picture comes from
+The drawn OTA, 57.6 µm by 155.2 µm (8882 µm²); the picture comes from
 `$PYTHON_EXE layout/picture.py build/gds/vn_ota.gds doc/vn_ota_layout.png 260` after
 `make layout` ($PYTHON_EXE is the Python with the klayout module). Rows from the bottom:
 
@@ -262,8 +262,8 @@ The drawn OTA, 39.7 µm by 143.5 µm (5693 µm²); the picture comes from
 4. the NMOS cascodes XM7 and XM8 next to the axis, their boost loads, the NMOS of the CMFB
    transmission gates and the bottom-plate switches outside; the phase inverters' NMOS and the
    common-mode hold XH1 in the middle;
-5. the NMOS of the PMOS-cascode boost (tail, pair, level-shift sink) mirrored, the bias NMOS in
-   the middle;
+5. the NMOS of the PMOS-cascode boost (tail, pair, level-shift sink) mirrored, the bias NMOS and
+   the CMFB reference's replica (XN5-XN10) in the middle;
 6. the PMOS cascodes XM5 and XM6 next to the axis, the PMOS-cascode boost loads and the
    NMOS-cascode boost pairs and tails outside; the bias cascodes in the middle;
 7. the folding PMOS XM3 and XM4, twelve fingers each, mirrored, with the CMFB gates' PMOS
@@ -289,10 +289,11 @@ finger count.
 | check | result |
 |---|---|
 | DRC (main and maximal rules, density and antennas aside) | 0 errors |
-| LVS (Magic extraction, netgen) | match, 99 devices and 51 nets after merging |
-| ota_idd, supply current (`benches/ota_dc.sp`, extracted) | 255.9 µA tt, 237.5 ss_hot, 217.2 ss_cold, 280.7 ff_cold; limit 285 |
+| LVS (Magic extraction, netgen) | match, 103 devices and 52 nets after merging |
+| ota_idd, supply current (`benches/ota_dc.sp`, extracted) | 256.6 µA tt, 238.2 ss_hot, 211.9 ss_cold, 282.1 ff_cold; limit 285 |
 
-Wiring capacitance of the extracted OTA (`signoff extract signoff/vn_ota.toml`, sum of each
+Wiring capacitance of the extracted OTA before the replica bias and the larger CMFB capacitors
+(`signoff extract signoff/vn_ota.toml`, sum of each
 net's capacitors; 1016 fF in all): INP and INN 18.5 fF each, OUTP and OUTN 40.5 fF each,
 FOLDP 66.0 fF and FOLDN 64.8 fF, TAIL 30.8 fF, CMFB 76.9 fF, PB 81.0 fF. Between the two nets
 of a pair the couplings to any third net differ by less than 0.05 fF for INP/INN, OUTP/OUTN and
