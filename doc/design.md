@@ -54,12 +54,13 @@ Each refresh capacitor (152 fF) is three times the direct sense capacitor (51 fF
 refresh sets swap every slot, so one set always senses, and each slot removes about three
 quarters of a stored error (one 51 fF unit against 97 fF removed a third).
 
-The OTA's input offset is set mostly by the input pair and the sinks (σ 0.56 and 0.5 mV of
-each device's share at tt); the level-shift sinks, the shift resistors and the boost pairs,
-which move the fold node, were 0.7, 0.58 and 0.27 mV each before they were lengthened or
-widened (input-referred gate shifts from DC runs of the core times the kit's σVth). Over 40
-seeds of the kit's mismatch model, the core alone gives σ 1.11 mV at tt and 1.12 mV at ss_cold
-(1.46 mV before).
+The OTA's input offset is set mostly by the input pair (0.56 mV of each device's share at tt),
+the CMFB sinks (0.46 mV), the level-shift sinks (0.36 mV at tt, 0.53 mV at ss_cold) and the
+shift resistors, which move the fold node; the level-shift sinks were 0.70 mV each and the
+sinks 0.63 mV before they were lengthened or widened (input-referred gate shifts from DC runs
+of the core times the kit's σVth). Over 40 seeds of the kit's mismatch model the core alone
+gives σ 1.13 mV at tt and 1.23 mV at ss_cold (1.46 mV before); the bench, with the switches
+and the SC CMFB, reads more (3.81 mV worst of 10 samples at ss_cold).
 
 ## Reset
 
