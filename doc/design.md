@@ -37,6 +37,31 @@ mid-supply is about 120 kΩ·µm at ss_cold (15 kΩ·µm at tt). The OTA's NMOS 
 their PMOS devices have their wells on the quiet side of the switch (VCM, the pin, the other
 path's output), which removes about 0.5 V of body bias and makes them five times stronger.
 
+## OTA common mode and bias
+
+The SC CMFB leaves the output common mode off VCM by exactly the distance between VBREF and
+the sink gate that the folded branches need, so VBREF comes from a replica of one half at
+1/19: the top PMOS (XP5), a replica pair on INP and INN with its own tail (XN7-XN9), the level
+shift (XN10) and the sink (XN6). The replica pair's tail follows TAIL, so VBREF follows the
+tail current, which moves by about 15% between the 0.55 V input common mode of reset and the
+0.85 V of operation. Narrow fingers carry less current per width in this kit (a 2.6 µm finger
+about a third less than a 9.8 µm one at tt, more at ss_cold), so the replica widths are set by
+simulation, and the long replica sink follows the sinks over temperature. DC runs of the core
+with the outputs held at 0.55 V (scratch, schematic) put VBREF within 7.4 mV of the needed
+gate at the 0.55 V input common mode and within 14 mV at 0.85 V, at every corner.
+
+Each refresh capacitor (152 fF) is three times the direct sense capacitor (51 fF). The two
+refresh sets swap every slot, so one set always senses, and each slot removes about three
+quarters of a stored error (one 51 fF unit against 97 fF removed a third).
+
+The OTA's input offset is set mostly by the input pair (0.56 mV of each device's share at tt),
+the CMFB sinks (0.46 mV), the level-shift sinks (0.36 mV at tt, 0.53 mV at ss_cold) and the
+shift resistors, which move the fold node; the level-shift sinks were 0.70 mV each and the
+sinks 0.63 mV before they were lengthened or widened (input-referred gate shifts from DC runs
+of the core times the kit's σVth). Over 40 seeds of the kit's mismatch model the core alone
+gives σ 1.13 mV at tt and 1.23 mV at ss_cold (1.46 mV before); the bench, with the switches
+and the SC CMFB, reads more (3.81 mV worst of 10 samples at ss_cold).
+
 ## Reset
 
 While RST is high the phases stand still, so the switched-capacitor CMFB of each OTA cannot act.
@@ -226,15 +251,14 @@ loop's speed from its static error.
 
 | corner | cm_recover_slots | cm_settle_slots | settled common mode - VCM (mV) |
 |---|---|---|---|
-| tt | 14 | 13 | -4.4 |
-| ss_hot | 32 | 12 | -11.0 |
-| ss_cold | 32 | 31 | -20.5, and -42 still moving (CMFB low, outputs high) |
-| ff_cold | 12 | 12 | +2.0 |
+| tt | 3 (14 before) | 3 | +0.8 (A), +2.4 (B) |
+| ss_cold | 3 (32 before) | 3 | -3.5 (A), -2.7 (B) |
 
-The worst case is the CMFB node high with the outputs low (a 1.4 V error on the sense
-capacitors): each slot's refresh unit (51 fF) against the sense capacitor (97 fF) removes about
-a third of the error, so about 12 slots are needed from a rail. The row asks for 4 (see
-`signoff/pending`).
+From `signoff sim signoff/vouch_notch.toml cm_recover --corner tt,ss_cold` (schematic OTA and
+switches, extracted bank, replica bias and 152 fF refresh capacitors); ss_hot and ff_cold are
+still to be run. Before, one 51 fF refresh unit against the 97 fF sense capacitor removed about
+a third of a stored error per slot, and VBREF was up to 20 mV off the needed sink gate: 14
+slots at tt, 12 at ff_cold, and never within 10 mV at ss_hot (-11.0 mV) and ss_cold (-20.5 mV).
 
 ### ota_gain: DC gain over the swing
 
