@@ -35,6 +35,11 @@ XMq P ON K VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  
 XMc G VDDD C VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ cascode: G reaches A + VDDD
 XMd C OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCB T K cap_cmim w=14u l=14u   $ 0.29 pF against about 60 fF on G: VGS near 0.9 VDDD
+* The gate drive P and the cascode's middle C are a few femtofarads of junction; the kit's
+* PSP, which has no voltage limiting, then took Newton steps there that ended the
+* whole-circuit run at a CLK edge (doc/failures.md). About 7 fF each holds them
+XCP P VSS cap_cmim w=2u l=2u
+XCC C VSS cap_cmim w=2u l=2u
 .ends
 
 * INVERTER
