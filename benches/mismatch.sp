@@ -1,4 +1,4 @@
-mismatch: OTA offsets and the charge that C_in and C_beta of each path move into C_F, codes 0, 32 and 55
+mismatch: the charge that C_in and C_beta of each path move into C_F, codes 0, 32 and 55
 .param vdd=1.2 vddd=1.2
 .param slot=125n
 * steps: input X and other-path output V, differential
@@ -30,9 +30,9 @@ VTIE LO 0 0
 VHI HI 0 {vddd}
 
 * RESETS
-* Each integrator is shorted through its correction slot, where its OTA settles to its
-* offset in unity gain, and released for its active slot: every active slot from slot 8 on
-* moves one known charge into an empty C_F. The common-mode hold acts in the first two
+* Each integrator is reset through its correction slot (X at VREFP, OUT at VCM, C_F as in
+* operation) and released for its active slot: every active slot from slot 8 on moves one
+* known charge into C_F from that state. The common-mode hold acts in the first two
 * slots only; the SC loops then settle for six (the held level is open loop, and a
 * mismatch sample can leave it a few hundred millivolts off)
 VRSTO RSTO 0 PWL(0 {vddd} {2*slot+1n} {vddd} {2*slot+1.2n} 0)
@@ -114,19 +114,8 @@ let slot = 125n
 let xin = 0.3
 let voth = 0.2
 
-* OTA OFFSETS
-* At the end of the last slot before its first release each OTA sits in unity gain through
-* its reset switch
 let va = v(OAP) - v(OAN)
 let vb = v(OBP) - v(OBN)
-meas tran offa find va at=999n
-meas tran offb find vb at=1124n
-let ota_offset_a_mv = offa * 1e3
-let ota_offset_b_mv = offb * 1e3
-let ota_offset_mv = abs(ota_offset_a_mv)
-if abs(ota_offset_b_mv) gt ota_offset_mv
-  let ota_offset_mv = abs(ota_offset_b_mv)
-end
 
 * CHARGE OF EACH ACTIVE SLOT
 * Output change from 2.5 ns into the active slot, after the reset switch has opened and
@@ -205,6 +194,6 @@ let gain_mismatch_pct = worst
 * Two paths that alternate with gains 1 + e/2 and 1 - e/2 modulate the tone by (e/2)(-1)^n,
 * which puts an image at fs/2 - f0 of |e|/2 relative to the tone: 20 log10(|e|/2)
 let image_dbc = 20 * log10(worst / 100 / 2)
-print ota_offset_mv ota_offset_a_mv ota_offset_b_mv gain_mismatch_pct image_dbc cm_mv
+print gain_mismatch_pct image_dbc cm_mv
 .endc
 .end
