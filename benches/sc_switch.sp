@@ -6,7 +6,9 @@ sc_switch: time constants of one path's switches with the bank's capacitors, at 
 * about VCM (0.55 V) with steps of 0.1 V, the DAC's plates to a reference. The time constant
 * is read between the instants where the residual falls to 20% and to 5% of the step, after
 * the gate is fully on. Path A's phases: slot 0 primes the plates, slot 1 (phase 1, active)
-* and slot 2 (phase 2, correction) are measured.
+* and slot 2 (phase 2, correction) are measured. The beta switches are bootstrapped, so their
+* gates ride on the other path's output: slots 3 to 7 take BB on to that output at 0.3, 0.8
+* and near 0.55 V, and back to VCM from both ends of the swing.
 .param slot=125n
 .param u=51f
 .param vcm=0.55
@@ -30,8 +32,10 @@ VXP xp_s 0 {vx}
 VXN xn_s 0 {vx}
 RXP xp_s XP 10
 RXN xn_s XN 10
-VOTHP othp_s 0 {vcm+dv}
-VOTHN othn_s 0 {vcm-dv}
+* The other path's output moves in the correction slots, while BB is held at VCM: 0.1 V off
+* VCM in slot 1, 0.25 V in slots 3 and 5 (both signs), 0.05 V in slot 7
+VOTHP othp_s 0 PWL(0 {vcm+dv} 310n {vcm+dv} 311n 0.8 560n 0.8 561n 0.3 810n 0.3 811n {vcm+dv/2})
+VOTHN othn_s 0 PWL(0 {vcm-dv} 310n {vcm-dv} 311n 0.3 560n 0.3 561n 0.8 810n 0.8 811n {vcm-dv/2})
 ROTHP othp_s OTHP 10
 ROTHN othn_s OTHN 10
 VINP inp_s 0 {vcm+dv}
@@ -64,10 +68,10 @@ CDN DN 0 5f
 
 * PHASES
 * As in ota_step: early edges for the top plates, 0.2 ns edges, through 50 Ohm
-VP1E p1e_s 0 PULSE(0 {vddd} {slot+3n} 0.2n 0.2n {slot-2.95n} {2*slot} 1)
-VP1 p1_s 0 PULSE(0 {vddd} {slot+4.5n} 0.2n 0.2n {slot-3.2n} {2*slot} 1)
-VP2E p2e_s 0 PULSE(0 {vddd} 3n 0.2n 0.2n {slot-2.95n} {2*slot} 2)
-VP2 p2_s 0 PULSE(0 {vddd} 4.5n 0.2n 0.2n {slot-3.2n} {2*slot} 2)
+VP1E p1e_s 0 PULSE(0 {vddd} {slot+3n} 0.2n 0.2n {slot-2.95n} {2*slot} 4)
+VP1 p1_s 0 PULSE(0 {vddd} {slot+4.5n} 0.2n 0.2n {slot-3.2n} {2*slot} 4)
+VP2E p2e_s 0 PULSE(0 {vddd} 3n 0.2n 0.2n {slot-2.95n} {2*slot} 4)
+VP2 p2_s 0 PULSE(0 {vddd} 4.5n 0.2n 0.2n {slot-3.2n} {2*slot} 4)
 RP1E p1e_s PHAE 50
 RP1 p1_s PHA 50
 RP2E p2e_s PHCE 50
@@ -89,7 +93,7 @@ XSC XP XN OUTP OUTN XTP XTN XDP XDN BI1P BI1N BI2P BI2N BDP BDN BBP BBN INP INN 
 .control
 set num_threads=1
 save v(XTP) v(XTN) v(XDP) v(XDN) v(BBP) v(BBN) v(BI1P) v(BI1N) v(BI2P) v(BI2N) v(BDP) v(BDN)
-tran 0.02n 375n 0 0.02n
+tran 0.02n 1000n 0 0.02n
 
 * Each time constant: residual from 20% to 5% of the step, between the level held just
 * before the phase rises (at 124 or 249 ns) and the level at the phase's end (at 244 or
@@ -97,10 +101,10 @@ tran 0.02n 375n 0 0.02n
 let ln4 = ln(4)
 
 * SLOT 1: PHASE 1
-* XT to X (XpTX), XD to VREFP (XpDV), BB to the other path (XtBO), BI1 and BI2 to VCM
+* XT to X (XpTX), XD to VREFP (XpDV), BB to the other path (XbBO), BI1 and BI2 to VCM
 * (XtI1V, BI2 through the join XtJ), BD to VCM (XtDV2)
 * SLOT 2: PHASE 2
-* XT to VREFP (XpTV), XD to X (XpDX), BB to VCM (XtBV), BI1 and BI2 sample the input
+* XT to VREFP (XpTV), XD to X (XpDX), BB to VCM (XbBV), BI1 and BI2 sample the input
 * (XtM, XtS, XtC; BI2 through XtJ), BD to the reference (XMDC and XMDP or XMDN)
 foreach node xtp xtn xdp xdn bbp bbn bi1p bi1n bi2p bi2n bdp bdn
   meas tran v0a find v($node) at=124n
@@ -121,23 +125,49 @@ foreach node xtp xtn xdp xdn bbp bbn bi1p bi1n bi2p bi2n bdp bdn
   print tau_{$node}_1 tau_{$node}_2 step_{$node}_1 step_{$node}_2
 end
 
+* BETA SWITCHES ALONG THE SWING
+* Slot k from k slots to k + 1 slots: BB to the other path in slots 3, 5 and 7, back to
+* VCM in slots 4 and 6
+foreach node bbp bbn
+  foreach k 3 4 5 6 7
+    let ta = $k * 125n - 1n
+    let tb = ($k + 1) * 125n - 6n
+    let td = $k * 125n
+    meas tran v0 find v($node) at=$&ta
+    meas tran v1 find v($node) at=$&tb
+    let l20 = v1 + 0.2 * (v0 - v1)
+    let l05 = v1 + 0.05 * (v0 - v1)
+    meas tran t20 when v($node)=$&l20 cross=1 td=$&td
+    meas tran t05 when v($node)=$&l05 cross=1 td=$&td
+    let tau_{$node}_{$k} = (t05 - t20) / ln4 * 1e9
+    let level_{$node}_{$k} = v1 * 1e3
+    print tau_{$node}_{$k} level_{$node}_{$k}
+  end
+end
+
 * IN THE OTA'S SETTLING
 * The switches between a plate and the OTA or the other path's OTA in the slot where that
 * OTA settles: XT to X and BB to the other path (active slot), XD to X and BD to the
 * reference (correction slot), and BI to VCM (active slot)
 let top_ns = max(max(tau_xtp_1, tau_xtn_1), max(tau_xdp_2, tau_xdn_2))
-let bottom_ns = max(max(tau_bbp_1, tau_bbn_1), max(tau_bdp_2, tau_bdn_2))
+let beta_ns = max(max(tau_bbp_1, tau_bbn_1), max(tau_bbp_3, tau_bbn_3))
+let beta_ns = max(beta_ns, max(max(tau_bbp_5, tau_bbn_5), max(tau_bbp_7, tau_bbn_7)))
+let bottom_ns = max(beta_ns, max(tau_bdp_2, tau_bdn_2))
 let bottom_ns = max(bottom_ns, max(max(tau_bi1p_1, tau_bi1n_1), max(tau_bi2p_1, tau_bi2n_1)))
 let tau_ns = max(top_ns, bottom_ns)
 * RESETS AND SAMPLING
 * in the other slot, each with a whole slot to settle in
 let reset_ns = max(max(tau_xtp_2, tau_xtn_2), max(tau_xdp_1, tau_xdn_1))
 let reset_ns = max(reset_ns, max(max(tau_bbp_2, tau_bbn_2), max(tau_bdp_1, tau_bdn_1)))
+let beta_reset_ns = max(max(tau_bbp_4, tau_bbn_4), max(tau_bbp_6, tau_bbn_6))
+let reset_ns = max(reset_ns, beta_reset_ns)
 let sample_ns = max(max(tau_bi1p_2, tau_bi1n_2), max(tau_bi2p_2, tau_bi2n_2))
 * on-resistance of the worst of each kind, from its time constant and the bank's capacitor
 let r_top_xt_ohm = max(tau_xtp_1, tau_xtn_1) * 1e-9 / (97 * 51f)
 let r_top_xd_ohm = max(tau_xdp_2, tau_xdn_2) * 1e-9 / (8 * 51f)
-let r_beta_ohm = max(tau_bbp_1, tau_bbn_1) * 1e-9 / (89 * 51f)
-print top_ns bottom_ns tau_ns reset_ns sample_ns r_top_xt_ohm r_top_xd_ohm r_beta_ohm
+let r_beta_ohm = beta_ns * 1e-9 / (89 * 51f)
+let r_beta_reset_ohm = max(beta_reset_ns, max(tau_bbp_2, tau_bbn_2)) * 1e-9 / (89 * 51f)
+print top_ns bottom_ns tau_ns beta_ns reset_ns beta_reset_ns sample_ns
+print r_top_xt_ohm r_top_xd_ohm r_beta_ohm r_beta_reset_ohm
 .endc
 .end

@@ -1,11 +1,12 @@
 """vn_sc drawn: one path's switches, their phase inverters and the DAC (spice/vn_sc.spice).
 
 Rows from the bottom, away from the bank: the logic NMOS with the dither capacitors, the logic
-PMOS, the input chain's NMOS, the input chain's PMOS on their own wells, the NMOS of the beta,
-DAC and output resets, their PMOS on the other path's output and on VCM, and at the top, next
-to the bank's pins, the top-plate switches. Each row is mirrored about the cell's axis: the P
-side of every pair on the left, the N side on the right. The bank's nets and VREFP leave on
-the top edge, every other port but the supplies on the bottom edge.
+PMOS, the input chain's NMOS, the input chain's PMOS on their own wells, the band of the four
+bootstrapped beta switches (their capacitors, their PMOS, their NMOS), the NMOS of the DAC and
+output resets, their PMOS on VCM, and at the top, next to the bank's pins, the top-plate
+switches with the integrator reset. Each row is mirrored about the cell's axis: the P side of
+every pair on the left, the N side on the right. The bank's nets and VREFP leave on the top
+edge, every other port but the supplies on the bottom edge.
 """
 
 from dataclasses import dataclass
@@ -110,9 +111,76 @@ def tapped(net, items):
     return Well([Tap("ntap", net)] + items)
 
 
+@dataclass
+class Group:
+    """Items side by side, centred in a fixed width, so that the groups of a row stand over
+    the capacitors of another row, one a column."""
+    items: list
+    width: float
+
+    def mirrored(self, partner):
+        return Group([item.mirrored(partner) for item in reversed(self.items)], self.width)
+
+    def _gaps(self):
+        return [TAP_GAP if isinstance(a, Tap) or isinstance(b, Tap) else GAP
+                for a, b in zip(self.items, self.items[1:])]
+
+    def span(self):
+        used = sum(m.span() for m in self.items) + sum(self._gaps())
+        assert used <= self.width + kit.GRID, f"group of {used:.2f} um in {self.width} um"
+        return snap(self.width)
+
+    def height(self):
+        return max(m.height() for m in self.items)
+
+    def draw(self, cell, x, y, height):
+        gaps = self._gaps()
+        used = sum(m.span() for m in self.items) + sum(gaps)
+        cursor = snap(x + (self.span() - used) / 2)
+        terminals, blocked = [], []
+        for index, member in enumerate(self.items):
+            found, _, stops = member.draw(cell, cursor, y, height)
+            terminals += found
+            blocked += stops
+            if index < len(gaps):
+                cursor = snap(cursor + member.span() + gaps[index])
+        return terminals, (x, y, x + self.span(), y + height), blocked
+
+
+# BOOTSTRAPPED SWITCHES
+# Each of the four is one column: its capacitor, above it its PMOS, above those its NMOS, so
+# that G and T stay within the column and two rows away from the top-plate nets
+BOOT_CAP = Capacitor(14.0, 14.0, ["T", "K"])
+COLUMN = BOOT_CAP.span()
+
+
+def boot(name, a, b, on, off, w):
+    """The rows' items of one vn_boot instance, its inner nets named after it (XbBOP_G)."""
+    g, t, k, p, c = (f"{name}_{node}" for node in "GTKPC")
+    capacitor = Capacitor(BOOT_CAP.w, BOOT_CAP.l, [t, k])
+    # the floating well on T with its own tap; XMp alone on VDDD
+    pmos = Group([tapped(t, [Device("pmos", 1.0, L, ["VDDD", g, t]),
+                             Device("pmos", 2.0, L, [t, p, g])]),
+                  tapped("VDDD", [Device("pmos", 0.5, L, [p, on, "VDDD"])])], COLUMN)
+    # XMs, then XMa, XMk, XMd and the cascode XMc on one diffusion, and XMq
+    nmos = Group([Tap("ptap", "VSS"),
+                  switch("nmos", b, g, a, w),
+                  Device("nmos", 1.0, L, [a, g, k, off, "VSS", off, c, "VDDD", g]),
+                  Device("nmos", 0.5, L, [p, on, k])], COLUMN)
+    return capacitor, pmos, nmos
+
+
+# P side from the outside in: BB to the other path's output, BB to VCM
+BOOTS = [boot("XbBOP", "OTHP", "BBP", "PHA", "AB", 12.0),
+         boot("XbBVP", "VCM", "BBP", "PHC", "CB", 6.0)]
+for name in ("XbBOP", "XbBVP"):
+    for node in "GTKPC":
+        mate = name[:-1] + "N"
+        PARTNER[f"{name}_{node}"], PARTNER[f"{mate}_{node}"] = f"{mate}_{node}", f"{name}_{node}"
+
+
 # PMOS of the resets to VCM, P side from the outside in; one VCM well holds both sides
-VCM_HALF = [switch("pmos", "BBP", "CB", "VCM", 24.0),
-            switch("pmos", "BDP", "AB", "VCM", 2.0),
+VCM_HALF = [switch("pmos", "BDP", "AB", "VCM", 2.0),
             switch("pmos", "OUTP", "RSTB", "VCM", 16.0),
             switch("pmos", "BI1P", "AB", "VCM", 4.0)]
 
@@ -173,29 +241,33 @@ ROWS = [
                           switch("pmos", "BI1N", "POL", "VP", 8.0)]),
               tapped("BI1P", [switch("pmos", "BI2P", "TEST", "BI1P", 8.0)])]),
 
-    # BETA, DAC AND OUTPUT RESET NMOS
-    # From the outside: XtBOP (BB to the other path), XtBVP (BB to VCM), XtDVP2 (BD to VCM),
-    # XtVP (OUT to VCM)
+    # BOOTSTRAP CAPACITORS
+    Row(left=[column[0] for column in BOOTS]),
+
+    # BOOTSTRAP PMOS
+    Row(left=[column[1] for column in BOOTS]),
+
+    # BOOTSTRAP NMOS
+    Row(left=[column[2] for column in BOOTS]),
+
+    # DAC AND OUTPUT RESET NMOS
+    # From the outside: XtDVP2 (BD to VCM), XtVP (OUT to VCM)
     Row(left=[Tap("ptap", "VSS"),
-              switch("nmos", "BBP", "PHA", "OTHP", 12.0),
-              switch("nmos", "BBP", "PHC", "VCM", 6.0),
               switch("nmos", "BDP", "PHA", "VCM", 1.0),
               switch("nmos", "OUTP", "RST", "VCM", 2.0)]),
 
-    # BETA, DAC AND OUTPUT RESET PMOS
-    # XtBOP on a well tied to the other path's output outside; in the middle one well on VCM
-    # for XtBVP, XtDVP2, XtVP and BI1's reset XtI1VP of both sides
-    Row(left=[tapped("OTHP", [switch("pmos", "BBP", "AB", "OTHP", 36.0)])],
+    # DAC AND OUTPUT RESET PMOS
+    # One well on VCM for XtDVP2, XtVP and BI1's reset XtI1VP of both sides
+    Row(left=[],
         centre=Well(VCM_HALF + [Tap("ntap", "VCM")]
                     + [item.mirrored(PARTNER) for item in reversed(VCM_HALF)])),
 
     # TOP-PLATE SWITCHES, next to the bank's pins
-    # From the outside: the integrator reset XtRP (NMOS, then its PMOS in the well), the C_D
-    # top switches XpDVP and XpDXP on one diffusion, XpTXP and XpTVP. Single PMOS at the
-    # top plates' VREFP level, wells on VDDD
+    # From the outside: the integrator reset XpRP, the C_D top switches XpDVP and XpDXP on
+    # one diffusion, XpTXP and XpTVP. Single PMOS at the top plates' VREFP level, wells on
+    # VDDD
     Row(left=[Tap("ptap", "VSS"),
-              Device("nmos", 0.5, L, ["XP", "RST", "OUTP"]),
-              tapped("VDDD", [Device("pmos", 1.0, L, ["XP", "RSTB", "OUTP"]),
+              tapped("VDDD", [Device("pmos", 1.0, L, ["XP", "RSTB", "VREFP"]),
                             Device("pmos", 4.0, L, ["VREFP", "AEB", "XDP", "CEB", "XP"]),
                             switch("pmos", "XTP", "AEB", "XP", 24.0),
                             switch("pmos", "XTP", "CEB", "VREFP", 24.0)])]),

@@ -322,6 +322,14 @@ Fix: both references at VCM in that bench, inputs at VCM until the first samplin
 each step read from 2.5 ns into the active slot, after the reset gate has opened; nominal
 offsets are now 0.04 mV (ss_hot) and 0.01 mV (tt).
 
+### Switch bench stopped switching after its first slots
+With the beta switches bootstrapped, sc_switch was lengthened from three slots to eight to take
+BB to the other path's output at 0.30, 0.55 and 0.80 V. The first long run read BB at 0.548 V
+in every later slot, and the measures of the slots without a step failed. Cause: the phase
+sources gave one pulse (phase 1) and two pulses (phase 2), their last PULSE argument, which
+was enough for three slots and left every switch open after them. Fix: four pulses each; a
+measure that finds no step still voids the run.
+
 ## Capacitor bank
 
 ### A unit's charge depended on its neighbours

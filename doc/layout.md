@@ -10,7 +10,7 @@ place them. vn_comp, vn_capbank, vn_ota and vn_sc are drawn.
 | `layout/vn_comp.py` | the comparator's rows |
 | `layout/vn_capbank.py` | the capacitor bank: unit grid, column tracks, buses and pins, switch stacks, inverters |
 | `layout/vn_ota.py` | the OTA's rows |
-| `layout/vn_sc.py` | one path's switches: rows, PMOS well groups on their own nets |
+| `layout/vn_sc.py` | one path's switches: rows, PMOS well groups on their own nets, the bootstrap switches in columns |
 | `layout/build.py` | writes `build/gds/{cell}.gds` for every drawn leaf |
 | `layout/picture.py` | a PNG of a drawn leaf in the kit's colours, or of a path's leaves placed side by side |
 
@@ -333,9 +333,10 @@ on the schematic and 87.32° extracted.
 
 ![vn_sc, drawn](vn_sc_layout.png)
 
-The drawn switches of one path, 45.0 µm by 97.4 µm (4380 µm², 98 MOSFETs and the two dither
-capacitors); the picture comes from `$PYTHON_EXE layout/picture.py build/gds/vn_sc.gds
-doc/vn_sc_layout.png 320` after `make layout` (layout only, no simulation).
+The drawn switches of one path, 62.6 µm by 128.9 µm (8069 µm², 124 MOSFETs, the two dither
+capacitors and the four bootstrap capacitors); the picture comes from
+`$PYTHON_EXE layout/picture.py build/gds/vn_sc.gds doc/vn_sc_layout.png 320` after
+`make layout` (layout only, no simulation).
 
 ### Floorplan
 
@@ -349,99 +350,114 @@ Rows from the bottom, the OTA's side, to the top, the bank's side:
    diffusion, the join of BI2, BI1's reset and BI2's TEST hold;
 4. the input chain's PMOS, each on a well of its own tied to its quiet side (INP, UP, VP, BI1P
    and their partners), every well with its tap;
-5. the NMOS of the beta branch (BB to the other path's output, BB to VCM), of BD's reset and
-   of OUT's reset to VCM;
-6. their PMOS: XtBOP on a well tied to OTHP outside, and one VCM well across the middle for the
-   resets of BB, BD, OUT and BI1 of both sides;
-7. next to the bank's pins, the top-plate switches: the integrator reset XtR (its NMOS outside
-   the well), then on a VDDD well the C_D top switches on one diffusion and XpTX and XpTV of 24
-   µm in six fingers each, XT to X nearest the axis.
+5. to 7. the band of the four bootstrapped beta switches (below);
+8. the NMOS of BD's reset and of OUT's reset to VCM;
+9. their PMOS on one VCM well across the middle, with BI1's resets, for both sides;
+10. next to the bank's pins, the top-plate switches on a VDDD well: the integrator reset XpR
+    (1 µm, X to VREFP), the C_D top switches on one diffusion, and XpTX and XpTV of 24 µm in six
+    fingers each, XT to X nearest the axis.
 
 The P side of every pair is on the left and the N side is its mirror image, so the two sides
-have the same wiring (P and N wiring capacitances below agree to 0.01 fF, except on BI1).
-Wide switches are split into 4 µm fingers with W kept (XtBO's PMOS, 36 µm, is nine). We draw a
-PMOS well group in `layout/vn_sc.py` (a well tap and its PMOS under one NWell, pSD over each run
-of PMOS but never over the tap, NW.b1 of PWell to the next group), because a row of
-`layout/rows.py` has one NWell and seven of vn_sc's well nets differ from VDDD. The bank's
-nets and VREFP leave on the top edge (Metal3), the pins, the other path's outputs, the
-references, VCM, the phases and the selects on the bottom edge; VDDD and VSS are pinned on their
-spines. The tracks are packed.
+have the same wiring (P and N wiring capacitances agree to 0.01 fF, except on BI1). Wide
+switches are split into 4 µm fingers with W kept. We draw a PMOS well group in
+`layout/vn_sc.py` (a well tap and its PMOS under one NWell, pSD over each run of PMOS but never
+over the tap, NW.b1 of PWell to the next group), because a row of `layout/rows.py` has one
+NWell and thirteen of vn_sc's well nets differ from VDDD. The bank's nets and VREFP leave on the
+top edge (Metal3), the pins, the other path's outputs, the references, VCM, the phases and the
+selects on the bottom edge; VDDD and VSS are pinned on their spines. The tracks are packed.
 
-The X, XT and XD switches sit in the top row, so their nets have no wire below it; BB, OTH and
-OUT come from rows 5 and 6 on spines that pass the top row to the top edge. What remains
-between the two kinds, from `signoff extract signoff/vn_sc.toml` (P side; the N side is equal):
-XP to OUTP 0.99 fF (the reset switch XtR joins them in the top row), XDP to OUTP 0.76 fF, XDP
-to BBP 0.51 fF, XP to BBP 0.007 fF, XP to OTHP 0.002 fF. See "Open" below.
+### The bootstrapped beta switches
+
+The four vn_boot instances stand in four columns across the band, XbBOP and XbBVP on the left
+(BB to the other path's output outside, BB to VCM inside), XbBVN and XbBON their mirror images
+on the right. A column holds one instance and nothing else: its 14 µm by 14 µm cap_cmim XCB at
+the bottom of the band, above it the PMOS, above those the NMOS. A `Group` of `layout/vn_sc.py`
+centres each instance's devices in the capacitor's width, 15.2 µm, so the three rows of a
+column line up. Inner nets take the instance's name (XbBOP_G, XbBOP_T, ...).
+
+- PMOS row: XMt and XMg on a well of their own tied by its own tap to T, the capacitor's top
+  plate, never to VDDD; XMp on a small VDDD well beside it, NW.b1 apart.
+- NMOS row: a substrate tap, the main switch XMs (12 µm in three fingers for BB to the other
+  path, 6 µm in two for BB to VCM), then XMa, XMk, XMd and the cascode XMc on one 1 µm
+  diffusion (A, G, K, OFF, VSS, OFF, C, VDDD, G), and XMq.
+- The capacitor's top plate T leaves upward into the channel under the PMOS, so T spans one
+  row; G spans the PMOS and NMOS rows of its column.
+
+G and T swing by VDDD each slot. They lie two rows (the resets) and the top row's height below
+the nearest X, XT or XD track, and X, XT and XD have no wire below the top row, so the
+extraction finds no capacitance at all between them and any inner node of a bootstrap
+circuit. The reset switch to VREFP no longer joins X to OUT, so the 0.99 fF from X to OUT of
+the transmission-gate reset, and XD's 0.76 fF to OUT and 0.51 fF to BB, are gone.
+
+Wiring capacitance of the inner nodes (`signoff extract signoff/vn_sc.toml`, sum of each net's
+capacitors, P side; the N side is equal): G 10.5 fF (to the other path) and 15.4 fF (to VCM),
+T 7.6 fF and 11.2 fF, against the 0.29 pF of XCB. The largest couplings of G are to A (3.1 fF
+for XbBOP, where A's track runs beside G's; G follows A, so it costs no boost), to K (3.3 fF),
+and for XbBVP to PHA (3.9 fF), whose edges come while that G is held low. The two inner T
+nodes couple 1.0 fF to each other.
 
 ### Results
 
-From `signoff run -j 1 signoff/vn_sc.toml` on the GDS of `make layout`:
+From `signoff run -j 2 signoff/vn_sc.toml` on the GDS of `make layout`:
 
 | check | result |
 |---|---|
 | DRC (main and maximal rules, density and antennas aside) | 0 errors |
 | LVS (Magic extraction, netgen) | match |
-| sc_switch_tau (row, at most 6.3 ns) | 1.06 ns tt, 2.45 ss_hot, 5.97 ss_cold, 0.85 ff_cold: met |
+| sc_switch_tau (row, at most 6.3 ns) | 1.06 ns tt, 2.50 ss_hot, 6.10 ss_cold, 0.85 ff_cold: met |
 | fault sampler_well_on_vddd | caught by LVS (the sampler wells on VDDD leave UP and UN unmatched) |
 
 `benches/sc_switch.sp` drives vn_sc alone at its pins: VDDD through 1 Ω, the references and
 VCM through 50 Ω, X through 10 Ω at 0.80 V, the other path's outputs and the input pins
-through 10 Ω at VCM ± 0.1 V, path A's phases as in ota_step through 50 Ω with 0.2 ns edges.
-Each plate carries the bank's capacitor for it: 97u on XT, 89u on BB (code 55), 8u on XD and
-BD, 2u and 6u on BI1 and BI2. The time constant of each switch is read on its plate between
-the instants where the residual falls to 20% and to 5% of its step. Extracted, in ns, worst
-side:
+through 10 Ω, path A's phases as in ota_step through 50 Ω with 0.2 ns edges, four pulses
+each over eight slots. Each plate carries the bank's capacitor for it: 97u on XT, 89u on BB
+(code 55), 8u on XD and BD, 2u and 6u on BI1 and BI2. The time constant of each switch is read
+on its plate between the instants where the residual falls to 20% and to 5% of its step.
+Slots 1 and 2 measure every switch with the other path's outputs and the pins at VCM ± 0.1 V;
+since the bootstrapped gate rides on the signal, slots 3, 5 and 7 take BB on to the other
+path's output at 0.80 and 0.30 V (both sides, both ends) and at VCM ± 0.05 V, and slots 4 and
+6 take BB back to VCM from both ends. Extracted, in ns, worst side:
 
-| corner | XT to X | XD to X | BB to OTH | BI to VCM | BD to reference | resets (worst) | input sampling |
-|---|---|---|---|---|---|---|---|
-| tt | 1.06 | 0.49 | 0.83 | 0.94 | 1.02 | 1.78 (XT to VREFP) | 1.22 |
-| ss_hot | 1.27 | 0.62 | 2.03 | 2.45 | 1.23 | 4.01 (BD to VCM) | 2.49 |
-| ss_cold | 1.33 | 0.65 | 3.94 | 5.97 | 1.24 | 10.7 (BD to VCM) | 4.62 |
-| ff_cold | 0.85 | 0.41 | 0.47 | 0.45 | 0.83 | 1.64 (XT to VREFP) | 0.60 |
+| corner | XT to X | XD to X | BB to OTH | BI to VCM | BD to reference | row (worst) | resets (worst) | input sampling |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.06 | 0.49 | 0.42 | 0.96 | 1.00 | 1.06 | 1.72 (XT to VREFP) | 1.24 |
+| ss_hot | 1.27 | 0.62 | 0.60 | 2.50 | 1.19 | 2.50 | 3.90 (BD to VCM) | 2.55 |
+| ss_cold | 1.34 | 0.65 | 0.58 | 6.10 | 1.21 | 6.10 | 10.42 (BD to VCM) | 4.73 |
+| ff_cold | 0.85 | 0.41 | 0.33 | 0.46 | 0.81 | 0.85 | 1.58 (XT to VREFP) | 0.61 |
 
-The same runs give the on-resistance of the worst top-plate switch XpTX, 213 Ω at tt and 270 Ω
-at ss_cold, and of the beta switch XtBO at its operating level, 182 Ω at tt and 869 Ω at
-ss_cold (N side, stepping below VCM). The XT reset reads slower than XT to X because both
-sides' 4.9 pF share VREFP's 50 Ω source in the bench. BB's reset to VCM reads 7.90 ns at
-ss_cold; every reset has a whole slot. The row's limit: the OTA has 90 ns to
-settle to 0.05%, so the loop's slowest mode may be at most 90/ln(2000) = 11.8 ns; a switch of
-time constant t in series with that mode delays the settling by 11.8 ns × ln(11.8/(11.8 - t)),
-and a tenth of the window, 9 ns, allows t up to 6.3 ns. At ss_cold BI1's reset to VCM (the 2/4
-µm gate XtI1V, with BI2's 6u behind the join) leaves 5% of margin.
+The bootstrapped beta switches at each level of BB, in ns (worst side where both sides reach it), with the on-resistance that the time constant gives on 89u:
 
-Wiring capacitance of the extracted cell (`signoff extract signoff/vn_sc.toml`, sum of each
-net's capacitors; 983 fF in all), where the schematic had estimates of 5 fF on each phase
-complement and 0.5 to 8 fF on the inner and bottom-plate nets: XP 10.2 fF, XTP 7.8 fF, XDP
-4.5 fF, OUTP 14.3 fF, BBP 18.2 fF, BDP 31.7 fF, BI1P 21.8 fF (BI1N 25.3 fF: the chopper's
-shared diffusion is not its own mirror image), BI2P 12.9 fF; the phase complements AEB 72.6
-fF, CEB 61.4 fF, AB 65.3 fF, CB 89.1 fF. The schematic's estimated wire loads are gone from
-`spice/vn_sc.spice`; `signoff/vouch_notch.toml` gives vn_sc its layout key, so every bench of
-the modulator simulates the extracted switches.
+| corner | XbBO to 0.30 V | 0.45 | 0.50 | 0.60 | 0.65 | 0.80 V | XbBO, worst | XbBV from 0.30 | from 0.45 | from 0.65 | from 0.80 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.372 | 0.385 | 0.390 | 0.399 | 0.404 | 0.420 | 0.420 ns, 92 Ω | 0.597 | 0.680 | 0.752 | 0.841 |
+| ss_hot | 0.524 | 0.546 | 0.553 | 0.569 | 0.578 | 0.605 | 0.605 ns, 133 Ω | 0.882 | 1.005 | 1.143 | 1.265 |
+| ss_cold | 0.486 | 0.511 | 0.520 | 0.539 | 0.548 | 0.580 | 0.580 ns, 128 Ω | 0.804 | 0.940 | 1.106 | 1.244 |
+| ff_cold | 0.301 | 0.310 | 0.313 | 0.319 | 0.322 | 0.332 | 0.332 ns, 73 Ω | 0.475 | 0.535 | 0.558 | 0.626 |
 
-The OTA's step in its path, `signoff sim signoff/vouch_notch.toml ota_step --corner tt`:
+The row's worst switch is BI1's reset to VCM at ss_cold (the 2/4 µm gate XtI1V, with BI2's 6u
+behind the join): 6.10 ns on the N side, 3% under the limit, where BI1N carries 27.8 fF of
+wiring against BI1P's 24.3 fF (the chopper's shared diffusion is not its own mirror image).
+The bootstrapped switch to the other path's output reads 0.49 to 0.58 ns over 0.30 to 0.80 V
+at ss_cold, slowest at the top of the swing, where XMs's threshold rises with its source: 128
+Ω, against 869 Ω for the 12u/36u transmission gate it replaces; BB's reset to VCM from either
+end of the swing is 1.24 ns at most there (7.90 ns before). The top-plate switches read 213 Ω
+(XpTX) at tt and 270 Ω at ss_cold, as before. The XT reset reads slower than XT to X because
+both sides' 4.9 pF share VREFP's 50 Ω source in the bench.
 
-| figure | all schematics (`--schematic`) | extracted bank and comparator, schematic vn_sc | extracted bank, comparator and vn_sc |
-|---|---|---|---|
-| settle_ns | 192.7 | 169.7 | 130.7 |
-| slot_end_err_mv | -0.241 | -0.369 | -0.222 |
-| step_v, V | 0.3806 | 0.3858 | 0.3865 |
-| ota_ua | 262.2 | 262.2 | 262.2 |
+The row's limit: the OTA has 90 ns to settle to 0.05%, so the loop's slowest mode may be at
+most 90/ln(2000) = 11.8 ns; a switch of time constant t in series with that mode delays the
+settling by 11.8 ns × ln(11.8/(11.8 - t)), and a tenth of the window, 9 ns, allows t up to
+6.3 ns. Every reset has a whole slot.
 
-The middle column comes from a scratch copy of the configuration without vn_sc's layout key.
-settle_ns is the last instant outside ±0.2 mV of the held value, so a slow tail near the band's
-edge moves it by tens of ns; the slot-end error is the steadier reading. The OTA's schematic is
-simulated in all three.
+OTA_STEP
 
 ### Open
 
-- The reset switch XtR joins X to OUT, and its wiring adds 0.99 fF from X to OUT, which acts as
-  C_F (about 470 ppm of 2.1 pF; the bank's own X to OUT wiring is 18 fF). XD couples 0.76 fF
-  to OUT and 0.51 fF to BB, where the spines of OUT and BB pass the top row next to XD's; BB
-  moves at the start of the correction slot while XD is joined to X, so that share reaches X
-  as a charge proportional to the other path's output. The model bench is to weigh them; the
-  spines would need a fixed order at the top edge to keep them apart.
 - The pins at the top edge do not follow the bank's order (X and OUT, XT and BB, XD and BD,
-  BI1, BI2 outward from the axis, 12 µm apart); the path cell will route between them.
+  BI1, BI2 outward from the axis); the path cell will route between them.
+- The cell grew from 45.0 µm by 97.4 µm to 62.6 µm by 128.9 µm: the four bootstrap
+  capacitors set the band's width. The bank above is 488 µm wide, so the width costs nothing
+  in the path; the height does.
 
 ## One path's drawn leaves
 
