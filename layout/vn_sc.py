@@ -151,13 +151,17 @@ class Group:
 # Each of the four is one column: its capacitor, above it its PMOS, above those its NMOS, so
 # that G and T stay within the column and two rows away from the top-plate nets
 BOOT_CAP = Capacitor(14.0, 14.0, ["T", "K"])
-COLUMN = BOOT_CAP.span()
+# P and C each hold a 2 um MIM to VSS beside the bootstrap capacitor (spice/vn_sc.spice)
+NODE_CAP = Capacitor(2.0, 2.0, ["P", "VSS"])
+COLUMN = snap(BOOT_CAP.span() + 2 * (NODE_CAP.span() + GAP))
 
 
 def boot(name, a, b, on, off, w):
     """The rows' items of one vn_boot instance, its inner nets named after it (XbBOP_G)."""
     g, t, k, p, c = (f"{name}_{node}" for node in "GTKPC")
-    capacitor = Capacitor(BOOT_CAP.w, BOOT_CAP.l, [t, k])
+    capacitor = Group([Capacitor(NODE_CAP.w, NODE_CAP.l, [p, "VSS"]),
+                       Capacitor(BOOT_CAP.w, BOOT_CAP.l, [t, k]),
+                       Capacitor(NODE_CAP.w, NODE_CAP.l, [c, "VSS"])], COLUMN)
     # the floating well on T with its own tap; XMp alone on VDDD
     pmos = Group([tapped(t, [Device("pmos", 1.0, L, ["VDDD", g, t]),
                              Device("pmos", 2.0, L, [t, p, g])]),
