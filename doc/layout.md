@@ -449,7 +449,23 @@ most 90/ln(2000) = 11.8 ns; a switch of time constant t in series with that mode
 settling by 11.8 ns × ln(11.8/(11.8 - t)), and a tenth of the window, 9 ns, allows t up to
 6.3 ns. Every reset has a whole slot.
 
-OTA_STEP
+The OTA's step in its path with the extracted bank, comparator and vn_sc and the OTA's
+schematic, `signoff sim signoff/vouch_notch.toml ota_step --corner tt` and `--corner ss_cold`
+(ota_settle: at most 90 ns):
+
+| figure | tt | ss_cold |
+|---|---|---|
+| settle_ns | 98.60 | 109.92 |
+| slot_end_err_mv | -0.027 | -0.069 |
+| step_v, V | 0.3888 | 0.5018 |
+| ota_ua | 262.3 | 224.7 |
+
+With the transmission-gate beta switches and the reset from X to OUT, the same bench read
+130.7 ns and -0.222 mV at tt (extracted switches) and 781.2 ns at ss_cold (schematic
+switches), where the slot ended 45.7 mV short: X now leaves reset at the top plates' VREFP
+level, and BB follows the other path's output through 128 Ω instead of 869 Ω. settle_ns is
+the last instant outside ±0.2 mV of the held value, so the remaining 9 to 20 ns over the row
+are a slow tail; the slot-end error is the steadier reading.
 
 ### Open
 
