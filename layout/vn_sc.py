@@ -151,8 +151,8 @@ class Group:
 # Each of the four is one column: its capacitor, above it its PMOS, above those its NMOS, so
 # that G and T stay within the column and two rows away from the top-plate nets
 BOOT_CAP = Capacitor(14.0, 14.0, ["T", "K"])
-# P and C each hold a 2 um MIM to VSS beside the bootstrap capacitor (spice/vn_sc.spice)
-NODE_CAP = Capacitor(2.0, 2.0, ["P", "VSS"])
+# P and C each hold a 3 um MIM to VSS beside the bootstrap capacitor (spice/vn_sc.spice)
+NODE_CAP = Capacitor(3.0, 3.0, ["P", "VSS"])
 COLUMN = snap(BOOT_CAP.span() + 2 * (NODE_CAP.span() + GAP))
 
 

@@ -22,8 +22,9 @@ XMp A ENB B VDDD sg13_lv_pmos w={w} l=0.13u ad={w*0.34u} as={w*0.34u} pd={2*w+0.
 * One NMOS whose gate rides VDDD above the driven side A, so its resistance holds across
 * 0.25 to 0.85 V: a transmission gate of 12u/36u reads 13.5 kohm at 0.6 V at ss_cold
 * (both devices near threshold), 55 ns on the beta array. Off: CB charges to VDDD, G is
-* held low through a cascode. On: CB stands between A and G. No junction or gate sees more
-* than VDDD; the PMOS wells ride on the top plate T
+* held low through a cascode. On: CB stands between A and G. No gate oxide sees more than
+* VDDD; the PMOS wells ride on the top plate T, which with G's junctions reaches A + VDDD
+* (2.17 V at ff_cold) against the substrate, far below junction breakdown
 .subckt vn_boot A B ON OFF VDDD VSS w=12u
 XMs B G A VSS sg13_lv_nmos w={w} l=0.13u ad={w*0.34u} as={w*0.34u} pd={2*w+0.68u} ps={2*w+0.68u}
 XMa K G A VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ CB bottom onto A
@@ -37,9 +38,9 @@ XMd C OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCB T K cap_cmim w=14u l=14u   $ 0.29 pF against about 60 fF on G: VGS near 0.9 VDDD
 * The gate drive P and the cascode's middle C are a few femtofarads of junction; the kit's
 * PSP, which has no voltage limiting, then took Newton steps there that ended the
-* whole-circuit run at a CLK edge (doc/failures.md). About 7 fF each holds them
-XCP P VSS cap_cmim w=2u l=2u
-XCC C VSS cap_cmim w=2u l=2u
+* whole-circuit run at a CLK edge (doc/failures.md). About 15 fF each holds them
+XCP P VSS cap_cmim w=3u l=3u
+XCC C VSS cap_cmim w=3u l=3u
 .ends
 
 * INVERTER
