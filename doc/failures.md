@@ -335,6 +335,15 @@ schematic OTA and switches, extracted bank and comparator, with the reset and ke
 below). The input chain (three 4u/8u gates in series, one of them the sampler) sits in the
 same zone for tones above about 0.55 V and is still a transmission-gate chain (open).
 
+### Bootstrapped switches stopped the whole-circuit run
+The first whole-circuit runs with vn_boot stopped with "timestep too small" 5.2 ns after a CLK
+rise at 2.39 µs (tt) and at 8.02 µs (ss_cold), the Newton iteration having run away from the
+bootstrap circuits' gate-drive node P and the cascode's middle node C, a few femtofarads of
+junction each, on which the kit's PSP (no voltage limiting) takes large steps. Scratch runs to
+3.2 µs at tt: 5 fF on P, C and G passed the stop in 182 s; a charge tolerance of 1e-16 also
+passed but took 249 s; 2 µm MIMs on P and C alone passed. Fix: a 3 µm MIM (about 15 fF, the
+smallest whose top metal meets TM1.a) from P and from C to VSS in vn_boot.
+
 ### AC bench read a wrong operating point
 With the top plates at VREFP, ota_ac's static phases left X at about 0.53 V (set by junction
 leakage, since no switch reaches X at DC), where the top-plate PMOS is weak and the OTA's input
