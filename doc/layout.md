@@ -334,8 +334,8 @@ on the schematic and 87.32° extracted.
 
 ![vn_sc, drawn](vn_sc_layout.png)
 
-The drawn switches of one path, 62.6 µm by 128.9 µm (8069 µm², 124 MOSFETs, the two dither
-capacitors and the four bootstrap capacitors); the picture comes from
+The drawn switches of one path, 101.0 µm by 130.0 µm (13130 µm², 124 MOSFETs, the two dither
+capacitors, the four bootstrap capacitors and their eight 3 µm node capacitors); the picture comes from
 `$PYTHON_EXE layout/picture.py build/gds/vn_sc.gds doc/vn_sc_layout.png 320` after
 `make layout` (layout only, no simulation).
 
@@ -472,8 +472,9 @@ are a slow tail; the slot-end error is the steadier reading.
 
 - The pins at the top edge do not follow the bank's order (X and OUT, XT and BB, XD and BD,
   BI1, BI2 outward from the axis); the path cell will route between them.
-- The cell grew from 45.0 µm by 97.4 µm to 62.6 µm by 128.9 µm: the four bootstrap
-  capacitors set the band's width. The bank above is 488 µm wide, so the width costs nothing
+- The cell grew from 45.0 µm by 97.4 µm to 62.6 µm by 128.9 µm with the four bootstrap
+  columns, then to 101.0 µm by 130.0 µm when each column took the 3 µm node capacitors of
+  its P and C beside its capacitor (doc/failures.md): the columns set the band's width. The bank above is 488 µm wide, so the width costs nothing
   in the path; the height does.
 
 ## One path's drawn leaves
