@@ -186,8 +186,10 @@ the block benches and the bench code.
    * - DR-21
      - serious
      - The OTA outputs sat at 1.04 V (tt) through reset and needed about 12 slots after it.
-     - In reset the CMFB node holds VBREF and OUT goes to VCM besides the X-to-OUT reset, so
-       the output common mode and the CMFB sense charge start at their operating values.
+     - In reset the CMFB node holds VBREF, OUT goes to VCM and X to VREFP, so the output common
+       mode, C_F and the CMFB sense charge start at their operating values; VBREF comes from a
+       replica of one half that tracks the fold current, and the refresh capacitors are three
+       times the direct sense capacitor.
      - project row ``cm_recover`` (``benches/cm_recover.sp``)
    * - DR-22
      - serious
@@ -201,7 +203,10 @@ the block benches and the bench code.
      - Transmission gates at VCM = 0.55 V on 1.08 V: 75 kΩ (1u/2u) and 7.5 kΩ (6u/12u) at
        ss_cold; the loop fell into a period-8 pattern (-8.34 dBFS).
      - Top plates and code switches at VREFP on PMOS devices, bottom-plate gates with their PMOS
-       well on the quiet side, wider β switch (``doc/failures.md``, "Switches at mid-supply").
+       well on the quiet side (``doc/failures.md``, "Switches at mid-supply"); the four β
+       bottom-plate switches, whose BB follows the other path's output across mid-supply, are
+       bootstrapped NMOS devices (vn_boot, "Beta switch in its dead zone at ss_cold"). Open:
+       the input chain is still three transmission gates in series.
        This departs from the plan, whose unselected β bits kept their bottom plates at VCM: the
        bit tops now carry static PMOS switches, whose charge never moves in operation.
      - tran bench at ss_cold (-6.32 dBFS over the 416 slots before the stop, scratch); rows
