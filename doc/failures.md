@@ -97,6 +97,18 @@ settled. Fix: reset holds X at VREFP through one PMOS a side and OUT at VCM; wit
 fix, ota_step at tt fell from 95.6 to 85.5 ns on the schematic bank (scratch run). The whole
 circuit gains the same clean start after reset.
 
+### ota_ac cannot see a bootstrapped switch on (open)
+With the bootstrapped β switches, `signoff run signoff/vouch_notch.toml` read ota_pm 49.3° at
+ss_cold (correcting case, code 0; 86.5° at tt), where the OTA with the transmission gates had
+given 66.6°, at crossovers of 78 to 125 MHz against 37 to 60 MHz at tt. The AC analysis
+linearises the circuit at its DC operating point, and a bootstrapped gate is held up only by
+the charge of its capacitor: at DC the gate of the β switch to the other path settles at
+0.93 V (an operating-point run of the ota_ac deck at ss_cold), against about 1.5 V in
+operation, so the switch is nearly off in the AC run and the loop sees BB through a large
+resistance. The row is listed as not met until the loop is measured in a way that keeps the
+switches as they are in a slot, for example a loop-gain run from a transient with the phases
+held after the bootstrap capacitors have charged.
+
 ### OTA output common mode through reset
 With the CMFB node held at VBREF in reset, the outputs sat where the current balance put them:
 0.47 to 0.50 V at tt and 0.40 V at ss_cold, and the integrator reset (X to OUT) kept the input
