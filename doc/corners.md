@@ -29,13 +29,16 @@ cells, layouts and `[spice]` options. `CROSS/` below stands for the folder of th
 At ff_hot_low the comparator ran through `CROSS/vouch_notch.toml` (the same deck and the same
 extracted comparator), and ota_ac, ota_step and cm_recover in one command. The skewed corners'
 ota_dc ran in one command with all six corners in `--corner`.
+The operating points quoted under the OTA's findings come from the ota_dc deck as signoff
+wrote it for the crossing, with the OTA's schematic in place of its extracted netlist and a
+print of the bias nodes, run by ngspice alone.
 
 ## Crossings
 
 | crossing | MOS | VDDA = VDDD | temperature | res, cap, hbt |
 |---|---|---|---|---|
 | ff_hot_low | ff | 1.08 V | 85 °C | bcs |
-| ff_hot_high | ff | 1.32 V | 85 °C | bcs (ota_dc only) |
+| ff_hot_high | ff | 1.32 V | 85 °C | bcs (ota_dc, ota_ac and ota_step only) |
 | ss_cold_high | ss | 1.32 V | -20 °C | wcs |
 | ss_hot_bcs | ss | 1.08 V | 85 °C | bcs (ss_hot with the passives crossed) |
 | ss_cold_bcs | ss | 1.08 V | -20 °C | bcs (ss_cold with the passives crossed) |
@@ -77,11 +80,11 @@ and hysteresis have no row; they are printed for the model.
 | ss_hot_bcs | 1594.9 met | 27.37 | 4.85 | 0.25 |
 | ss_cold_bcs | 1837.1 met | 41.31 | 3.98 | 0.18 |
 | ff_cold_wcs | 667.1 met | 29.97 | 3.50 | 0.18 |
-| sf_low_hot | not run |  |  |  |
+| sf_low_hot | 1211.5 met | 24.98 | 4.76 | 0.21 |
 | sf_low_cold | 1325.6 met | 37.24 | 3.96 | 0.15 |
 | sf_high_hot | 888.4 met | 25.91 | 3.89 | 0.18 |
 | sf_high_cold | 906.9 met | 36.66 | 3.32 | 0.13 |
-| fs_low_hot | not run |  |  |  |
+| fs_low_hot | 1213.5 met | 22.13 | 5.31 | 0.32 |
 | fs_low_cold | 1264.5 met | 32.39 | 4.52 | 0.26 |
 | fs_high_hot | 867.5 met | 23.32 | 4.28 | 0.25 |
 | fs_high_cold | 850.6 met | 32.19 | 3.72 | 0.21 |
@@ -103,13 +106,13 @@ Row capbank_beta: worst charge-ratio error over codes 0, 32 and 55, at most 150 
 | ss_hot_bcs | 36.2 met | 1897.6 | 331.1 |
 | ss_cold_bcs | 35.8 met | 1896.8 | 331.1 |
 | ff_cold_wcs | 42.8 met | 2306.3 | 331.1 |
-| sf_low_hot | not run |  |  |
+| sf_low_hot | 38.0 met | 2102.3 | 331.1 |
 | sf_low_cold | 39.4 met | 2101.6 | 331.1 |
 | sf_high_hot | 40.6 met | 2102.3 | 331.1 |
-| sf_high_cold | not run |  |  |
-| fs_low_hot | not run |  |  |
+| sf_high_cold | 40.5 met | 2101.6 | 331.1 |
+| fs_low_hot | 40.0 met | 2102.3 | 331.1 |
 | fs_low_cold | 40.5 met | 2101.6 | 331.1 |
-| fs_high_hot | not run |  |  |
+| fs_high_hot | 39.2 met | 2102.3 | 331.1 |
 | fs_high_cold | 38.4 met | 2101.6 | 331.1 |
 
 The same bench at the locked corners on this commit (`signoff sim signoff/vn_capbank.toml
@@ -150,7 +153,7 @@ correcting, codes 0 and 55). The loop gain at 10 kHz has no row; it shows the OT
 | crossing | pm_deg (≥ 60) | worst case | cmfb_pm_deg (≥ 45) | worst case | lowest loop gain at 10 kHz, dB |
 |---|---|---|---|---|---|
 | ff_hot_low | 80.9 met | active, code 0 | 89.6 met | active, code 0 | 45.7 |
-| ff_hot_high | not run |  |  |  |  |
+| ff_hot_high | 83.3 met | active, code 0 | 89.3 met | active, code 0 | 50.3 |
 | ss_cold_high | 72.4 met | active, code 55 | 99.9 met | active, code 0 | 65.0 |
 | ss_hot_bcs | 79.5 met | active, code 0 | 89.9 met | active, code 0 | 44.6 |
 | ss_cold_bcs | 76.7 met | active, code 55 | 92.3 met | active, code 0 | 61.0 |
@@ -176,7 +179,7 @@ OTA's mean current in the path with the phases running (no row).
 | crossing | settle_ns (≤ 90) | slot_end_err_mv | step_v | ota_ua |
 |---|---|---|---|---|
 | ff_hot_low | 119.9 **missed** | -0.154 | 0.392 | 283.4 |
-| ff_hot_high | not run |  |  |  |
+| ff_hot_high | 112.1 **missed** | -0.089 | 0.395 | 306.4 |
 | ss_cold_high | 151.7 **missed** | -0.809 | 0.373 | 252.4 |
 | ss_hot_bcs | 173.2 **missed** | -1.966 | 0.367 | 261.6 |
 | ss_cold_bcs | 489.2 **missed** | -35.615 | 0.391 | 235.2 |
@@ -202,7 +205,7 @@ Row cm_recover: slots until both OTAs' output common modes stay within 10 mV of 
 | ff_hot_low | 32 **missed** | 13 | +37.4 |
 | ff_hot_high | not run |  |  |
 | ss_cold_high | not run |  |  |
-| ss_hot_bcs | not run |  |  |
+| ss_hot_bcs | 32 **missed** | 11 | +35.8 |
 | ss_cold_bcs | not run |  |  |
 | ff_cold_wcs | not run |  |  |
 | sf_low_hot | not run |  |  |
@@ -230,13 +233,13 @@ against which the comparator's decision is sized.
 | ss_hot_bcs | 0 met | 0 | 1.61 | 0.54 | 4.97 | 6.83 |
 | ss_cold_bcs | 0 met | 0 | 1.73 | 0.56 | 5.32 | 6.80 |
 | ff_cold_wcs | 0 met | 0 | 1.69 | 0.47 | 4.83 | 10.86 |
-| sf_low_hot | not run |  |  |  |  |  |
+| sf_low_hot | 0 met | 0 | 1.81 | 0.51 | 5.21 | 7.68 |
 | sf_low_cold | 0 met | 0 | 1.92 | 0.53 | 5.51 | 7.47 |
 | sf_high_hot | 0 met | 0 | 1.51 | 0.42 | 4.46 | 9.96 |
-| sf_high_cold | not run |  |  |  |  |  |
-| fs_low_hot | not run |  |  |  |  |  |
+| sf_high_cold | 0 met | 0 | 1.51 | 0.42 | 4.49 | 9.45 |
+| fs_low_hot | 0 met | 0 | 1.69 | 0.57 | 5.03 | 7.64 |
 | fs_low_cold | 0 met | 0 | 1.77 | 0.59 | 5.33 | 7.48 |
-| fs_high_hot | not run |  |  |  |  |  |
+| fs_high_hot | 0 met | 0 | 1.52 | 0.47 | 4.29 | 9.84 |
 | fs_high_cold | 0 met | 0 | 1.55 | 0.47 | 4.32 | 9.41 |
 
 Locked corners (README): path A first in every case, gaps 1.24 ns (ff_cold) to 2.81 ns
@@ -244,43 +247,47 @@ Locked corners (README): path A first in every case, gaps 1.24 ns (ff_cold) to 2
 
 ## What failed and why
 
-- **ota_idd at ff_hot_high** (ff, 1.32 V, 85 °C, bcs; added to the list because no locked
-  corner has the high supply hot): 302.3 µA against 285 µA (`signoff sim CROSS/vn_ota.toml
-  ota_dc --corner ff_hot_high -j 1`, extracted). Every other crossing is met, the closest
-  fs_high_hot with 281.5 µA, ff_hot_low with 280.0 µA and sf_high_hot with 275.5 µA; in the
-  path with the phases running the schematic OTA draws 286.6 µA at fs_high_hot (ota_step's
-  `ota_ua`, no row). A scratch operating point of the schematic OTA in the ota_dc fixture gives
-  301.5 µA at ff_hot_high and 289.5 µA with typical passives, so about 12 µA come from the bcs
-  resistors and the rest from the high supply and the heat together (280.7 µA at ff_cold,
-  280.0 µA at ff_hot_low). At ff_hot_high the servo of the bench takes 28 µA out of the outputs:
-  the top PMOS devices deliver more than the tail and the held sinks take, and that current is
-  drawn from VDDA in operation too. We have not traced the supply dependence to one branch yet.
+- **ota_idd at ff_hot_high** (ff, 1.32 V, 85 °C, bcs; added to the list because no locked corner
+  has the high supply hot): 302.3 µA against 285 µA (`signoff sim CROSS/vn_ota.toml ota_dc
+  --corner ff_hot_high -j 1`, extracted). Every other crossing is met, the closest fs_high_hot
+  with 281.5 µA, ff_hot_low with 280.0 µA and sf_high_hot with 275.5 µA; in the path with the
+  phases running the schematic OTA draws 306.4 µA at ff_hot_high and 286.6 µA at fs_high_hot
+  (ota_step's `ota_ua`, no row). A scratch operating point of the schematic OTA in the ota_dc
+  fixture gives 301.5 µA at ff_hot_high and 289.5 µA with typical passives, so about 12 µA come
+  from the bcs resistors and the rest from the high supply and the heat together (280.7 µA at
+  ff_cold, 280.0 µA at ff_hot_low). At ff_hot_high the servo of the bench takes 28 µA out of the
+  outputs: the top PMOS devices deliver more than the tail and the held sinks take, and that
+  current is drawn from VDDA in operation too. We have not traced the supply dependence to one
+  branch yet.
 - **OTA gain at the hot corners with bcs passives** (no row of its own; it moves the notch
   through the model's gain parameter): the lowest loop gain at 10 kHz falls to 44.6 dB at
   ss_hot_bcs and 45.7 dB at ff_hot_low, against 57.7 dB at ss_hot and 60.9 dB at tt; the skewed
-  hot corners with typical passives lie between (50.5 to 55.8 dB). The phase margins are met
-  everywhere. Cause, from scratch operating points of the schematic OTA in the ota_dc fixture:
-  the drain-source headroom of the folding PMOS devices (XM3, XM4) and of the sinks (XM9,
-  XM10) is set by I·R of rhigh resistors (XR4 for VREFP, XR6 for VREFN, XR1 and XR2 for the
-  0.25 V shifts), and rhigh spreads by ±25% between wcs and bcs (1700 and 1020 Ω/sq). At
-  ss_hot the folding PMOS devices have 155 mV and the sinks 144 mV; at ss_hot_bcs 97 mV and
-  107 mV, at ff_hot_low 106 mV and 116 mV, where both leave saturation at 85 °C.
+  hot corners with typical passives and ff_hot_high lie between (50.3 to 55.8 dB). The phase
+  margins are met everywhere. Cause, from scratch operating points of the schematic OTA in the
+  ota_dc fixture: the drain-source headroom of the folding PMOS devices (XM3, XM4) and of the
+  sinks (XM9, XM10) is set by I·R of rhigh resistors (XR4 for VREFP, XR6 for VREFN, XR1 and XR2
+  for the 0.25 V shifts), and rhigh spreads by ±25% between wcs and bcs (1700 and 1020 Ω/sq). At
+  ss_hot the folding PMOS devices have 155 mV and the sinks 144 mV; at ss_hot_bcs 97 mV and 107
+  mV, at ff_hot_low 106 mV and 116 mV, which leaves them little or no saturation margin at 85
+  °C, and the gain falls with it.
 - **ota_settle** misses at every crossing run (103.9 ns at ff_cold_wcs to 489.2 ns at
-  ss_cold_bcs), as it does at every locked corner; its cause stands in `signoff/pending`
-  (a tail of 50 to 75 ns, and X below its VREFP level after the bench's release at the slow
-  corners). The crossings order as the locked corners do: slow and low supply worst.
-- **cm_recover** misses at every crossing run: the common mode settles within 8 to 13 slots
-  but stays 37 mV off VCM at ff_hot_low, against 18 mV at tt. Cause as in `signoff/pending`:
-  the reset hold and the SC loop leave the common mode off VCM by the distance between VBREF
-  and the sink gate that the currents need, and that distance grows with the current imbalance
-  of the hot corners (the ota_dc servo current above follows the same pattern: -28 µA at
-  ff_hot_high, +18 µA at ss_cold).
-- Met at every crossing run: comp_decision (worst 1837 ps at ss_cold_bcs, which equals
-  ss_cold), capbank_beta (worst 42.8 ppm), startup_order (no order error and no overlap; the
-  shortest gap 1.41 ns at ff_hot_low, the DAC phase at least 3.96 ns after CK, so the
-  comparator keeps at least 3 ns), ota_pm (worst 72.4° at ss_cold_high) and cmfb_pm (worst
-  89.6°). The comparator's dither step is the smallest at ff_hot_low, 20.5 mV (±FS/5.7 at the
-  input) against 28.9 mV at tt; no row judges it.
+  ss_cold_bcs), as it does at every locked corner; its cause stands in `signoff/pending` (a tail
+  of 50 to 75 ns, and X below its VREFP level after the bench's release at the slow corners).
+  The crossings order as the locked corners do: slow and low supply worst.
+- **cm_recover** misses at every crossing run: the common mode settles within 11 to 13 slots but
+  stays 35.8 mV (ss_hot_bcs) and 37.4 mV (ff_hot_low) above VCM, against 18 mV at tt. Cause as
+  in `signoff/pending`: with the sinks held at the replica level VBREF the output branches do
+  not balance, and one refresh unit a slot leaves the rest to the SC loop. The ota_dc servo
+  shows the same imbalance with the sinks held at VBREF: it takes 28 µA out of the outputs at
+  ff_hot_high and puts 18 µA in at ss_cold.
+- Met at every crossing run: comp_decision (worst 1837 ps at ss_cold_bcs, which equals ss_cold),
+  capbank_beta (worst 42.8 ppm), startup_order (no order error and no overlap; the shortest gap
+  1.41 ns at ff_hot_low), ota_pm (worst 72.4° at ss_cold_high) and cmfb_pm (worst 89.3° at
+  ff_hot_high). The comparator keeps at least 3.0 ns between its decision and the DAC phase
+  (ff_hot_low: 0.92 ns against 3.96 ns). No row judges the comparator's dither or offset: the
+  dither step is the smallest at ff_hot_low, 20.5 mV (about ±FS/5.7 at the input, against ±FS/4
+  at tt), and the offset the largest at fs_low_hot, 5.31 mV (3.5 to 4.85 mV at the locked
+  corners).
 
 ## Changes we would make
 
@@ -288,5 +295,5 @@ Locked corners (README): path A first in every case, gaps 1.24 ns (ff_cold) to 2
   rhigh, and set their nominal drops so that the folding PMOS devices and the sinks keep at
   least their saturation voltage at bcs and 85 °C; then size the OTA's current against
   ff_hot_high, or add ff at 1.32 V and 85 °C to the corners that the OTA is sized at.
-- Keep ff_hot_high and ss_hot_bcs among the scratch crossings of every OTA change: they are
-  the corners where the gain and the current limit are closest.
+- Keep ff_hot_high and ss_hot_bcs among the scratch crossings of every OTA change: they are the
+  corners where the gain and the current limit are closest.
