@@ -8,6 +8,10 @@ skewed MOS corners (`mos_sf`: slow NMOS, fast PMOS; `mos_fs`: the reverse) in
 are outside CI and judge nothing in sign-off; they show where a block would move off its row
 if a die met such a crossing.
 
+These runs predate the bootstrapped β switches, the reset at VREFP, the clear-bit keeper of
+0.6/0.13 µm and the OTA's replica bias (all after a5f5824); the crossings are to be run again
+on the circuit as it now stands.
+
 ## How the runs were made
 
 On 2026-12-21, at commit a5f5824, from the project's root, one ngspice run at a time in each of
