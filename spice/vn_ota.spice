@@ -60,7 +60,7 @@ XN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4.2u l=1u ng=1 ad=1.43p as=1.43p pd=9.08u
 XP1 R1 PB VDDA VDDA sg13_lv_pmos w=6.25u l=0.5u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u  $ top / 19
 XP2 PB PBC R1 VDDA sg13_lv_pmos w=9.1u l=0.25u ng=1 ad=3.09p as=3.09p pd=18.9u ps=18.9u  $ PMOS cascode / 6
 XN1 PB IBIAS VSS VSS sg13_lv_nmos w=3.6u l=1u ng=1 ad=1.22p as=1.22p pd=7.88u ps=7.88u
-XR4 VDDA VREFP VSS rhigh w=0.5u l=7.7u  $ 29 kOhm: 0.2 V below VDDA at tt, 0.23 V at ss_cold, room for the cascode on top
+XR4 VDDA VREFP VSS rhigh w=0.5u l=7.7u  $ 29 kOhm, sized for 0.2 V below VDDA; an operating-point run gives 0.12 V at tt (doc/corners.md), so the top PMOS sits at about 0.15 V VSD
 XP3 PBC PBC VREFP VDDA sg13_lv_pmos w=9.1u l=0.25u ng=1 ad=3.09p as=3.09p pd=18.9u ps=18.9u
 XN2 PBC IBIAS VSS VSS sg13_lv_nmos w=3.6u l=1u ng=1 ad=1.22p as=1.22p pd=7.88u ps=7.88u
 * boost reference
