@@ -59,11 +59,13 @@ X1 VDDA VSS INP INN OUTP OUTN VCM IBIAS PHA PHC RST vn_ota
 set num_threads=1
 op
 let offset_mv = (v(INP) - v(INN)) * 1e3
+* its size, which the offset row judges
+let offset_mag_mv = abs(offset_mv)
 let idd_ua = -i(VDDA) * 1e6
 let outp_v = v(OUTP)
 let outn_v = v(OUTN)
 let out_diff_uv = (v(OUTP) - v(OUTN)) * 1e6
 let cm_servo_ua = (i(VMP) + i(VMN)) * 1e6
-print offset_mv idd_ua outp_v outn_v out_diff_uv cm_servo_ua
+print offset_mv offset_mag_mv idd_ua outp_v outn_v out_diff_uv cm_servo_ua
 .endc
 .end
