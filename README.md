@@ -33,14 +33,24 @@ are in `doc/failures.md`.
 ## Results
 
 Every figure below names the run that made it and says whether it comes from the schematic,
-an extracted layout or the model. Of the leaves, vn_comp, vn_capbank and vn_ota are drawn so
-far (`doc/layout.md`). Every bench that holds a comparator or a bank simulates its extracted
-netlist; the OTA's schematic is still simulated in the modulator's benches, because ota_ac
-cannot take the drawn OTA yet (`signoff/pending`).
+an extracted layout or the model. All four leaves of a path are drawn (`doc/layout.md`):
+vn_comp, vn_capbank, vn_sc and vn_ota. Every bench that holds a comparator, a bank or a
+path's switches simulates their extracted netlists; the OTA's schematic is still simulated in
+the modulator's benches, because ota_ac cannot take the drawn OTA yet (`signoff/pending`).
+Each drawn leaf has its own configuration, and `signoff run` of each finds no DRC error,
+matches LVS and meets its own row on the extracted netlist at every corner:
 
-`signoff run signoff/vn_ota.toml` finds no DRC error in the drawn OTA, matches LVS, and holds
-its supply current at 285 µA or less at every corner (`benches/ota_dc.sp`, extracted:
-256.6 µA at tt, 211.9 to 282.1 µA over the corners).
+| configuration | row | limit | extracted, worst corner | run |
+|---|---|---|---|---|
+| `signoff/vn_comp.toml` | decision at 1 mV overdrive | ≤ 2500 ps | 1837 ps (ss_cold) | `.ci/run` of the last stop |
+| `signoff/vn_capbank.toml` | C_β/C_F against (26 + code)/41 | ≤ 150 ppm | 40.8 ppm | `signoff sim signoff/vn_capbank.toml capbank` on the crossed-corner branch, 2026-12-21 (`doc/corners.md`) |
+| `signoff/vn_ota.toml` | supply current of one OTA | ≤ 285 µA | 282.1 µA (ff_cold); 256.6 µA at tt | `signoff run signoff/vn_ota.toml`, 2026-12-21 |
+| `signoff/vn_sc.toml` | worst switch time constant on its bank capacitor | ≤ 6.3 ns | 6.12 ns (ss_cold, BI1's reset); 1.06 ns at tt | `signoff run signoff/vn_sc.toml`, 2026-12-21 |
+
+The vn_sc configuration also plants a layout fault (a sampler PMOS well on VDDD in place of its
+pin side, `tests/faults/sampler_well_on_vddd.patch`), which LVS catches. The drawn bank is
+488 µm by 255 µm, well over the plan's area (`signoff/pending`), and X carries 331 fF of wiring
+besides C_F.
 
 The comparator (`benches/comp.sp`, trip points by bisection over clocks, dither pair at ±FS/4)
 on its extracted layout, from `signoff sim signoff/vouch_notch.toml comp --corner X`:
@@ -52,15 +62,7 @@ on its extracted layout, from `signoff sim signoff/vouch_notch.toml comp --corne
 | ss_cold | 41.31 | 3.98 | 1837 |
 | ff_cold | 29.97 | 3.50 | 667 |
 
-`signoff run signoff/vn_comp.toml` finds no DRC error, matches LVS, and holds the decision time
-within 2.5 ns at every corner (the DAC phase rises 3.5 ns after CK at ff_cold). The offset
-comes from the drawn wiring and is open (`doc/failures.md`).
-
-The capacitor bank (`benches/capbank.sp`) on its extracted layout, from
-`signoff run -j 2 signoff/vn_capbank.toml` (no DRC error, LVS match): the charge ratio of C_β
-to C_F differs from (26 + code)/41 by at most 22.7 ppm over codes 0, 32 and 55 and the four
-corners (row: 150 ppm), C_F is 2102 fF at tt, and X carries 331 fF of wiring besides C_F. The
-drawn bank is 488 µm by 255 µm, well over the plan's area (`signoff/pending`).
+The comparator's offset comes from the drawn wiring and is open (`doc/failures.md`).
 
 ### Whole circuit
 
@@ -147,7 +149,7 @@ off. SIGNOFF OPEN means that everything that failed is on the list of open items
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block: vn_ota, vn_comp, vn_capbank, vn_sc, vn_phasegen; the parents vn_path and vouch_notch |
-| `benches/` | ngspice decks: ota_step, ota_ac, startup, comp, capbank |
+| `benches/` | ngspice decks: ota_step, ota_ac, ota_gain, ota_dc, cm_recover, mismatch, startup, comp, capbank, sc_switch |
 | `layout/` | gdstk scripts: the kit's layers, rules and primitives, mirrored rows, the drawn leaves |
 | `vouch_notch/` | Python: the ideal loop model, the demodulation, and the whole-circuit tran bench |
 | `sizing/` | gm/ID tables from ngspice sweeps and the scripts that size the OTA and the comparator |
