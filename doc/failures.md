@@ -77,7 +77,14 @@ work at VCM = 0.55 V on a 1.08 V supply, where neither device has much overdrive
 measures 1.84 kΩ at ss_hot, about 8 ns with the 4.5 pF array. Four times wider top-plate, β
 and code switches gave 106 ns at ss_hot, still short. The switches were then rebuilt (see
 "Switches at mid-supply" below): ota_step at tt fell to 86.7 ns, while ss_hot (118.9 ns) and
-ss_cold (123 ns) still miss (scratch runs of the bench, 2026-12-21, schematic).
+ss_cold (123 ns) still miss (scratch runs of the bench, 2026-12-21, schematic). With the
+clear-bit keeper, the reset at VREFP and the bootstrapped β switches (entries below),
+`signoff run signoff/vouch_notch.toml` read 100.1, 131.7, 99.0 and 77.8 ns (extracted switches,
+bank and comparator): one exponential of about 13 ns at tt remains, shared by both paths,
+where the correcting OTA settles its DAC step while it drives the active path's β array;
+with the schematic bank it is 9.6 ns (76.6 ns to the band), so the extracted BB and X wiring
+costs a third. A scratch run with the input pair and tail 25% wider and the folding PMOS 17%
+wider gave 78.6 ns at tt and 104.1 ns at ss_hot at 296 µA an OTA, over the ota_idd row.
 
 ### A floating clear bit left a slow tail
 With the held-value reference, ota_step at tt kept a 0.2 mV error that decayed over
