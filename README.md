@@ -40,12 +40,14 @@ the modulator's benches, because ota_ac cannot take the drawn OTA yet (`signoff/
 Each drawn leaf has its own configuration, and `signoff run` of each finds no DRC error,
 matches LVS and meets its own row on the extracted netlist at every corner:
 
-| configuration | row | limit | extracted, worst corner | run |
+| configuration | row | limit | extracted, worst corner | tt |
 |---|---|---|---|---|
-| `signoff/vn_comp.toml` | decision at 1 mV overdrive | ≤ 2500 ps | 1837 ps (ss_cold) | `.ci/run` of the last stop |
-| `signoff/vn_capbank.toml` | C_β/C_F against (26 + code)/41 | ≤ 150 ppm | 40.8 ppm | `signoff sim signoff/vn_capbank.toml capbank` on the crossed-corner branch, 2026-12-21 (`doc/corners.md`) |
-| `signoff/vn_ota.toml` | supply current of one OTA | ≤ 285 µA | 282.1 µA (ff_cold); 256.6 µA at tt | `signoff run signoff/vn_ota.toml`, 2026-12-21 |
-| `signoff/vn_sc.toml` | worst switch time constant on its bank capacitor | ≤ 6.3 ns | 6.12 ns (ss_cold, BI1's reset); 1.06 ns at tt | `signoff run signoff/vn_sc.toml`, 2026-12-21 |
+| `signoff/vn_comp.toml` | decision at 1 mV overdrive | ≤ 2500 ps | 1837 ps (ss_cold) | 1005 ps |
+| `signoff/vn_capbank.toml` | C_β/C_F against (26 + code)/41, codes 0, 32, 55 | ≤ 150 ppm | 40.8 ppm (tt) | 40.8 ppm |
+| `signoff/vn_ota.toml` | supply current of one OTA | ≤ 285 µA | 282.1 µA (ff_cold) | 256.6 µA |
+| `signoff/vn_sc.toml` | worst switch time constant on its bank capacitor | ≤ 6.3 ns | 6.12 ns (ss_cold, BI1's reset) | 1.06 ns |
+
+These come from the `.ci/run` of 2026-12-21, which also gives each a SIGNOFF PASS.
 
 The vn_sc configuration also plants a layout fault (a sampler PMOS well on VDDD in place of its
 pin side, `tests/faults/sampler_well_on_vddd.patch`), which LVS catches. The drawn bank is
@@ -68,52 +70,63 @@ The comparator's offset comes from the drawn wiring and is open (`doc/failures.m
 
 The tran bench (`vouch_notch/tran.py`) runs the whole circuit for 32 + 512 clocks with a
 -6 dBFS tone at fs/8 through 1 kΩ, code 32 and the dither bit static, and demodulates the 512
-recorded clocks; every leaf but the comparator is its schematic. The first cut (596 MOSFETs)
-was run by `signoff run signoff/vouch_notch.toml --only spec` on 2026-12-21. The circuit with
-the rebuilt switches (560 MOSFETs, `doc/failures.md`, "Switches at mid-supply") was run by
-`signoff sim signoff/vouch_notch.toml tran --corner X` in clean clones the same day (ff_cold
-before the clear-bit keepers and the drawn comparator went in, the other corners after). All
-runs shared the 8 cores with other work, so wall times are high by up to about a third.
+recorded clocks. The first cut (596 MOSFETs, every leaf schematic) was run by
+`signoff run signoff/vouch_notch.toml --only spec` on 2026-12-21. The circuit with the rebuilt
+switches (560 MOSFETs, `doc/failures.md`, "Switches at mid-supply") was run by
+`signoff sim signoff/vouch_notch.toml tran --corner X` in clean clones the same day, and again
+with the drawn bank and comparator by the `.ci/run` of the last stop. The present circuit
+(624 MOSFETs: the bootstrapped β switches, the reset at VREFP, the clear-bit keeper of
+0.6/0.13 µm and the OTA's replica bias; extracted switches, bank and comparator, the OTA's
+schematic) was run by `signoff run signoff/vouch_notch.toml` in a clean clone on 2026-12-21,
+where ss_cold passed the bench's former 90-minute time-out, and by the `.ci/run` of the same day, whose ss_cold run gave its figures below.
+The runs before the `.ci/run` shared the 8 cores with other work, so their wall times are high by up to about a third.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | tone, first cut | -6.52 to -5.52 dBFS | -6.045 | -6.124 | -8.343 | stopped at 47.01 µs |
 | tone, rebuilt switches | -6.52 to -5.52 dBFS | -6.048 | -6.049 | -6.254 | -6.027 |
-| tone, with the drawn bank (`.ci/run`) | -6.52 to -5.52 dBFS | -6.045 | -6.046 | -6.626 | -6.022 |
+| tone, with the drawn bank (`.ci/run` of the last stop) | -6.52 to -5.52 dBFS | -6.045 | -6.046 | -6.626 | -6.022 |
+| tone, present circuit | -6.52 to -5.52 dBFS | -6.023 | -6.031 | -6.022 | -6.027 |
 | power, first cut | ≤ 0.8 mW at tt | 0.620 | 0.514 | 0.482 | |
 | power, rebuilt switches | ≤ 0.8 mW at tt | 0.644 | 0.538 | 0.496 | 0.775 |
+| power, present circuit | ≤ 0.8 mW at tt | 0.654 | 0.546 | 0.491 | 0.790 |
 | tran wall time, first cut | 40 min (plan) | 57 min | 56 min | 59 min | 43 min to the stop |
 | tran wall time, rebuilt switches | 40 min (plan) | 59 min | 59 min | 62 min | 50 min |
+| tran wall time, present circuit (`.ci/run`) | 40 min (plan) | 80 min | 81 min | 85 min | 81 min |
 
 With the first cut the ss_cold bit stream was an exact period-8 pattern, because a
-transmission gate at VCM = 0.55 V on 1.08 V is nearly off at ss_cold. The rebuilt switches ran
-once more at ss_cold before the keepers went in and stopped with "timestep too small" at
-57.89 µs (its 416 recorded slots read -6.32 dBFS); such stops remain open (design review
-DR-17).
+transmission gate at VCM = 0.55 V on 1.08 V is nearly off at ss_cold. The first runs with the
+bootstrapped switches stopped with "timestep too small" at 2.39 µs (tt) and 8.02 µs (ss_cold),
+until the bootstrap circuits' two smallest nodes got a 3 µm MIM each (`doc/failures.md`).
 
 ### Blocks in their path
 
-From `signoff sim signoff/vouch_notch.toml BENCH --corner X` on 2026-12-21, with the rebuilt
-switches, the extracted bank and comparator and the OTA's schematic:
+From `signoff run signoff/vouch_notch.toml` on 2026-12-21, present circuit (extracted switches,
+bank and comparator, the OTA's schematic):
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| ota_settle: 0.4 V step to 0.05% of its held value | ≤ 90 ns | 169.7 | 402.7 | 781.2 | 111.9 |
-| ota_pm: differential loop, worst of 4 cases (`.ci/run`) | ≥ 60° | 93.4 | 85.4 | 75.1 | 89.1 |
-| cmfb_pm: common-mode loop, worst of 4 cases | ≥ 45° | 82.0 | 97.7 | 81.7 | 82.5 |
-| ota_offset: worst of both OTAs over 10 mismatch samples | ≤ 5 mV | 2.39 | 3.42 | 6.11 | 1.87 |
+| ota_settle: 0.4 V step to 0.05% of its held value | ≤ 90 ns | 100.1 | 131.7 | 99.0 | 77.8 |
+| ota_pm: differential loop, worst of 4 cases | ≥ 60° | 86.5 | 74.9 | 49.3 | 88.0 |
+| cmfb_pm: common-mode loop, worst of 4 cases | ≥ 45° | 87.0 | 85.6 | 73.8 | 87.1 |
+| cm_recover: slots to within 10 mV of VCM, worst start | ≤ 4 | 6 | 7 | 5 | 5 |
+| ota_offset: OTA alone at 0.85 V input, worst of 10 samples | ≤ 5 mV | 1.64 | 1.71 | 1.84 | 1.61 |
+| startup_order: slots with path A not first | 0 | 0 | 0 | 0 | 0 |
 
-The offset figures come from `benches/mismatch.sp` with `--samples 10`; two of the ten ss_cold
-samples miss the 5 mV budget. With the OTA's replica bias, larger refresh capacitors and the
-enlarged level-shift sinks, shift resistors, boost pairs and CMFB sinks (`doc/design.md`, "OTA
-common mode and bias"), the same runs give, so far at tt and ss_cold only: ota_pm 90.6° and
-66.6°, cmfb_pm 89.2° and 81.8°, cm_recover 3 slots at both, and ota_offset 3.81 mV at ss_cold;
-`signoff run signoff/vn_ota.toml` passes with 256.6 µA at tt and 211.9 to 282.1 µA over the
-corners (extracted). The step bench judges the step
-against the value reached with the phase held 2 µs longer; the
-slot end misses it by 0.37 mV at tt and 45.7 mV at ss_cold, where the bench still starts X
-below its operating level. The start-up bench finds path A first after every reset at every
-corner, with non-overlap gaps of 1.24 ns (ff_cold) to 2.81 ns (ss_cold).
+The settling figures were 169.7, 402.7, 781.2 and 111.9 ns before the keeper, the reset and
+the bootstrapped switches. What is left is one exponential of about 13 ns at tt that both
+paths share: the correcting OTA settles its DAC step while it drives the active path's β
+array, and the extracted bank's wiring on BB (0.78 pF) and X (0.33 pF) makes it 13 ns where
+the schematic bank gives 9.6 ns (76.6 ns to the band; scratch runs of the bench). ota_pm at
+ss_cold is what the AC bench reads with the β switches nearly off: the AC analysis linearises
+at the DC operating point, where a bootstrapped gate sits at 0.93 V instead of about 1.5 V
+(`doc/failures.md`). The offset is now read on the OTA alone (`benches/ota_dc.sp`), since
+the reset no longer puts the OTA in unity gain. The start-up bench finds path A first after
+every reset at every corner, with non-overlap gaps of 1.24 ns (ff_cold) to 2.81 ns.
+
+The crossed corners (`doc/corners.md`) were run once on the circuit before the bootstrapped
+switches: every block row holds at 14 crossings except the OTA's current at ff, 1.32 V, 85 °C
+(302.3 µA against 285 µA), and the OTA's gain falls to 44.6 dB when hot with bcs passives.
 
 The ideal loop model (`vouch_notch/loop.py`, pytest) reproduces the plan's swing peaks
 (0.281 V at code 0, 0.351 V at code 32, 0.512 V at code 55) and gives, at code 32 with a
@@ -136,7 +149,7 @@ chip tools: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 | command | what it does |
 |---|---|
 | `make layout` | writes the GDS of every drawn leaf to `build/gds` (the tests build it first) |
-| `make tran` | runs the whole modulator at the typical corner and prints its figures (about an hour on one thread) |
+| `make tran` | runs the whole modulator at the typical corner and prints its figures (about an hour and a half on one thread) |
 | `bash .ci/run` | installs the Python packages, runs the tests (`make test`): pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 The project needs `signoff`, its sign-off tool, which judges every row of the specification
