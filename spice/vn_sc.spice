@@ -120,7 +120,7 @@ XMWCN VCM PHC WN VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.6
 
 * BETA BOTTOM PLATE
 * Up to 89u (4.5 pF) behind the code switches, swinging with the other path's output
-* across mid-supply: bootstrapped, about 170 ohm from 0.3 to 0.85 V at ss_cold
+* across mid-supply: bootstrapped, 128 ohm worst from 0.3 to 0.8 V at ss_cold (sc_switch, extracted)
 XbBOP OTHP BBP PHA AB VDDD VSS vn_boot w=12u
 XbBON OTHN BBN PHA AB VDDD VSS vn_boot w=12u
 XbBVP VCM BBP PHC CB VDDD VSS vn_boot w=6u      $ reset, from either end of the swing
