@@ -20,11 +20,18 @@ layout: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations share no runs, so they go side by side; each log is printed whole
 signoff:
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || failed=1; \
+	done; exit $$failed
 
 pending:
 	@echo "== signoff/pending"

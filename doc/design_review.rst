@@ -217,3 +217,141 @@ the block benches and the bench code.
      - Dither ±FS/4 (72.8 dB worst, ideal, ``sizing/dither_level.py``); the comparator's dither
        pair gives about ±29 mV at tt.
      - ``benches/comp.sp`` (``dither_mv``); sndr row on the model, not built yet
+
+Fourth round
+------------
+
+After the whole circuit ran at every corner and four leaves were drawn, the netlists, the
+benches, the open-items list and the layout scripts were read against small decks and against
+an independent delta-sigma toolbox (pydsm 0.15.2) for the ideal loop. Cases that are still open
+stand in ``signoff/pending`` under the row or key named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - DR-25
+     - serious
+     - OTA gain at ss_hot: 69.0 dB at 0 V, 56.0 dB at ±0.56 V differential; the fold node leaves
+       the PMOS cascode 0.096 V. The ideal loop with ±FS/4 dither peaks at 0.596 V at code 55;
+       ota_gain stops at ±0.51 V and fails at ss_cold. 69 dB alone moves the code-55 notch by
+       about 7 kHz.
+     - Open (OTA redesign). The model reads the OTA's static transfer over ±0.64 V at every
+       corner and sample, so the notch and SNDR rows carry the gain along the swing.
+     - model bench (``vouch_notch/ota_runs.py`` gain curve, notch and sndr rows); ``ota_gain``
+       sweep to ±0.64 V not changed yet
+   * - DR-26
+     - serious
+     - The comparator dither is a steered current over the main pair's gm: 20.5 mV at ff, 41.3 mV
+       at ss_cold.
+     - Open: a dither set by a ratio, with a row on the comp bench. The model still takes the
+       nominal ±FS/4 (29.3 mV).
+     - ``benches/comp.sp`` (``dither_mv``); listed as ``comp_dither_ratio``
+   * - DR-27
+     - moderate
+     - The chopper's cross devices have their PMOS wells on the opposite input, forward biased
+       at full scale; in TEST the select's well conducts.
+     - Open.
+     - listed as ``chopper_wells``
+   * - DR-28
+     - moderate
+     - The fold current (about 101 µA) is below the tail (130 µA): the boost output rails on a
+       0.4 V step and the output overshoots 3%.
+     - Open (OTA redesign).
+     - listed with ``ota_settle``
+   * - DR-29
+     - moderate
+     - vn_boot's cascode sees 1.364 V drain-source at the OFF edge at ff_cold.
+     - Open.
+     - listed as ``boot_cascode_stress``
+   * - DR-30
+     - moderate
+     - The comparator-clock lag is measured from the early phase, not at AEB/CEB.
+     - Open.
+     - listed as ``startup_ck_lag``
+   * - DR-31
+     - serious
+     - sc_switch_tau passes with ideal capacitors on vn_sc; the extracted bank's wiring gives
+       about 7.0 to 8.4 ns against 6.3 ns.
+     - Open.
+     - listed as ``sc_switch_bank``
+   * - DR-32
+     - serious
+     - ota_pm and cmfb_pm come from a DC-linearised AC run in which a bootstrapped switch is
+       nearly off.
+     - Open: loop gains from the state a transient leaves.
+     - ``ota_pm`` in ``signoff/pending``; listed as ``cmfb_pm_bench``
+   * - DR-33
+     - serious
+     - The OTA benches drive phases from ideal sources with 0.2 ns edges and load the outputs with
+       25 fF instead of the comparator; settle_ns is about 4 ns optimistic and step_v is not
+       checked.
+     - Open: ota_step, ota_ac and cm_recover on vn_path and vn_phasegen.
+     - listed as ``ota_benches_path``
+   * - DR-34
+     - moderate
+     - cm_recover and the mismatch bench run with VREFP at VCM.
+     - Open.
+     - listed as ``ota_benches_path``
+   * - DR-35
+     - serious
+     - The stability of the four gain-boost loops of each OTA is neither shown nor listed.
+     - Open: a boost stability row.
+     - listed as ``boost_stability``
+   * - DR-36
+     - moderate
+     - startup prints states_seen but does not judge it.
+     - Open.
+     - listed as ``startup_states``
+   * - DR-37
+     - moderate
+     - tran.py's slot finder, power window and stop handling have no tests.
+     - Open.
+     - listed as ``tran_tests``
+   * - DR-38
+     - serious
+     - The bank is 0.124 mm² a path with 0.78 pF of wiring on BB.
+     - Open: the compact bank.
+     - ``capbank_area`` in ``signoff/pending``
+   * - DR-39
+     - serious
+     - No path cell: X runs about 300 µm and the pin orders cross.
+     - Open: the path cell.
+     - ``layout`` in ``signoff/pending``
+   * - DR-40
+     - moderate
+     - rows.py has grown into a channel router; its tracks give the comparator 4.2 mV of
+       systematic offset.
+     - Open.
+     - listed as ``comp_routing``
+   * - DR-41
+     - moderate
+     - OTA matching is mirror-only outside the input pair; C_F and C_β have unequal second moments.
+     - Open.
+     - listed as ``matching_layout``
+   * - DR-42
+     - moderate
+     - capbank_beta tests codes 0, 32 and 55 only.
+     - The model bench measures the charge of every valid code at every corner through the
+       extracted bank and switches.
+     - model bench (``vouch_notch/charges.py``, notch row)
+   * - DR-43
+     - moderate
+     - ``loop.sndr_db`` centres the 4 kHz band on the tone, not at fs/8; lines at the tone
+       ± 2.06 kHz move the figure by about 2 dB for a 60-120 Hz shift of the band.
+     - ``model.sndr_db`` reads the band fs/8 ± 2 kHz and the tone offset moves inside it; the
+       sndr row uses it.
+     - ``tests/test_model.py`` (a line outside fs/8 ± 2 kHz but inside the tone's own band);
+       sndr row
+   * - DR-44
+     - minor
+     - The ideal second-order loop gives 77.7 dB at exactly fs/8 before any thermal noise, so the
+       78 dB stretch is out of its reach; a fourth-order band-pass NTF would give about 124 dB.
+     - No change to the loop; stated in the datasheet, with a second modulator (MASH) as the
+       way past it.
+     - stretch row ``sndr_stretch`` printed

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 import time
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import demod
+from . import demod, model, model_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 SLOT = 125e-9
@@ -17,6 +18,9 @@ TONE_VOLTS = 0.15             # per side: 0.3 V differential peak, -6 dBFS of 0.
 CODE = 32                     # nearest fs/8
 CLOCK_DELAY = 10e-9
 RELEASE = 3.4 * SLOT          # RSTN rises inside a slot, as a pin would
+TONE_PHASE_DEG = 30           # of the differential input, as the sources are written
+INPUT_DELAY = 2e-9            # 1 kohm into 2 pF
+SAMPLE_DELAY = 0.5e-9         # top plates open this long after the CLK edge that ends a slot
 
 
 def clock_corners(stop):
@@ -78,10 +82,10 @@ VDB DITHB_s 0 0
 RDB DITHB_s DITHB 50
 
 * INPUT TONE
-VIP INP_s 0 sin(0.55 {TONE_VOLTS} {TONE_HZ} 0 0 30)
+VIP INP_s 0 sin(0.55 {TONE_VOLTS} {TONE_HZ} 0 0 {TONE_PHASE_DEG})
 RIP INP_s INP 1k
 CIP INP 0 2p
-VIN INN_s 0 sin(0.55 {TONE_VOLTS} {TONE_HZ} 0 0 210)
+VIN INN_s 0 sin(0.55 {TONE_VOLTS} {TONE_HZ} 0 0 {TONE_PHASE_DEG + 180})
 RIN INN_s INN 1k
 CIN INN 0 2p
 
@@ -102,6 +106,14 @@ quit
 """
 
 
+def iterations_per_clock(log, clocks):
+    """Newton iterations of the transient a clock, from the log's rusage."""
+    found = re.findall(r"^\s*Transient iterations\s*=\s*(\d+)", log, re.M)
+    if len(found) != 1:
+        raise ValueError(f"the log has {len(found)} lines of transient iterations, expected 1")
+    return int(found[0]) / clocks
+
+
 def first_slot(time_axis, phase2, supply):
     """Start of slot 0: one period before the CLK edge that precedes the first rise of PH2."""
     high = np.flatnonzero(phase2 > supply / 2)
@@ -110,6 +122,15 @@ def first_slot(time_axis, phase2, supply):
     rise = time_axis[high[0]]
     edges = CLOCK_DELAY + 0.45e-9 + SLOT * np.arange(int(rise / SLOT) + 2)
     return edges[edges < rise][-1] - SLOT
+
+
+def model_stream(one, slot0, count, dither_bits=None):
+    """The model's bits on the run's stimulus: x[m] is the input that the sampler holds
+    when the edge ending slot m opens the top plates."""
+    edges = slot0 + (np.arange(count) + 1) * SLOT + SAMPLE_DELAY - INPUT_DELAY
+    x = 2 * TONE_VOLTS * np.sin(2 * np.pi * TONE_HZ * edges + np.radians(TONE_PHASE_DEG))
+    y, _ = model.run(one, x, dither_bits)
+    return y
 
 
 def main():
@@ -144,10 +165,25 @@ def main():
     power_mw = np.trapezoid(power[window], span) / (span[-1] - span[0]) * 1e3
 
     np.savetxt(folder / "bits.txt", stream, fmt="%d")
+
+    # the model on the same stimulus, from block runs at this corner
+    try:
+        models, _ = model_bench.measure(folder / "model", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                        (CODE,), float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+    except (RuntimeError, ValueError, OSError) as error:
+        sys.exit(f"model block run failed: {error}")
+    expected = model_stream(models[CODE], slot0, slots - 1)[SETTLE_SLOTS:SETTLE_SLOTS + RECORD_SLOTS]
+    amplitude_model, _ = demod.tone(expected, TONE_HZ * SLOT)
+    np.savetxt(folder / "model_bits.txt", expected, fmt="%d")
+
     print(f"tone_dbfs = {demod.dbfs(amplitude):.4f}")
+    print(f"tone_model_dbfs = {demod.dbfs(amplitude_model):.4f}")
+    print(f"tone_err_db = {abs(demod.dbfs(amplitude) - demod.dbfs(amplitude_model)):.4f}")
+    print(f"bits_equal_pct = {100 * np.mean(expected == stream):.1f}")
     print(f"tone_phase_deg = {np.degrees(phase):.2f}")
     print(f"power_mw = {power_mw:.4f}")
     print(f"tran_seconds = {seconds:.0f}")
+    print(f"newton_per_clock = {iterations_per_clock(log, stop / SLOT):.0f}")
 
 
 if __name__ == "__main__":
