@@ -114,6 +114,34 @@ def iterations_per_clock(log, clocks):
     return int(found[0]) / clocks
 
 
+def stops(log):
+    """Lines of an ngspice log that show the run did not finish as it should."""
+    return [line for line in log.splitlines()
+            if "aborted" in line or "timestep too small" in line.lower() or line.startswith("Error")]
+
+
+def check_complete(time_axis, stop):
+    if time_axis[-1] < stop * 0.999:
+        raise ValueError(f"the transient stopped at {time_axis[-1]:.4g} s of {stop:.4g} s")
+
+
+def mean_power_mw(time_axis, start, end, supplies):
+    """Mean power drawn from the supplies between start and end, in mW.
+
+    supplies holds (source volts, source current) pairs; ngspice counts a source's
+    current positive into its + node, so a supply that delivers power reads negative.
+    """
+    window = (time_axis >= start) & (time_axis <= end)
+    span = time_axis[window]
+    if len(span) < 2 or span[-1] - span[0] < 0.99 * (end - start):
+        raise ValueError(f"the record does not cover {start:.4g} s to {end:.4g} s")
+    power = -sum(volts * current for volts, current in supplies)
+    mean = np.trapezoid(power[window], span) / (span[-1] - span[0]) * 1e3
+    if mean <= 0:
+        raise ValueError(f"mean supply power {mean:.4g} mW is not positive: a supply's current has the wrong sign")
+    return float(mean)
+
+
 def first_slot(time_axis, phase2, supply):
     """Start of slot 0: one period before the CLK edge that precedes the first rise of PH2."""
     high = np.flatnonzero(phase2 > supply / 2)
@@ -146,23 +174,20 @@ def main():
         done = subprocess.run(["ngspice", "-b", "tran.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
     log = (folder / "tran.log").read_text(errors="replace")
-    aborted = [line for line in log.splitlines() if "aborted" in line or "Timestep too small" in line or line.startswith("Error")]
+    aborted = stops(log)
     if done.returncode != 0 or aborted or not output.is_file():
         sys.exit(f"ngspice failed (exit {done.returncode}) {aborted[:2]}; see {folder / 'tran.log'}")
 
     time_axis, (douta, doutb, phase2, current_a, current_d, volts_a, volts_d) = demod.read_wrdata(output, 7)
-    if time_axis[-1] < stop * 0.999:
-        sys.exit(f"the transient stopped at {time_axis[-1]:.4g} s of {stop:.4g} s; see {folder / 'tran.log'}")
+    check_complete(time_axis, stop)
     slot0 = first_slot(time_axis, phase2, vddd)
     bits_a = demod.slot_bits(time_axis, douta, slot0, count=slots, threshold=vddd / 2, supply=vddd)
     bits_b = demod.slot_bits(time_axis, doutb, slot0, count=slots, threshold=vddd / 2, supply=vddd)
     stream = demod.interleave(bits_a, bits_b)[SETTLE_SLOTS:SETTLE_SLOTS + RECORD_SLOTS]
     amplitude, phase = demod.tone(stream, TONE_HZ * SLOT)
 
-    window = (time_axis >= slot0 + SETTLE_SLOTS * SLOT) & (time_axis <= slot0 + (SETTLE_SLOTS + RECORD_SLOTS) * SLOT)
-    power = -(volts_a * current_a + volts_d * current_d)
-    span = time_axis[window]
-    power_mw = np.trapezoid(power[window], span) / (span[-1] - span[0]) * 1e3
+    power_mw = mean_power_mw(time_axis, slot0 + SETTLE_SLOTS * SLOT, slot0 + (SETTLE_SLOTS + RECORD_SLOTS) * SLOT,
+                             ((volts_a, current_a), (volts_d, current_d)))
 
     np.savetxt(folder / "bits.txt", stream, fmt="%d")
 

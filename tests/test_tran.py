@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from vouch_notch import tran
+
+SLOT = tran.SLOT
+
+
+# LOG
+def test_a_stall_fails_the_run():
+    log = "Reference value : 1.2e-06\ndoAnalyses: TRAN:  Timestep too small; time = 4.1e-06, timestep = 1e-21: trouble with node vdda\n"
+    assert tran.stops(log)
+    assert tran.stops("tran simulation(s) aborted\n")
+    assert tran.stops("Error: no such vector v(douta)\n")
+    assert not tran.stops("Transient iterations = 431000\nTotal CPU time (seconds) = 1043.2\n")
+
+
+def test_iterations_per_clock_from_rusage():
+    log = "Total iterations = 431002\nTransient iterations = 431000\nTransient iterations for the last time point = 3\n"
+    assert tran.iterations_per_clock(log, 549) == pytest.approx(431000 / 549)
+
+
+@pytest.mark.parametrize("log", ["", "Transient iterations = 10\nTransient iterations = 20\n", "Transient iterations = lots\n"])
+def test_iterations_missing_or_doubled_fails(log):
+    with pytest.raises(ValueError):
+        tran.iterations_per_clock(log, 100)
+
+
+# RECORD
+def test_truncated_record_fails():
+    stop = 70e-6
+    tran.check_complete(np.array([0, stop]), stop)
+    with pytest.raises(ValueError):
+        tran.check_complete(np.array([0, 0.9 * stop]), stop)
+
+
+# SLOTS
+def record_with_ph2(first_rise, slots=12):
+    time_axis = np.arange(0, slots * SLOT, 0.1e-9)
+    edges = tran.CLOCK_DELAY + 0.45e-9 + SLOT * np.arange(slots)
+    # PH2 high in odd slots from 5 ns after the edge, starting with the first rise
+    phase2 = np.zeros_like(time_axis)
+    for edge in edges[1:]:
+        if edge + 5e-9 >= first_rise and round((edge - edges[0]) / SLOT) % 2 == round((first_rise - 5e-9 - edges[0]) / SLOT) % 2:
+            phase2[(time_axis >= edge + 5e-9) & (time_axis < edge + SLOT - 2e-9)] = 1.2
+    return time_axis, phase2, edges
+
+
+def test_slot_zero_is_one_slot_before_the_edge_of_the_first_ph2():
+    time_axis, phase2, edges = record_with_ph2(tran.CLOCK_DELAY + 0.45e-9 + 5 * SLOT + 5e-9)
+    assert tran.first_slot(time_axis, phase2, 1.2) == pytest.approx(edges[4])
+
+
+def test_ph2_one_slot_late_moves_slot_zero_one_slot():
+    time_axis, phase2, edges = record_with_ph2(tran.CLOCK_DELAY + 0.45e-9 + 6 * SLOT + 5e-9)
+    assert tran.first_slot(time_axis, phase2, 1.2) == pytest.approx(edges[5])
+
+
+def test_ph2_never_rising_fails():
+    time_axis = np.arange(0, 10 * SLOT, 1e-9)
+    with pytest.raises(RuntimeError):
+        tran.first_slot(time_axis, np.zeros_like(time_axis), 1.2)
+
+
+# POWER
+def supplies(time_axis, amps_a, amps_d):
+    ones = np.ones_like(time_axis)
+    # ngspice: current into the source's + node, negative where the source delivers
+    return ((1.2 * ones, -amps_a * ones), (1.2 * ones, -amps_d * ones))
+
+
+def test_power_known_answer():
+    time_axis = np.linspace(0, 10e-6, 10001)
+    assert tran.mean_power_mw(time_axis, 1e-6, 9e-6, supplies(time_axis, 0.5e-3, 0.1e-3)) == pytest.approx(0.72)
+
+
+def test_power_counts_only_its_window():
+    time_axis = np.linspace(0, 10e-6, 10001)
+    amps = np.where(time_axis < 5e-6, 1e-3, 0.25e-3)
+    early = tran.mean_power_mw(time_axis, 0, 5e-6 - 1e-9, supplies(time_axis, amps, 0))
+    late = tran.mean_power_mw(time_axis, 5e-6 + 1e-9, 10e-6, supplies(time_axis, amps, 0))
+    assert early == pytest.approx(1.2)
+    assert late == pytest.approx(0.3)
+
+
+def test_power_with_the_wrong_sign_fails():
+    time_axis = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(ValueError):
+        tran.mean_power_mw(time_axis, 0, 10e-6, supplies(time_axis, -0.5e-3, 0))
+
+
+def test_power_window_outside_the_record_fails():
+    time_axis = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(ValueError):
+        tran.mean_power_mw(time_axis, 5e-6, 20e-6, supplies(time_axis, 0.5e-3, 0))
