@@ -93,3 +93,24 @@ def test_power_window_outside_the_record_fails():
     time_axis = np.linspace(0, 10e-6, 1001)
     with pytest.raises(ValueError):
         tran.mean_power_mw(time_axis, 5e-6, 20e-6, supplies(time_axis, 0.5e-3, 0))
+
+
+# LOGIC PINS
+def test_edge_levels_move_after_their_edge_in_whole_picoseconds():
+    lines = tran.edge_levels([0, 1, 1, 0]).split("\n+ ")
+    assert lines[0] == "0 {0}"
+    # edge k at CLOCK_DELAY + k slots, the register 1 ns later
+    assert lines[1] == "136000p {0} 136200p {vddd}"
+    assert lines[2] == "386000p {vddd} 386200p {0}"
+    assert len(lines) == 3
+
+
+def test_pin_source_static_and_played():
+    assert tran.pin_source("TEST", 1) == "VTEST TEST_s 0 {vddd}\nRTEST TEST_s TEST 50"
+    assert tran.pin_source("CHOP", [1, 1]).startswith("VCHOP CHOP_s 0 pwl(0 {vddd})")
+
+
+def test_deck_sets_the_code_pins():
+    text = tran.deck("h.lib", "n.spice", "out.data", 1e-6, code=5)
+    assert "VCODE0 CODE0_s 0 {vddd}" in text and "VCODE1 CODE1_s 0 {0}" in text and "VCODE2 CODE2_s 0 {vddd}" in text
+    assert "sin(0.55 0 " in tran.deck("h.lib", "n.spice", "out.data", 1e-6, tone=False)

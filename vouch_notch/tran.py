@@ -32,10 +32,37 @@ def clock_corners(stop):
     return "\n+ ".join(lines)
 
 
-def deck(header, netlist, output, stop):
-    code_bits = "\n".join(
-        f"VC{bit} CODE{bit}_s 0 {{{'vddd' if CODE >> bit & 1 else 0}}}\nRC{bit} CODE{bit}_s CODE{bit} 50"
-        for bit in range(6))
+LOGIC_DELAY = 1e-9            # a register's output moves this long after the CLK edge
+
+
+def edge_levels(levels):
+    """PWL corners of a logic pin that takes levels[k] after CLK edge k, in whole picoseconds."""
+    period, delay, ramp = round(SLOT * 1e12), round((CLOCK_DELAY + LOGIC_DELAY) * 1e12), 200
+    levels = [int(level) for level in levels]
+    lines = [f"0 {{{'vddd' if levels[0] else 0}}}"]
+    for edge, (before, after) in enumerate(zip(levels, levels[1:]), 1):
+        if after != before:
+            start = delay + edge * period
+            lines.append(f"{start}p {{{'vddd' if before else 0}}} {start + ramp}p {{{'vddd' if after else 0}}}")
+    return "\n+ ".join(lines)
+
+
+def pin_source(pin, levels):
+    """A logic pin through the 50 ohm of its driver: static, or a level a CLK edge."""
+    if np.ndim(levels) == 0:
+        source = f"{{{'vddd' if levels else 0}}}"
+    else:
+        source = f"pwl({edge_levels(levels)})"
+    return f"V{pin} {pin}_s 0 {source}\nR{pin} {pin}_s {pin} 50"
+
+
+def deck(header, netlist, output, stop, code=CODE, tone=True, pins=None):
+    """The whole circuit from reset; pins gives TEST, CHOP, DITHA and DITHB (static levels or a
+    level a CLK edge), all low where not given."""
+    pins = {"TEST": 0, "CHOP": 0, "DITHA": 0, "DITHB": 0, **(pins or {})}
+    code_bits = "\n".join(pin_source(f"CODE{bit}", code >> bit & 1) for bit in range(6))
+    logic = "\n".join(pin_source(pin, pins[pin]) for pin in ("TEST", "CHOP", "DITHA", "DITHB"))
+    amplitude = TONE_VOLTS if tone else 0
     return f"""* vouch-notch whole modulator, tone at fs/8
 .include "{header}"
 .include "{netlist}"
@@ -72,20 +99,13 @@ CCLK CLK 0 2p
 VRST RSTN_s 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vddd}})
 RRST RSTN_s RSTN 50
 {code_bits}
-VT TEST_s 0 0
-RT TEST_s TEST 50
-VCH CHOP_s 0 0
-RCH CHOP_s CHOP 50
-VDA DITHA_s 0 0
-RDA DITHA_s DITHA 50
-VDB DITHB_s 0 0
-RDB DITHB_s DITHB 50
+{logic}
 
 * INPUT TONE
-VIP INP_s 0 sin(0.55 {TONE_VOLTS} {TONE_HZ} 0 0 {TONE_PHASE_DEG})
+VIP INP_s 0 sin(0.55 {amplitude} {TONE_HZ} 0 0 {TONE_PHASE_DEG})
 RIP INP_s INP 1k
 CIP INP 0 2p
-VIN INN_s 0 sin(0.55 {TONE_VOLTS} {TONE_HZ} 0 0 {TONE_PHASE_DEG + 180})
+VIN INN_s 0 sin(0.55 {amplitude} {TONE_HZ} 0 0 {TONE_PHASE_DEG + 180})
 RIN INN_s INN 1k
 CIN INN 0 2p
 
