@@ -114,3 +114,12 @@ def test_deck_sets_the_code_pins():
     text = tran.deck("h.lib", "n.spice", "out.data", 1e-6, code=5)
     assert "VCODE0 CODE0_s 0 {vddd}" in text and "VCODE1 CODE1_s 0 {0}" in text and "VCODE2 CODE2_s 0 {vddd}" in text
     assert "sin(0.55 0 " in tran.deck("h.lib", "n.spice", "out.data", 1e-6, tone=False)
+
+
+def test_slot_levels_hold_slot_zero_through_reset():
+    assert list(tran.slot_levels([1, 0, 1])) == [1] * tran.FIRST_EDGE + [1, 0, 1]
+
+
+def test_deciding_dither_takes_a_in_even_slots():
+    assert list(tran.deciding_dither(np.array([1, 1, 0, 0]), np.array([0, 0, 1, 1]))) == [1, 0, 0, 1]
+    assert list(tran.deciding_dither(np.array([0, 0, 1, 1]), np.array([1, 1, 0, 0]))) == [0, 1, 1, 0]

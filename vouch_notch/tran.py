@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import demod, model, model_bench
+from . import demod, model, model_bench, rtl
 
 ROOT = Path(__file__).resolve().parents[1]
 SLOT = 125e-9
@@ -18,6 +18,7 @@ TONE_VOLTS = 0.15             # per side: 0.3 V differential peak, -6 dBFS of 0.
 CODE = 32                     # nearest fs/8
 CLOCK_DELAY = 10e-9
 RELEASE = 3.4 * SLOT          # RSTN rises inside a slot, as a pin would
+FIRST_EDGE = 5                # slot 0 starts at the second CLK edge after RSTN rises (edge 4 is the first)
 TONE_PHASE_DEG = 30           # of the differential input, as the sources are written
 INPUT_DELAY = 2e-9            # 1 kohm into 2 pF
 SAMPLE_DELAY = 0.5e-9         # top plates open this long after the CLK edge that ends a slot
@@ -35,9 +36,9 @@ def clock_corners(stop):
 LOGIC_DELAY = 1e-9            # a register's output moves this long after the CLK edge
 
 
-def edge_levels(levels):
+def edge_levels(levels, delay=LOGIC_DELAY):
     """PWL corners of a logic pin that takes levels[k] after CLK edge k, in whole picoseconds."""
-    period, delay, ramp = round(SLOT * 1e12), round((CLOCK_DELAY + LOGIC_DELAY) * 1e12), 200
+    period, delay, ramp = round(SLOT * 1e12), round((CLOCK_DELAY + delay) * 1e12), 200
     levels = [int(level) for level in levels]
     lines = [f"0 {{{'vddd' if levels[0] else 0}}}"]
     for edge, (before, after) in enumerate(zip(levels, levels[1:]), 1):
@@ -172,6 +173,19 @@ def first_slot(time_axis, phase2, supply):
     return edges[edges < rise][-1] - SLOT
 
 
+def slot_levels(levels):
+    """A pin's level after each CLK edge from the RTL's level in each slot after reset: the
+    registers hold slot 0's value through reset."""
+    levels = np.asarray(levels, int)
+    return np.concatenate((np.full(FIRST_EDGE, levels[0]), levels))
+
+
+def deciding_dither(dith_a, dith_b):
+    """DITH of the path that decides at the end of each slot: A in even slots, B in odd."""
+    slots = np.arange(len(dith_a))
+    return np.where(slots % 2 == 0, dith_a, dith_b)
+
+
 def model_stream(one, slot0, count, dither_bits=None):
     """The model's bits on the run's stimulus: x[m] is the input that the sampler holds
     when the edge ending slot m opens the top plates."""
@@ -187,7 +201,10 @@ def main():
     slots = SETTLE_SLOTS + RECORD_SLOTS + 1
     stop = RELEASE + (slots + 5) * SLOT
     output = folder / "tran.data"
-    (folder / "tran.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], output, stop))
+    # DITHA and DITHB as the RTL drives them, slot 0 its first slot after reset
+    dith_a, dith_b = rtl.dither_bits(slots + 5, folder=folder / "rtl")
+    pins = {"DITHA": slot_levels(dith_a), "DITHB": slot_levels(dith_b)}
+    (folder / "tran.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], output, stop, pins=pins))
 
     start = time.monotonic()
     with open(folder / "tran.log", "w") as log_file:
@@ -201,9 +218,15 @@ def main():
     time_axis, (douta, doutb, phase2, current_a, current_d, volts_a, volts_d) = demod.read_wrdata(output, 7)
     check_complete(time_axis, stop)
     slot0 = first_slot(time_axis, phase2, vddd)
+    expected_slot0 = CLOCK_DELAY + 0.45e-9 + FIRST_EDGE * SLOT
+    if abs(slot0 - expected_slot0) > 0.5 * SLOT:
+        sys.exit(f"the phase generator left reset at {slot0:.4g} s, the logic at {expected_slot0:.4g} s")
     bits_a = demod.slot_bits(time_axis, douta, slot0, count=slots, threshold=vddd / 2, supply=vddd)
     bits_b = demod.slot_bits(time_axis, doutb, slot0, count=slots, threshold=vddd / 2, supply=vddd)
-    stream = demod.interleave(bits_a, bits_b)[SETTLE_SLOTS:SETTLE_SLOTS + RECORD_SLOTS]
+    # the RTL interleaves the comparators' bits as the chip does
+    merged = rtl.interleave(bits_a, bits_b, folder=folder / "rtl")
+    mismatches = int(np.sum(merged != demod.interleave(bits_a, bits_b)))
+    stream = merged[SETTLE_SLOTS:SETTLE_SLOTS + RECORD_SLOTS]
     amplitude, phase = demod.tone(stream, TONE_HZ * SLOT)
 
     power_mw = mean_power_mw(time_axis, slot0 + SETTLE_SLOTS * SLOT, slot0 + (SETTLE_SLOTS + RECORD_SLOTS) * SLOT,
@@ -217,7 +240,8 @@ def main():
                                         (CODE,), float(os.environ["SIGNOFF_TEMP"]) + 273.15)
     except (RuntimeError, ValueError, OSError) as error:
         sys.exit(f"model block run failed: {error}")
-    expected = model_stream(models[CODE], slot0, slots - 1)[SETTLE_SLOTS:SETTLE_SLOTS + RECORD_SLOTS]
+    dither = deciding_dither(dith_a, dith_b)[:slots - 1]
+    expected = model_stream(models[CODE], slot0, slots - 1, dither)[SETTLE_SLOTS:SETTLE_SLOTS + RECORD_SLOTS]
     amplitude_model, _ = demod.tone(expected, TONE_HZ * SLOT)
     np.savetxt(folder / "model_bits.txt", expected, fmt="%d")
 
@@ -225,6 +249,7 @@ def main():
     print(f"tone_model_dbfs = {demod.dbfs(amplitude_model):.4f}")
     print(f"tone_err_db = {abs(demod.dbfs(amplitude) - demod.dbfs(amplitude_model)):.4f}")
     print(f"bits_equal_pct = {100 * np.mean(expected == stream):.1f}")
+    print(f"interleave_mismatches = {mismatches}")
     print(f"tone_phase_deg = {np.degrees(phase):.2f}")
     print(f"power_mw = {power_mw:.4f}")
     print(f"tran_seconds = {seconds:.0f}")
