@@ -1,11 +1,15 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup tran test pytest signoff pending layout
+.PHONY: setup tran selftest test pytest signoff pending layout
 
 # MAIN JOB: the whole modulator at the typical corner
 tran: setup layout
 	signoff sim signoff/vouch_notch.toml tran --corner tt
+
+# SELF-TEST: TEST high at code 0 on transistors, the bits through the RTL (several hours on one thread)
+selftest: setup layout
+	signoff sim signoff/vouch_notch.toml selftest --corner tt
 
 # TESTS: product-code tests, then sign-off of every configuration
 test: setup layout pytest signoff pending
