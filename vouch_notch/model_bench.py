@@ -1,3 +1,5 @@
+import dataclasses
+import json
 import os
 import resource
 import sys
@@ -32,16 +34,16 @@ def measure(folder, header, netlist, codes, kelvin):
         paths = []
         for name in ("A", "B"):
             ratio = ratios[name]
-            fixed = max(ratio["load_correction"] - ratio["dac"], 0.0)
+            fixed = max(ratio.load_correction - ratio.dac, 0.0)
             coupling = supply[name]
             path = model.Path(
-                k=ratio["k"], dac=ratio["dac"], beta=ratio["beta"][code],
-                x_fixed=fixed, x_active=ratio["load_active"][code] - fixed,
-                x_correction=ratio["load_correction"] - fixed,
+                k=ratio.k, dac=ratio.dac, beta=ratio.beta[code],
+                x_fixed=fixed, x_active=ratio.load_active[code] - fixed,
+                x_correction=ratio.load_correction - fixed,
                 ota=model.Transfer(*curves[name]),
                 supply_active=(coupling["vdda_active"], coupling["vddd_active"]),
                 supply_correction=(coupling["vdda_correction"], coupling["vddd_correction"]))
-            active, correction = model.ktc_noise(path, ratio["c_f"], kelvin, noise["ota_rms_v"])
+            active, correction = model.ktc_noise(path, ratio.c_f, kelvin, noise["ota_rms_v"])
             paths.append((path, active, correction))
         models[code] = model.Model(
             paths=tuple(path for path, _, _ in paths),
@@ -49,6 +51,23 @@ def measure(folder, header, netlist, codes, kelvin):
             noise_active=float(np.mean([one[1] for one in paths])),
             noise_correction=float(np.mean([one[2] for one in paths])))
     return models, {"ratios": ratios, "curves": curves, "settling": settling, "noise": noise, "supply": supply}
+
+
+def save(path, blocks, errors, figures):
+    """The block runs' parameters and the model's figures of one run, for the datasheet."""
+    def plain(value):
+        if dataclasses.is_dataclass(value):
+            return plain(dataclasses.asdict(value))
+        if isinstance(value, dict):
+            return {str(key): plain(one) for key, one in value.items()}
+        if isinstance(value, (list, tuple, np.ndarray)):
+            return [plain(one) for one in value]
+        if isinstance(value, (np.floating, np.integer)):
+            return value.item()
+        return value
+    record = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"),
+              "blocks": plain(blocks), "notch_error_hz": plain(errors), "figures": plain(figures)}
+    Path(path).write_text(json.dumps(record, indent=1))
 
 
 def notch_errors(models):
@@ -89,9 +108,10 @@ def main():
     spur = worst_spur(models)
 
     first = models[32].paths[0]
-    print(f"sndr_db = {sndr:.2f}")
     # the notch row is judged on every valid code; a mismatch sample measures three
     name = "notch_codes_err_khz" if sample else "notch_err_khz"
+    save(folder / "model.json", blocks, errors, {"sndr_db": sndr, name: abs(errors[worst_code]) / 1e3, "spur_dbfs": spur})
+    print(f"sndr_db = {sndr:.2f}")
     print(f"{name} = {abs(errors[worst_code]) / 1e3:.3f}")
     print(f"notch_worst_code = {worst_code}")
     print(f"notch_code55_khz = {errors[55] / 1e3:.3f}")

@@ -15,7 +15,6 @@ CODE = 0
 DONE_AT = selftest.SYNC_SLOTS + DONE_SLOT  # slot after reset in which DONE rises with TEST high from reset
 SLOTS = DONE_AT + 5                         # slots read from the run
 EXTRA_SLOTS = 5                             # the run goes on this far past the last slot read
-CHOP_DELAY = tran.SLOT / 2 + tran.LOGIC_DELAY  # CHOP is registered on the falling CLK edge
 SMOKE_VARIABLE = "SELFTEST_SLOTS"
 SMOKE_MINIMUM = 8
 MAG_LIMIT = 2**selftest.MAG_BITS
@@ -58,19 +57,12 @@ def levels(record, name, count):
 
 def chop_source(chop):
     """CHOP through its driver's 50 ohm, from its level in each slot after reset."""
-    played = tran.edge_levels(tran.slot_levels(chop), delay=CHOP_DELAY)
-    return f"VCHOP CHOP_s 0 pwl({played})\nRCHOP CHOP_s CHOP 50"
+    return tran.pin_source("CHOP", tran.slot_levels(chop))
 
 
 def deck(header, netlist, output, stop, chop, dith_a, dith_b):
-    # tran.deck plays every logic pin a register's delay after the rising edge, so its
-    # CHOP line is replaced by one that moves after the falling edge
     pins = {"TEST": 1, "CHOP": tran.slot_levels(chop), "DITHA": tran.slot_levels(dith_a), "DITHB": tran.slot_levels(dith_b)}
-    text = tran.deck(header, netlist, output, stop, code=CODE, tone=False, pins=pins)
-    rising = tran.pin_source("CHOP", pins["CHOP"])
-    if text.count(rising) != 1:
-        raise ValueError("the whole-circuit deck does not hold one CHOP source")
-    return text.replace(rising, chop_source(chop)).replace("tone at fs/8", f"self-test at code {CODE}", 1)
+    return tran.deck(header, netlist, output, stop, code=CODE, tone=False, pins=pins, title=f"self-test at code {CODE}")
 
 
 # RESULT

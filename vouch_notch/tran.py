@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SLOT = 125e-9
 SETTLE_SLOTS = 32
 RECORD_SLOTS = 512
+TAIL_SLOTS = 5                # run on past the record, so that its last decisions are held
 TONE_HZ = 1e6                 # exactly fs/8
 TONE_VOLTS = 0.15             # per side: 0.3 V differential peak, -6 dBFS of 0.6 V
 CODE = 32                     # nearest fs/8
@@ -34,6 +35,8 @@ def clock_corners(stop):
 
 
 LOGIC_DELAY = 1e-9            # a register's output moves this long after the CLK edge
+# the RTL registers CHOP on the falling CLK edge, where neither path closes a sample
+PIN_DELAY = {"CHOP": SLOT / 2 + LOGIC_DELAY}
 
 
 def edge_levels(levels, delay=LOGIC_DELAY):
@@ -53,18 +56,18 @@ def pin_source(pin, levels):
     if np.ndim(levels) == 0:
         source = f"{{{'vddd' if levels else 0}}}"
     else:
-        source = f"pwl({edge_levels(levels)})"
+        source = f"pwl({edge_levels(levels, PIN_DELAY.get(pin, LOGIC_DELAY))})"
     return f"V{pin} {pin}_s 0 {source}\nR{pin} {pin}_s {pin} 50"
 
 
-def deck(header, netlist, output, stop, code=CODE, tone=True, pins=None):
+def deck(header, netlist, output, stop, code=CODE, tone=True, pins=None, title="tone at fs/8"):
     """The whole circuit from reset; pins gives TEST, CHOP, DITHA and DITHB (static levels or a
     level a CLK edge), all low where not given."""
     pins = {"TEST": 0, "CHOP": 0, "DITHA": 0, "DITHB": 0, **(pins or {})}
     code_bits = "\n".join(pin_source(f"CODE{bit}", code >> bit & 1) for bit in range(6))
     logic = "\n".join(pin_source(pin, pins[pin]) for pin in ("TEST", "CHOP", "DITHA", "DITHB"))
     amplitude = TONE_VOLTS if tone else 0
-    return f"""* vouch-notch whole modulator, tone at fs/8
+    return f"""* vouch-notch whole modulator, {title}
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/spice/vouch_notch.spice"
@@ -199,10 +202,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
     slots = SETTLE_SLOTS + RECORD_SLOTS + 1
-    stop = RELEASE + (slots + 5) * SLOT
+    stop = RELEASE + (slots + TAIL_SLOTS) * SLOT
     output = folder / "tran.data"
     # DITHA and DITHB as the RTL drives them, slot 0 its first slot after reset
-    dith_a, dith_b = rtl.dither_bits(slots + 5, folder=folder / "rtl")
+    dith_a, dith_b = rtl.dither_bits(slots + TAIL_SLOTS, folder=folder / "rtl")
     pins = {"DITHA": slot_levels(dith_a), "DITHB": slot_levels(dith_b)}
     (folder / "tran.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], output, stop, pins=pins))
 
