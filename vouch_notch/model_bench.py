@@ -17,40 +17,57 @@ NOISE_SEED = 1
 
 
 def measure(folder, header, netlist, codes, kelvin):
-    """Block runs at this corner and sample, and the model that they parameterise, per code.
+    """Block runs at this corner and sample, and the model that they parameterise, per code."""
+    folder = Path(folder)
+    ratios = charges.ratios(folder / "charges", header, netlist, codes)
+    blocks = {
+        "kelvin": kelvin,
+        "ratios": {name: dataclasses.asdict(ratio) for name, ratio in ratios.items()},
+        "curves": ota_runs.gain_curve(folder / "gain", header, netlist),
+        "settling": ota_runs.settling(folder / "settling", header, netlist),
+        "noise": ota_runs.noise(folder / "noise", header, netlist),
+        "supply": ota_runs.supply(folder / "supply", header, netlist)}
+    return build(blocks, codes), blocks
+
+
+def build(blocks, codes):
+    """The model of each code from the block runs' figures.
 
     x_fixed is taken as the correction slot's load less C_D (the wiring of X and XD, the
     OTA's input); the active slot's load less that is x_active.
     """
-    folder = Path(folder)
-    ratios = charges.ratios(folder / "charges", header, netlist, codes)
-    curves = ota_runs.gain_curve(folder / "gain", header, netlist)
-    settling = ota_runs.settling(folder / "settling", header, netlist)
-    noise = ota_runs.noise(folder / "noise", header, netlist)
-    supply = ota_runs.supply(folder / "supply", header, netlist)
-
     models = {}
     for code in codes:
         paths = []
         for name in ("A", "B"):
-            ratio = ratios[name]
-            fixed = max(ratio.load_correction - ratio.dac, 0.0)
-            coupling = supply[name]
+            ratio = blocks["ratios"][name]
+            fixed = max(ratio["load_correction"] - ratio["dac"], 0.0)
+            coupling = blocks["supply"][name]
             path = model.Path(
-                k=ratio.k, dac=ratio.dac, beta=ratio.beta[code],
-                x_fixed=fixed, x_active=ratio.load_active[code] - fixed,
-                x_correction=ratio.load_correction - fixed,
-                ota=model.Transfer(*curves[name]),
+                k=ratio["k"], dac=ratio["dac"], beta=ratio["beta"][code],
+                x_fixed=fixed, x_active=ratio["load_active"][code] - fixed,
+                x_correction=ratio["load_correction"] - fixed,
+                ota=model.Transfer(*blocks["curves"][name]),
                 supply_active=(coupling["vdda_active"], coupling["vddd_active"]),
                 supply_correction=(coupling["vdda_correction"], coupling["vddd_correction"]))
-            active, correction = model.ktc_noise(path, ratio.c_f, kelvin, noise["ota_rms_v"])
+            active, correction = model.ktc_noise(path, ratio["c_f"], blocks["kelvin"], blocks["noise"]["ota_rms_v"])
             paths.append((path, active, correction))
         models[code] = model.Model(
             paths=tuple(path for path, _, _ in paths),
-            settle_active=settling["active"], settle_correction=settling["correction"],
+            settle_active=blocks["settling"]["active"], settle_correction=blocks["settling"]["correction"],
             noise_active=float(np.mean([one[1] for one in paths])),
             noise_correction=float(np.mean([one[2] for one in paths])))
-    return models, {"ratios": ratios, "curves": curves, "settling": settling, "noise": noise, "supply": supply}
+    return models
+
+
+def load(path):
+    """A saved run: its block figures (codes as integers again) and what else it recorded."""
+    record = json.loads(Path(path).read_text())
+    for ratio in record["blocks"]["ratios"].values():
+        for key in ("beta", "load_active"):
+            ratio[key] = {int(code): value for code, value in ratio[key].items()}
+    record["notch_error_hz"] = {int(code): value for code, value in record["notch_error_hz"].items()}
+    return record
 
 
 def save(path, blocks, errors, figures):
