@@ -115,6 +115,11 @@ def gain_deck(header, netlist, output):
 .include "{header}"
 .include "{netlist}"
 
+* OTAS
+* first in the deck, so that a mismatch sample draws them as in the other OTA decks
+XOA VDDA 0 XAN XAP OAP OAN VCM IBIAS PH1 PH2 RST vn_ota
+XOB VDDA 0 XBN XBP OBP OBN VCM IBIAS PH2 PH1 RST vn_ota
+
 * SUPPLIES AND REFERENCES
 VDDA vdda_s 0 {{vdd}}
 RDDA vdda_s VDDA 1
@@ -138,19 +143,17 @@ VDN dn_s 0 {negative}
 RDP dp_s DP 1k
 RDN dn_s DN 1k
 
-* PATH A
+* PATH A, LOOP CLOSED BY KIT CAPACITORS
 XCAP DP XAP cap_cmim w=36.9u l=36.9u
 XCAN DN XAN cap_cmim w=36.9u l=36.9u
 XFAP XAP OAP cap_cmim w=36.9u l=36.9u
 XFAN XAN OAN cap_cmim w=36.9u l=36.9u
-XOA VDDA 0 XAN XAP OAP OAN VCM IBIAS PH1 PH2 RST vn_ota
 
 * PATH B
 XCBP DP XBP cap_cmim w=36.9u l=36.9u
 XCBN DN XBN cap_cmim w=36.9u l=36.9u
 XFBP XBP OBP cap_cmim w=36.9u l=36.9u
 XFBN XBN OBN cap_cmim w=36.9u l=36.9u
-XOB VDDA 0 XBN XBP OBP OBN VCM IBIAS PH2 PH1 RST vn_ota
 
 * COMPARATOR INPUTS AND WIRES
 XwAP OAP 0 cparasitic c=25f
@@ -262,8 +265,8 @@ STEP_SLOT = 4                 # A active, B correcting: A steps by about 0.4 V, 
 RELEASE = 25e-9               # reset ends this long before the slot ahead of the step slot
 HOLD = 600e-9                 # phase 1 of the step slot stays high this much longer
 HOLD_MARGIN = 10e-9           # the held phases fall this long after the run's end
-INPUT_HELD = -0.3             # differential input that B's C_in holds at the start
-INPUT = 0.3                   # differential input at the pins, sampled by A before the step
+INPUT_FIRST = -0.3            # differential input that B samples in the first slot
+INPUT = 0.3                   # then sampled by A in the slot before the step
 
 
 def code_levels(code):
@@ -273,9 +276,11 @@ def code_levels(code):
 def pair_deck(header, netlist, output, stop, vdda_shift=0.0, vddd_shift=0.0, hold=HOLD):
     """Both paths at code 55 in slot configuration, A active in even slots.
 
-    The switches stand still while reset holds X and OUT, as in the modulator, and the
-    OTAs' SC CMFB runs; the switches then run the slot before the step slot (B active, A
-    correcting) and the step slot, whose phase 1 stays high for the hold."""
+    Reset holds X and OUT while the first slot sets every capacitor as a slot leaves it (B
+    samples the first input) and two slots pass with the switches still, as they stand in
+    reset in the modulator; the OTAs' SC CMFB runs throughout. After the release the
+    switches run the slot before the step slot (B active, A correcting) and the step slot,
+    whose phase 1 stays high for the hold."""
     step_end = (STEP_SLOT + 1) * SLOT + hold + HOLD_MARGIN
 
     def phase(slots, top):
@@ -287,19 +292,28 @@ def pair_deck(header, netlist, output, stop, vdda_shift=0.0, vddd_shift=0.0, hol
             intervals.append((slot * SLOT + rise, end))
         return pwl(pulse_train(intervals, "{vddd_run}"))
 
-    odd = range(STEP_SLOT - 1, STEP_SLOT, 2)
-    even = [STEP_SLOT]
+    switched_even = [0, STEP_SLOT]
+    switched_odd = [STEP_SLOT - 1]
     # comparator clocks: high through their path's correction slot
-    clock_a = pwl(pulse_train([(STEP_SLOT * SLOT - SLOT + CLOCK_RISE, STEP_SLOT * SLOT + CLOCK_RISE)], "{vddd_run}", rise=0.1e-9))
+    clock_a = pwl(pulse_train([((STEP_SLOT - 1) * SLOT + CLOCK_RISE, STEP_SLOT * SLOT + CLOCK_RISE)], "{vddd_run}", rise=0.1e-9))
     clock_b = pwl(pulse_train([(STEP_SLOT * SLOT + CLOCK_RISE, step_end)], "{vddd_run}", rise=0.1e-9))
     release = (STEP_SLOT - 1) * SLOT - RELEASE
+    change = 2 * SLOT
+    inputs = {}
+    for side, sign in (("P", 1), ("N", -1)):
+        first = f"{0.55 + sign * INPUT_FIRST / 2:.4f}"
+        inputs[side] = pwl([(0, first), (change, first), (change + 2e-9, f"{0.55 + sign * INPUT / 2:.4f}")])
     code = " ".join(code_levels(CODE))
-    held = {side: 0.55 + sign * INPUT_HELD / 2 for side, sign in (("P", 1), ("N", -1))}
     return f"""ota pair in its slots, A active at code {CODE} with B correcting
 .include "{header}"
 .include "{netlist}"
 .param vdda_run={{vdd + {vdda_shift:.6g}}}
 .param vddd_run={{vddd + {vddd_shift:.6g}}}
+
+* OTAS
+* first in the deck, so that a mismatch sample draws them as in the other OTA decks
+XOA VDDA 0 XAN XAP OAP OAN VCM IBIAS QH1 QH2 RST vn_ota
+XOB VDDA 0 XBN XBP OBP OBN VCM IBIAS QH2 QH1 RST vn_ota
 
 * SUPPLIES AND REFERENCES
 * every logic level below is taken from VDDD's own value, as the phase generator's would be
@@ -317,20 +331,21 @@ IBS 0 IBIAS 10u
 RBS IBIAS 0 1meg
 
 * INPUT
-VIP inp_s 0 {0.55 + INPUT / 2:.4f}
-VIN inn_s 0 {0.55 - INPUT / 2:.4f}
+* moves while the switches stand still, between B's sample and A's
+VIP inp_s 0 {inputs["P"]}
+VIN inn_s 0 {inputs["N"]}
 RIP inp_s INP 1k
 RIN inn_s INN 1k
 CIP INP 0 2p
 CIN INN 0 2p
 
 * PHASES
-* The OTAs' CMFB phases run from the first slot; the switches' phases start one slot
-* before the step slot, after reset
-VP1E PH1E 0 {phase(even, True)}
-VP1 PH1 0 {phase(even, False)}
-VP2E PH2E 0 {phase(odd, True)}
-VP2 PH2 0 {phase(odd, False)}
+* The OTAs' CMFB phases run in every slot, the switches' phases in the first slot and
+* from the slot before the step slot
+VP1E PH1E 0 {phase(switched_even, True)}
+VP1 PH1 0 {phase(switched_even, False)}
+VP2E PH2E 0 {phase(switched_odd, True)}
+VP2 PH2 0 {phase(switched_odd, False)}
 VQ1 QH1 0 {phase(range(0, STEP_SLOT + 1, 2), False)}
 VQ2 QH2 0 {phase(range(1, STEP_SLOT, 2), False)}
 VCKA CKA 0 {clock_a}
@@ -340,7 +355,6 @@ VHI HI 0 {{vddd_run}}
 VLO LO 0 0
 
 * PATH A (OTH straight), decision YS = 1 held
-XOA VDDA 0 XAN XAP OAP OAN VCM IBIAS QH1 QH2 RST vn_ota
 XCA VDDD 0 OAP OAN DPA DNA CKA QA QBA vn_comp
 XBA XAP XAN OAP OAN TAP TAN DAP DAN IAP1 IAN1 IAP2 IAN2 BDAP BDAN BBAP BBAN
 + {code} VREFP VDDD 0 vn_capbank
@@ -348,7 +362,6 @@ XSA XAP XAN OAP OAN TAP TAN DAP DAN IAP1 IAN1 IAP2 IAN2 BDAP BDAN BBAP BBAN INP 
 + VREFP VREFN VCM PH1 PH1E PH2 PH2E HI HI LO LO LO RST DPA DNA DOUTA VDDD 0 vn_sc
 
 * PATH B (OTH crossed), decision YS = 0 held
-XOB VDDA 0 XBN XBP OBP OBN VCM IBIAS QH2 QH1 RST vn_ota
 XCB VDDD 0 OBP OBN DPB DNB CKB QB QBB vn_comp
 XBB XBP XBN OBP OBN TBP TBN DBP DBN IBP1 IBN1 IBP2 IBN2 BDBP BDBN BBBP BBBN
 + {code} VREFP VDDD 0 vn_capbank
@@ -374,13 +387,12 @@ XwBBP BBBP 0 cparasitic c=15f
 XwBBN BBBN 0 cparasitic c=15f
 
 * START STATE
-* Top plates at VREFP, bottom plates at VCM, as a correction slot leaves them, except B's
-* input capacitors, which hold the input that B sampled; each comparator's latch in one state
+* Each comparator's latch in one state. The first slot sets the capacitors; these levels,
+* as a correction slot leaves them, only help the operating point
+.ic v(QA)=0 v(QBA)={{vddd_run}} v(QB)=0 v(QBB)={{vddd_run}}
 .ic v(TAP)=0.85 v(TAN)=0.85 v(DAP)=0.85 v(DAN)=0.85 v(TBP)=0.85 v(TBN)=0.85 v(DBP)=0.85 v(DBN)=0.85
 + v(IAP1)=0.55 v(IAN1)=0.55 v(IAP2)=0.55 v(IAN2)=0.55 v(BDAP)=0.55 v(BDAN)=0.55 v(BBAP)=0.55 v(BBAN)=0.55
-+ v(IBP1)={held["P"]:.4f} v(IBN1)={held["N"]:.4f} v(IBP2)={held["P"]:.4f} v(IBN2)={held["N"]:.4f}
-+ v(BDBP)=0.55 v(BDBN)=0.55 v(BBBP)=0.55 v(BBBN)=0.55
-+ v(QA)=0 v(QBA)={{vddd_run}} v(QB)=0 v(QBB)={{vddd_run}}
++ v(IBP1)=0.55 v(IBN1)=0.55 v(IBP2)=0.55 v(IBN2)=0.55 v(BDBP)=0.55 v(BDBN)=0.55 v(BBBP)=0.55 v(BBBN)=0.55
 
 .control
 set num_threads=1
@@ -555,6 +567,12 @@ def noise_deck(header, netlist, ota_output, resistor_output, device_output):
 .include "{header}"
 .include "{netlist}"
 
+* OTA, INPUT-REFERRED SOURCE IN SERIES WITH INN
+* first in the deck, so that a mismatch sample draws it as path A's OTA in the other decks
+XOA VDDA 0 XNO XPO OUTP OUTN VCM IBIAS PHA PHC RST vn_ota
+VNS XPO XP dc 0 ac 1
+VNN XNO XN 0
+
 * SUPPLIES AND STATIC PHASES
 * Every bench element here is noiseless, so the output noise is the OTA's alone
 VDDA VDDA 0 {{vdd}}
@@ -565,11 +583,6 @@ VPA PHA 0 {{vddd}}
 VPC PHC 0 0
 * RST holds the CMFB node at VBREF, as the SC loop cannot act at DC
 VRS RST 0 {{vddd}}
-
-* OTA, INPUT-REFERRED SOURCE IN SERIES WITH INN
-XO VDDA 0 XNO XPO OUTP OUTN VCM IBIAS PHA PHC RST vn_ota
-VNS XPO XP dc 0 ac 1
-VNN XNO XN 0
 
 * ACTIVE-SLOT NETWORK, KIT CAPACITORS
 * C_F from X to OUT; C_in and C_beta from X to the other OTA's output and VCM, both quiet
