@@ -311,8 +311,10 @@ stand in ``signoff/pending`` under the row or key named in the last column.
    * - DR-37
      - moderate
      - tran.py's slot finder, power window and stop handling have no tests.
-     - Open.
-     - listed as ``tran_tests``
+     - The stop check, the record check and the power window are functions of their own, and
+       the mean power fails when it is not positive.
+     - ``tests/test_tran.py``: a log with "Timestep too small", a truncated record, PH2 one
+       slot late, power known answer (factor 2), window and sign
    * - DR-38
      - serious
      - The bank is 0.124 mm² a path with 0.78 pF of wiring on BB.

@@ -88,7 +88,8 @@ def test_transfer_reads_a_falling_gain_where_it_falls():
 
 @pytest.mark.parametrize("vout, vin", [
     (np.linspace(-0.6, 0.6, 4), np.linspace(-1e-3, 1e-3, 4)),
-    (np.linspace(-0.6, 0.6, 20), np.r_[np.linspace(-1e-3, 1e-3, 19), 0.0]),
+    (np.linspace(-0.6, 0.6, 20), np.linspace(1e-3, -1e-3, 20)),
+    (np.r_[np.linspace(-0.6, 0.6, 19), 0.0], np.linspace(-1e-3, 1e-3, 20)),
     (np.linspace(-0.6, 0.6, 20), np.r_[np.linspace(-1e-3, 1e-3, 19), np.nan])])
 def test_transfer_refuses_short_broken_or_folded_curves(vout, vin):
     with pytest.raises(ValueError):

@@ -71,11 +71,19 @@ def test_gain_short_swing_fails():
 def test_gain_not_monotonic_fails():
     vout = np.linspace(-0.67, 0.67, 46)
     vin = vout / 5000
-    vin[20] = vin[22]
-    with pytest.raises(ValueError, match="monotonic"):
-        ota_runs.check_curve(vout, vin)
     with pytest.raises(ValueError, match="monotonic"):
         ota_runs.check_curve(vout, -vin)
+    back = vout.copy()
+    back[20] = back[22]
+    with pytest.raises(ValueError, match="monotonic"):
+        ota_runs.check_curve(back, vin)
+
+
+def test_gain_input_wander_passes():
+    # 80 dB asks 3 uV of the input for a 30 mV step; a 20 uV wander is not a fold
+    vout = np.linspace(-0.67, 0.67, 46)
+    vin = vout / 10000 + 20e-6 * np.sin(np.arange(46))
+    ota_runs.check_curve(vout, vin)
 
 
 def test_gain_non_finite_fails():

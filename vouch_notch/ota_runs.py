@@ -197,7 +197,12 @@ def slot_means(time_axis, values, first, count, window=GAIN_WINDOW, period=SLOT)
 
 
 def check_curve(vout, vin, reach=GAIN_REACH):
-    """The walk reaches +-reach and the input rises with the output all along."""
+    """The walk reaches +-reach, each output level is higher than the last, and the input
+    rises with the output over the walk (a least-squares slope).
+
+    The input may wander by tens of microvolts from slot to slot (mismatch samples at the cold
+    corners), which at 80 dB is more than a 30 mV output step asks of it, so its steps are not
+    held to rise one by one."""
     vout = np.asarray(vout, dtype=float)
     vin = np.asarray(vin, dtype=float)
     if vout.shape != vin.shape or vout.ndim != 1 or len(vout) < 4:
@@ -206,8 +211,10 @@ def check_curve(vout, vin, reach=GAIN_REACH):
         raise ValueError("non-finite point on the curve")
     if vout.min() > -reach or vout.max() < reach:
         raise ValueError(f"the output walked only from {vout.min():.4f} V to {vout.max():.4f} V, not +-{reach} V")
-    if np.any(np.diff(vout) <= 0) or np.any(np.diff(vin) <= 0):
-        raise ValueError("the curve is not monotonic")
+    if np.any(np.diff(vout) <= 0):
+        raise ValueError("the curve is not monotonic: the output fell back during the walk")
+    if np.polyfit(vout, vin, 1)[0] <= 0:
+        raise ValueError("the curve is not monotonic: the input falls as the output rises")
 
 
 def local_gain(vout, vin, centre, half_width=0.05):

@@ -66,6 +66,49 @@ The dither pair's gates were driven by selects that read the other side's level;
 the comparator tail kicked the bare gate node by 80 mV. Fix: each gate has its own static
 select from VREFP or VREFN and a 51 fF unit capacitor, which leaves about 10 mV.
 
+## Model and its block runs
+
+### SNDR short of 70 dB through the OTA's noise (open)
+With the block figures of the present circuit the model gives 69.2 dB at tt and 67.1 dB at
+ss_hot (plain runs of `signoff sim signoff/vouch_notch.toml model`), where the same model with
+its noise left out gives 75.3 dB at tt. Cause: the OTA's sampled noise, an estimate from
+`.noise` over its closed loop's 60.5 MHz noise bandwidth, is 98.6 µV rms at X at tt; through
+the active slot's noise gain of about 3.5 it is ten times the kT/C of the capacitors in
+output-referred power, and about seven times the share the plan gave the OTA. Open: more gm per
+noise bandwidth in the OTA, or a larger C_F, with the OTA redesign.
+
+### Notch at code 55 out of its row at ss_hot (open)
+The model puts the code-55 notch 12.4 kHz above its design frequency at ss_hot, against 3.9 kHz
+at tt. Cause: at ss_hot the OTA's gain is 70.9 dB at rest and falls to 39.8 dB over ±0.6 V
+(`ota_params`, X at its 0.85 V working level), and the pair leaves 753 ppm of its step at the
+slot end (τ 17.0 ns), both of which shrink the effective β. Open, with the OTA redesign.
+
+### Pumped reset in the pair's block runs
+The first settling and supply runs clocked the phases through reset, as `benches/ota_step.sp`
+does. The weak reset switches were then pumped and left about 20 mV at ss_cold, which β
+amplified into a 0.65 V step. Fix: one slot with reset held sets every capacitor, and the
+switches then stand still for two slots, as they do in reset in the modulator.
+
+### Mismatch draws follow the instance order
+In a mismatch sample ngspice draws each device's mismatch in instance order, so a device placed
+ahead of an OTA in one deck and not in another gives the OTA a different draw, and the gain
+curve, settling and supply runs of one sample would describe different OTAs. Fix: the OTAs come
+first in every deck of `vouch_notch/ota_runs.py`. The charge runs hold no OTA, so their bank
+and switch draws are their own.
+
+### Operating point lost in mismatch samples
+In mismatch samples the pair's operating point fails and ngspice falls back to a transient
+operating point, which drops `.ic` values: the first supply run lost B's sampled input and read
+4.9 V/V of VDDA coupling. Fix: the block runs set their state by slots of the circuit itself,
+not by `.ic`.
+
+### Late charge on the β bottom plates
+In the charge runs, charge kept arriving on X for tens of nanoseconds after the β switches
+closed (BB 40 µV short of the other path's output 52 ns into the slot at tt, code 0), and the
+input charge was still arriving 58 ns into the slot at ss_cold. Fix, in the measurement: each
+slot's charge is read up to 122 ns, just before the top plates open, and C_F is read in slots
+of its own.
+
 ## OTA
 
 ### Settling and phase margin with the real switches (open)
