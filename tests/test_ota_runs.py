@@ -123,6 +123,16 @@ def test_settling_known_answer():
     assert figures["step_correction_v"] == pytest.approx(0.12, rel=1e-6)
 
 
+def test_settling_tail_that_crosses_has_no_time_constant():
+    time_axis, (out_a, out_b) = ota_runs.read_columns(CASES / "ota_runs_pair.txt", 2)
+    step_end = (ota_runs.STEP_SLOT + 1) * SLOT + ota_runs.SAMPLE
+    # a small ring on A's tail, near the slot end only, where the fit looks
+    ring = 1e-3 * np.sin(2 * np.pi * (time_axis - step_end) / 15e-9) * (np.abs(time_axis - step_end) < 30e-9)
+    figures = ota_runs.settling_figures(time_axis, out_a + ring, out_b)
+    assert "tau_ns" not in figures and figures["tail_crosses"] == 1
+    assert figures["active"] == pytest.approx(REST, rel=1e-3)
+
+
 def test_settling_negative_step():
     time_axis, (out_a, out_b) = ota_runs.read_columns(CASES / "ota_runs_pair.txt", 2)
     figures = ota_runs.settling_figures(time_axis, -out_a, -out_b)

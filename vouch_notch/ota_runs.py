@@ -483,8 +483,14 @@ def settling_figures(time_axis, out_a, out_b, step_slot=STEP_SLOT, fit_span=40e-
             raise ValueError(f"{key}: the held value still drifts by {drift:.3g} V over the last 200 ns")
         figures[key] = left_fraction(before, after, held[key])
         figures[f"step_{key}_v"] = held[key] - before
+    # a tail that crosses the held value (a ring, or a doublet against the main mode) has no
+    # single time constant; the shares above are still what the model takes
     tail = out_a - held["active"]
-    figures["tau_ns"] = time_constant(time_axis, tail, end - fit_span, end) * 1e9
+    window = (time_axis >= end - fit_span) & (time_axis <= end) & (np.abs(tail) >= 1e-7)
+    if np.all(tail[window] > 0) or np.all(tail[window] < 0):
+        figures["tau_ns"] = time_constant(time_axis, tail, end - fit_span, end) * 1e9
+    else:
+        figures["tail_crosses"] = 1
     return figures
 
 
@@ -721,7 +727,9 @@ def main():
     settled = settling(folder, header, netlist)
     figures["eps_active"] = settled["active"]
     figures["eps_correction"] = settled["correction"]
-    figures["tau_ns"] = settled["tau_ns"]
+    if "tau_ns" in settled:
+        figures["tau_ns"] = settled["tau_ns"]
+    figures["tail_crosses"] = settled.get("tail_crosses", 0)
     figures["step_active_v"] = settled["step_active_v"]
     figures["step_correction_v"] = settled["step_correction_v"]
 
