@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup tran selftest test pytest signoff pending layout
+.PHONY: setup tran selftest plots test pytest signoff pending layout
 
 # MAIN JOB: the whole modulator at the typical corner
 tran: setup layout
@@ -10,6 +10,12 @@ tran: setup layout
 # SELF-TEST: TEST high at code 0 on transistors, the bits through the RTL (several hours on one thread)
 selftest: setup layout
 	signoff sim signoff/vouch_notch.toml selftest --corner tt
+
+# DATASHEET CURVES: the model's plain runs at the four corners, then the PNGs in doc/
+MODEL_RUNS := build/signoff/vouch_notch.sim.model/spec/model
+plots: setup layout
+	signoff sim signoff/vouch_notch.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0
+	$(PYTHON) -m vouch_notch.plots doc $(foreach corner,tt ss_hot ss_cold ff_cold,$(MODEL_RUNS)/$(corner)/model.json)
 
 # TESTS: product-code tests, then sign-off of every configuration
 test: setup layout pytest signoff pending

@@ -18,15 +18,17 @@ NOISE_SEED = 1
 
 def measure(folder, header, netlist, codes, kelvin):
     """Block runs at this corner and sample, and the model that they parameterise, per code."""
-    folder = Path(folder)
-    ratios = charges.ratios(folder / "charges", header, netlist, codes)
+    folders = {name: Path(folder) / name for name in ("charges", "gain", "settling", "noise", "supply")}
+    for one in folders.values():
+        one.mkdir(parents=True, exist_ok=True)
+    ratios = charges.ratios(folders["charges"], header, netlist, codes)
     blocks = {
         "kelvin": kelvin,
         "ratios": {name: dataclasses.asdict(ratio) for name, ratio in ratios.items()},
-        "curves": ota_runs.gain_curve(folder / "gain", header, netlist),
-        "settling": ota_runs.settling(folder / "settling", header, netlist),
-        "noise": ota_runs.noise(folder / "noise", header, netlist),
-        "supply": ota_runs.supply(folder / "supply", header, netlist)}
+        "curves": ota_runs.gain_curve(folders["gain"], header, netlist),
+        "settling": ota_runs.settling(folders["settling"], header, netlist),
+        "noise": ota_runs.noise(folders["noise"], header, netlist),
+        "supply": ota_runs.supply(folders["supply"], header, netlist)}
     return build(blocks, codes), blocks
 
 
