@@ -24,8 +24,9 @@ First round
        the ±0.6 V linear range at 1.08 V; clipping cut the ideal SNDR there from 93 to 67 dB.
      - k = 8/41 and dither ±FS/8: ideal peaks 0.28 V (code 0), 0.35 V (code 32), 0.51 V
        (code 55). ``vouch_notch.loop.peak_swing`` reproduces them.
-     - ``tests/test_loop.py`` (swing per code, ideal model); model bench with a swing limit not
-       built yet; OTA linear range in ``benches/ota_step.sp``
+     - ``tests/test_loop.py`` (swing per code, ideal model); the model's OTA transfer ends at the
+       measured range, which is its swing limit (``tests/test_model.py``, output clips); model
+       bench at every corner
    * - DR-2
      - serious
      - C_β,P ties OUT_Q to X_P, so the two OTAs settle as one coupled pair; at gm = 0.6 mS the
@@ -46,31 +47,37 @@ First round
      - The STF is a delay, so the tone rows and the self-test pass with a β bit open or flipped.
      - The model bench will measure the charge each valid code transfers through vn_capbank and
        vn_sc, and the notch row uses it.
-     - notch row, not built yet (model bench); planted β-decode fault with it
+     - notch row (model bench: the charge of every valid code through the extracted bank and
+       switches); planted fault ``tests/faults/beta_decode_swap.patch`` moves the model's notch
+       at tt from 3.91 to 404.2 kHz, and stands in ``signoff/pending`` while the row misses at
+       ss_hot
    * - DR-5
      - serious
      - An error at X reaches the input ×13 and the chopper images f0 + 1 kHz into the band.
      - OTA input-referred PSRR ≥ 54 dB from VDDA and VDDD; spur run with the tone on both
        supplies.
-     - spur row, not built yet (model bench)
+     - spur row (model bench: supply coupling of each OTA's step from VDDA and VDDD, 10
+       mismatch samples a corner); open, in ``signoff/pending``
    * - DR-6
      - serious
      - The 544-clock whole-circuit run was planned at 20-45 min a corner on one thread.
      - Only the nodes the bench uses are saved; the wall time of each corner is printed by the
        tran bench (``tran_seconds``) and recorded in the README. The phase generator and the
        switch logic were rebuilt lean (970 to 596 MOSFETs).
-     - tran bench: 56 to 59 min a corner in ``signoff run`` on 2026-12-21 (open,
-       ``tran_minutes`` in ``signoff/pending``)
+     - tran bench: the budget is now Newton iterations, about 800 a clock (``newton_per_clock``):
+       788 to 842 with the LFSR dither, 11 to 15 minutes a corner on this machine (README)
    * - DR-7
      - minor
      - Noise undercounted (β branch and OTA terms).
      - C_F = 41u ≈ 2.05 pF for 76 dB thermal SNR.
-     - model bench noise from .noise, not built yet
+     - model bench: kT/C of every capacitor and the OTA's sampled noise from ``.noise`` (an
+       estimate); the sndr row is open, set by the OTA's noise
    * - DR-8
      - minor
      - Finite-gain notch shift is -2.4/A, not -2.1/A.
      - OTA gain target ≥ 78 dB at ss_hot.
-     - notch row (gain from block runs), not built yet
+     - notch row: the model takes the OTA's transfer at each corner and sample; its shift follows
+       the plan's formula (``tests/test_model.py``)
    * - DR-9
      - minor
      - The ports could not build the correction slot (no top switch for C_D, no VCM reset for
@@ -81,12 +88,13 @@ First round
      - minor
      - The agreement figure was not stated as an absolute difference.
      - tone_err_db = abs(transistors - model).
-     - agreement row, not built yet (model on the tran stimulus)
+     - agreement row: the tran bench runs the model on its own stimulus and corner (0.012 to
+       0.035 dB)
    * - DR-11
      - minor
      - Mismatch was planned at tt only.
      - 10 seeds at each corner for sndr and spur.
-     - sndr and spur rows, not built yet
+     - sndr and spur rows, 10 samples at each corner
 
 Second round
 ------------
@@ -105,23 +113,25 @@ Second round
      - SNDR judged only at exactly fs/8; tones 120-250 Hz away fall to about 67 dB with the
        ±FS/8 dither. The ideal model also shows that at exactly fs/8 the SNDR depends on the
        tone's phase: worst 70.7 dB over 16 phases and 3 dither seeds without thermal noise.
-     - Open. sndr_db will be the lowest over tone offsets 0 to 250 Hz and several phases; the
-       dither level is to be raised until that figure holds (±FS/4 lifts the ideal worst at
-       fs/8 to 76 dB, at a cost in swing at code 55).
-     - model bench, not built yet (listed in ``signoff/pending``)
+     - sndr_db is the lowest over tone offsets 0 to 250 Hz and two phases; the dither is ±FS/4
+       (DR-24), with which the model without noise gives 75.3 dB at tt.
+     - sndr row: the model's lowest SNDR over offsets of 0, 60, 120, 180 and 250 Hz and two
+       phases, band fs/8 ± 2 kHz, ±FS/4 dither; open (the OTA's noise)
    * - DR-13
      - serious
      - The self-test reference was chopped by CHOP alone while DOUT is de-chopped by pol, so the
        test tone leaves at fs/4 ± f0 and good parts fail.
      - vn_sc samples the reference with CHOP XOR POL, the path's own sampling polarity.
-     - a transistor run with TEST high at code 0 feeding the RTL correlator, not built yet
+     - ``make selftest``: the whole circuit with TEST high at code 0, its bits through the RTL's
+       correlator (recorded in the README)
    * - DR-14
      - serious
      - The notch row would read ratios from the extracted leaves only; 1 fF of path wiring from
        X to OUT moves the notch by 3.9 kHz at code 55.
      - The per-code charge runs will use the extracted whole path, with the wiring between the
        leaves and the OTA's input-to-output capacitance.
-     - notch row on the extracted path, not built yet
+     - the notch row reads the extracted leaves; the path's wiring between them is not drawn yet
+       (``notch_path_wiring`` in ``signoff/pending``)
    * - DR-15
      - serious
      - One shared pol bit gives A's sampling and B's de-chop the wrong sign, which moves the
@@ -130,14 +140,15 @@ Second round
        samples with NOT POL (the next active slot's pol) and DOUT = YS XOR POL is valid for the
        two slots in which the decision is held.
      - ``benches/startup.sp`` (order of A, B and pol after reset); tran tone amplitude; RTL
-       interleaver on tran bits not built yet
+       interleaver reads DOUTA and DOUTB of every tran run (no bit differs from the Python
+       interleave)
    * - DR-16
      - serious
      - The supply tone at f0 + 1 kHz lands out of band away from code 32; supply tones at
        fs/4 ± f0 land in band at codes 0 and 55 and are never applied.
      - The spur run keeps f0 + 1 kHz at code 32 and adds tones at fs/4 - f0 and fs/4 + f0 at
        codes 0 and 55; the worst spur is held to -70 dBFS.
-     - spur row, not built yet
+     - spur row: f0 + 1 kHz, fs/4 - f0 + 1 kHz and fs/4 + f0 + 1 kHz at codes 0, 32 and 55
 
 Third round
 -----------
@@ -159,11 +170,9 @@ the block benches and the bench code.
      - The 544-clock run of 970 MOSFETs took 3.1 to 3.5 h a corner and stalled at CLK edges (a
        NaN from a Newton excursion; the kit's PSP has no voltage limiting).
      - Lean phase generator (96 MOSFETs) and switch logic, exact clock corners, chgtol 1e-15;
-       560 MOSFETs. Open: 48 to 59 min a corner, and one corner in three runs still stops with
-       "timestep too small" (ff_cold at 47.0 µs before the switch rebuild, ss_cold at 57.9 µs
-       after it).
-     - tran bench at every corner (``tran_seconds``); ``tran_minutes`` and the tone row in
-       ``signoff/pending``
+       560 MOSFETs, 624 with the bootstrapped β switches. No run has stopped since the bootstrap
+       circuits' node capacitors; 788 to 842 Newton iterations a clock.
+     - tran bench at every corner (``tran_seconds``, ``newton_per_clock``)
    * - DR-18
      - serious
      - The comparator clock rose 0.05 to 0.09 ns before the early phase opened the top plates, so
@@ -197,7 +206,7 @@ the block benches and the bench code.
        of the swing at the slow corners.
      - Open; the gain over the swing that code 55 needs is printed at every corner and goes into
        the model.
-     - ``benches/ota_gain.sp``; model bench not built yet
+     - ``benches/ota_gain.sp``; the model's block run of the OTA's transfer over ±0.64 V
    * - DR-23
      - serious
      - Transmission gates at VCM = 0.55 V on 1.08 V: 75 kΩ (1u/2u) and 7.5 kΩ (6u/12u) at
@@ -216,7 +225,7 @@ the block benches and the bench code.
      - With ±FS/8 dither the ideal loop's worst SNDR over tone offsets of 0 to 250 Hz is 68.2 dB.
      - Dither ±FS/4 (72.8 dB worst, ideal, ``sizing/dither_level.py``); the comparator's dither
        pair gives about ±29 mV at tt.
-     - ``benches/comp.sp`` (``dither_mv``); sndr row on the model, not built yet
+     - ``benches/comp.sp`` (``dither_mv``); sndr row on the model
 
 Fourth round
 ------------

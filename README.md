@@ -26,7 +26,8 @@ C_β sets β = 2 cos θ = (26 + code)/41, the only tuning coefficient. The STF i
                                CLK, RSTN
 ```
 
-The blocks, their ports, the phase timing and the switch tables are in `doc/design.md`.
+The datasheet is `doc/datasheet.md`. The blocks, their ports, the phase timing and the switch
+tables are in `doc/design.md`.
 The review of the plan is `doc/design_review.rst`, and design failures met while building it
 are in `doc/failures.md`.
 
@@ -69,35 +70,78 @@ The comparator's offset comes from the drawn wiring and is open (`doc/failures.m
 ### Whole circuit
 
 The tran bench (`vouch_notch/tran.py`) runs the whole circuit for 32 + 512 clocks with a
--6 dBFS tone at fs/8 through 1 kΩ, code 32 and the dither bit static, and demodulates the 512
-recorded clocks. The first cut (596 MOSFETs, every leaf schematic) was run by
-`signoff run signoff/vouch_notch.toml --only spec` on 2026-12-21. The circuit with the rebuilt
-switches (560 MOSFETs, `doc/failures.md`, "Switches at mid-supply") was run by
-`signoff sim signoff/vouch_notch.toml tran --corner X` in clean clones the same day, and again
-with the drawn bank and comparator by the `.ci/run` of the last stop. The present circuit
-(624 MOSFETs: the bootstrapped β switches, the reset at VREFP, the clear-bit keeper of
-0.6/0.13 µm and the OTA's replica bias; extracted switches, bank and comparator, the OTA's
-schematic) was run by `signoff run signoff/vouch_notch.toml` in a clean clone on 2026-12-21,
-where ss_cold passed the bench's former 90-minute time-out, and by the `.ci/run` of the same day, whose ss_cold run gave its figures below.
-The runs before the `.ci/run` shared the 8 cores with other work, so their wall times are high by up to about a third.
+-6 dBFS tone at fs/8 through 1 kΩ at code 32, and demodulates the 512 recorded clocks. DITHA and
+DITHB are the RTL's LFSR bits, played a level a CLK edge through 50 Ω, and DOUTA and DOUTB go
+through the RTL's interleave (it agreed with the Python interleave on every bit of every run
+below). The same bench then makes the model's block runs at its corner and runs the model on
+the same stimulus, and `tone_err_db` is the difference of the two amplitudes. The circuit has
+624 MOSFETs (extracted switches, bank and comparator; the OTA and the phase generator are
+schematics). Figures from `signoff sim signoff/vouch_notch.toml tran --corner X` on 2026-12-21
+(tt alone, the other three side by side with model runs on the 8 cores of this machine):
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| tone, first cut | -6.52 to -5.52 dBFS | -6.045 | -6.124 | -8.343 | stopped at 47.01 µs |
-| tone, rebuilt switches | -6.52 to -5.52 dBFS | -6.048 | -6.049 | -6.254 | -6.027 |
-| tone, with the drawn bank (`.ci/run` of the last stop) | -6.52 to -5.52 dBFS | -6.045 | -6.046 | -6.626 | -6.022 |
-| tone, present circuit | -6.52 to -5.52 dBFS | -6.023 | -6.031 | -6.022 | -6.027 |
-| power, first cut | ≤ 0.8 mW at tt | 0.620 | 0.514 | 0.482 | |
-| power, rebuilt switches | ≤ 0.8 mW at tt | 0.644 | 0.538 | 0.496 | 0.775 |
-| power, present circuit | ≤ 0.8 mW at tt | 0.654 | 0.546 | 0.491 | 0.790 |
-| tran wall time, first cut | 40 min (plan) | 57 min | 56 min | 59 min | 43 min to the stop |
-| tran wall time, rebuilt switches | 40 min (plan) | 59 min | 59 min | 62 min | 50 min |
-| tran wall time, present circuit (`.ci/run`) | 40 min (plan) | 80 min | 81 min | 85 min | 81 min |
+| tone_tt, tone (transistors) | -6.52 to -5.52 dBFS | -6.001 | -6.019 | -6.044 | -6.011 |
+| the model on the same stimulus | | -6.018 | -6.054 | -6.026 | -6.022 |
+| agreement | ≤ 0.5 dB | 0.017 | 0.035 | 0.017 | 0.012 |
+| power | ≤ 0.8 mW at tt | 0.654 | 0.546 | 0.492 | 0.790 |
+| Newton iterations a clock | about 800 (plan) | 788 | 795 | 842 | 803 |
+| tran wall time | 40 min (plan) | 11.2 min | 13.2 min | 14.7 min | 14.2 min |
 
-With the first cut the ss_cold bit stream was an exact period-8 pattern, because a
-transmission gate at VCM = 0.55 V on 1.08 V is nearly off at ss_cold. The first runs with the
-bootstrapped switches stopped with "timestep too small" at 2.39 µs (tt) and 8.02 µs (ss_cold),
-until the bootstrap circuits' two smallest nodes got a 3 µm MIM each (`doc/failures.md`).
+The same commit's tran had taken 17 to 19 minutes a corner on one machine and 80 to 85 on
+another: minutes follow the machine, iterations a clock do not. The earlier circuits are in
+`doc/failures.md`: the first cut's ss_cold bit stream was an exact period-8 pattern
+(-8.343 dBFS), because a transmission gate at VCM = 0.55 V on 1.08 V is nearly off at ss_cold.
+
+### Model
+
+`vouch_notch/model.py` runs the two paths slot by slot from the charge balance at X, with each
+OTA's static transfer over ±0.64 V (finite gain along the swing, its offset and its swing limit),
+the coupled pair's settling share, kT/C and the OTA's sampled noise (an estimate from `.noise`),
+the charge ratios of every code, each path's own ratios and OTA (so gain and offset mismatch
+between the paths), supply coupling from VDDA and VDDD, the chopper and the comparator dither.
+The model bench (`vouch_notch/model_bench.py`) makes its block runs on the extracted bank,
+switches and comparator at the corner and sample: the charges of every valid code
+(`vouch_notch/charges.py`), and the OTA's transfer, the pair's settling, its noise and supply
+coupling (`vouch_notch/ota_runs.py`). A plain run measures all 56 codes, a mismatch sample codes
+0, 32 and 55; a run takes about 2.5 minutes of one core. Figures from
+`signoff sim signoff/vouch_notch.toml model --corner X` on 2026-12-21 (model; block runs on the
+extracted bank, switches and comparator and the OTA's schematic):
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| sndr, worst of 10 samples | ≥ 70 dB | 66.55 | 65.47 | 53.02 | 67.20 |
+| sndr, plain run | ≥ 70 dB | 69.18 | 67.08 | 69.88 | 69.43 |
+| notch, worst of 56 codes (code 55) | ≤ 5 kHz | 3.91 | 12.38 | 2.35 | 2.61 |
+| spur, worst of 10 samples | ≤ -70 dBFS | -72.46 | -69.34 | -29.24 | -73.40 |
+| OTA gain at rest, plain run | | 76.5 dB | 70.9 dB | 81.0 dB | 78.8 dB |
+| active settling share, plain run | | 71 ppm | 753 ppm | 78 ppm | 5 ppm |
+
+SNDR is the lowest in fs/8 ± 2 kHz over tone offsets of 0 to 250 Hz and two tone phases
+(2^18 samples each). Without its noise the model gives 75.3 dB at tt: the OTA's sampled noise,
+98.6 µV rms at X over its 60.5 MHz closed-loop noise bandwidth, sets the SNDR, and is an
+estimate. The notch moves most at code 55, where the OTA's gain at ss_hot (70.9 dB at rest,
+39.8 dB over ±0.6 V) and the pair's 753 ppm settling share shrink β. The spur is the largest
+line that a 20 mVpp tone on both supplies puts in the band, at f0 + 1 kHz, fs/4 - f0 + 1 kHz
+and fs/4 + f0 + 1 kHz, at codes 0, 32 and 55; it comes from mismatch, which gives up to 4e-3
+V/V of VDDA coupling into an OTA's step. In two of the ten ss_cold samples one OTA's transfer
+folds about 0.5 V from rest (`doc/failures.md`): those give the 53.02 dB and the -29.24 dBFS.
+The fault planted in the β decode (bits 3 and 4 crossed in the drawn bank) moves the model's
+notch at tt from 3.91 kHz to 404.2 kHz. The curves are in `doc/datasheet.md`.
+
+### Logic
+
+`rtl/` holds the code clamp, the dither LFSR, the DOUT interleave, the phase accumulator and
+the self-test correlator under `vn_logic`. The logic bench (`vouch_notch/logic_bench.py`) plays
+the RTL in Icarus against the loop model (124,246 checks) and runs the reset test; the flow
+bench runs the kit's stock OpenROAD flow (`flow/run.sh`, 125 ns). From
+`signoff sim signoff/vouch_notch.toml logic` and `... flow` on 2026-12-21: 0 failures and 0
+unknown outputs; routed with 0 violations, worst slack 0.448 ns (slow, hold) and 0.186 ns (fast,
+hold) with the 5% derate; 1300 cells, 16,549 µm².
+
+### Self-test on transistors
+
+{SELFTEST}
 
 ### Blocks in their path
 
@@ -149,7 +193,9 @@ chip tools: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 | command | what it does |
 |---|---|
 | `make layout` | writes the GDS of every drawn leaf to `build/gds` (the tests build it first) |
-| `make tran` | runs the whole modulator at the typical corner and prints its figures (about an hour and a half on one thread) |
+| `make tran` | runs the whole modulator at the typical corner and prints its figures (11 to 80 minutes on one thread, depending on the machine) |
+| `make selftest` | the self-test on transistors at tt, about 2100 clocks (about four times `make tran`); too long for CI |
+| `make plots` | the model at the four corners and the datasheet's curves in `doc/` |
 | `bash .ci/run` | installs the Python packages, runs the tests (`make test`): pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 The project needs `signoff`, its sign-off tool, which judges every row of the specification
@@ -162,9 +208,11 @@ off. SIGNOFF OPEN means that everything that failed is on the list of open items
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block: vn_ota, vn_comp, vn_capbank, vn_sc, vn_phasegen; the parents vn_path and vouch_notch |
-| `benches/` | ngspice decks: ota_step, ota_ac, ota_gain, ota_dc, cm_recover, mismatch, startup, comp, capbank, sc_switch |
+| `benches/` | ngspice decks: ota_step, ota_ac, ota_gain, ota_dc, cm_recover, mismatch, startup, comp, capbank, sc_switch; the logic's Icarus benches |
 | `layout/` | gdstk scripts: the kit's layers, rules and primitives, mirrored rows, the drawn leaves |
-| `vouch_notch/` | Python: the ideal loop model, the demodulation, and the whole-circuit tran bench |
+| `vouch_notch/` | Python: the model and its block runs, the ideal loop, the demodulation, the whole-circuit and self-test benches, the logic and flow benches |
+| `rtl/` | SystemVerilog of the logic, one module a file |
+| `flow/` | the OpenROAD flow script and its configuration |
 | `sizing/` | gm/ID tables from ngspice sweeps and the scripts that size the OTA and the comparator |
 | `signoff/` | the configuration, the locked corners and limits, and the list of open items |
 | `tests/` | pytest tests of the Python code, their input files, and the planted faults |

@@ -1,0 +1,191 @@
+# vouch-notch datasheet
+
+vouch-notch is a tunable band-pass sigma-delta modulator for the impedance channel of a
+wearable bioimpedance chip, on IHP SG13G2 with 1.2 V sg13_lv devices. It samples at
+fs = 8 MHz and gives a one-bit stream whose noise notch sits at the excitation tone, set by a
+6-bit code from fs/32 (code 55) to fs/5 (code 0). The band is 4 kHz wide (OSR 1000) and full
+scale is 0.6 V differential peak.
+
+The loop is the two-path polyphase form of the band-pass NTF 1 - βz⁻¹ + z⁻² (Feng et al.,
+"Polyphase decomposition for tunable band-pass sigma-delta A/D converters", Sections IV and V).
+Two chopped switched-capacitor integrators run interleaved at 4 MHz, and one cross-coupled
+capacitor sets β = (26 + code)/41, the only tuning coefficient. The signal transfer is one
+clock of delay at every code. The IP is delivered as the analog macro `vouch_notch` and the
+logic block `vn_logic`, which clamps the code, drives the comparators' dither, merges the two
+paths' bits into DOUT and runs the production self-test.
+
+Every figure below says whether it comes from the model, the schematic or an extracted layout,
+and names the run that made it. "Extracted" leaves are vn_comp, vn_capbank and vn_sc; the OTA
+and the phase generator are simulated as schematics in the modulator's benches.
+
+## Pins
+
+| pin | block | direction | function |
+|---|---|---|---|
+| VDDA | macro | supply | OTAs and their bias, 1.08 to 1.32 V |
+| VDDD | macro | supply | comparators, phases, switch drivers; equal to VDDA |
+| VSS | both | ground | |
+| INP, INN | macro | input | differential input, common mode VCM, full scale ±0.3 V a side |
+| VREFP, VREFN | macro | input | references, 0.85 V and 0.25 V (FS = VREFP - VREFN) |
+| VCM | macro | input | 0.55 V, common mode of the input and of the OTA outputs |
+| IBIAS | macro | input | 10 µA into the IP |
+| CLK | both | input | 8 MHz clock; a slot starts at its rising edge |
+| RSTN | both | input | reset, low active; released away from a rising CLK edge |
+| CODE_IN[5:0] | logic | input | notch code; 56 to 63 act as 55 |
+| CODE[5:0] | logic to macro | | the clamped code |
+| TEST | both | input | high: self-test; the input pins are not sampled |
+| CHOP | logic to macro | | self-test reference chopper, MSB of the phase accumulator |
+| DITHA, DITHB | logic to macro | | comparator dither of each path, from a 15-bit LFSR |
+| DOUTA, DOUTB | macro to logic | | each path's bit, de-chopped, held for two slots |
+| DOUT | logic | output | the bit stream at fs, DOUT = 1 for +1 |
+| PASS, DONE, MAG[12:0] | logic | output | self-test verdict, end flag and magnitude count |
+
+## Operation
+
+After RSTN rises, the second rising CLK edge starts slot 0, in which path A integrates first;
+the logic leaves reset at the same edge. A bit y(n) appears on DOUT two slots after slot n. The
+notch of code c lies at fs/(2π)·acos(β(c)/2):
+
+| code | 0 | 8 | 16 | 24 | 32 | 40 | 48 | 54 | 55 |
+|---|---|---|---|---|---|---|---|---|---|
+| β | 0.634 | 0.829 | 1.024 | 1.220 | 1.415 | 1.610 | 1.805 | 1.951 | 1.976 |
+| notch, kHz | 1589.2 | 1455.6 | 1315.3 | 1165.1 | 999.6 | 808.9 | 567.1 | 281.8 | 199.1 |
+
+Steps between codes are 14 kHz near fs/5 and 80 kHz near fs/32. The comparators carry a ±FS/4
+dither (±29 mV at the comparator at tt), switched each slot by the LFSR; it is shaped by the
+NTF like the quantisation error.
+
+## Self-test
+
+With TEST high, one quarter of each path's input capacitor samples VREFP/VREFN chopped by CHOP,
+a ±FS/4 square wave at the code's own notch frequency from a 16-bit phase accumulator. The
+logic skips 32 bits, correlates the next 2048 output bits with the signs of cos and sin of the
+accumulator phase and gives MAG = |I| + |Q|; DONE rises 2085 slots after TEST is seen, and PASS
+when MAG lies in the code's window. The windows come from the ideal loop (`vouch_notch/selftest.py`)
+over path gain errors of ±2%, both slot parities, three LFSR states and two tone phases, each
+widened by 10% of its mean (code 0: 398 to 638).
+
+The count checks the input sampling, the DAC, the comparators and both paths' gain. It cannot
+see β, because the signal transfer is a delay at every code: with one β bit flipped, 282 of 312
+cases of the ideal loop stay inside the good window. The notch is held by design and by the
+notch row, not by the self-test. In TEST the input pins must stay within the supply; the
+chopper's wells (see the open items) make a pin 0.5 V below VREFP conduct.
+
+{SELFTEST}
+
+## Results
+
+Each run is named by its command; all were made on 2026-12-21 at the commit that this
+datasheet describes, or, for the block rows, on the same circuit by the last `signoff run` of
+`signoff/vouch_notch.toml` (run B).
+
+- Run M: `signoff sim signoff/vouch_notch.toml model --corner tt,ss_hot,ss_cold,ff_cold`: the
+  model, with block runs on the extracted bank, switches and comparator and the OTA's schematic.
+  A plain run at each corner and 10 fixed-seed mismatch samples at each corner.
+- Run T: `signoff sim signoff/vouch_notch.toml tran --corner X`: the whole circuit, 624
+  MOSFETs, extracted bank, switches and comparator, the OTA and the phase generator as schematics.
+- Run B: `signoff run signoff/vouch_notch.toml`, the OTA's benches in their path (the same
+  extracted and schematic leaves as run T).
+- Run L: `signoff sim signoff/vouch_notch.toml logic` and `... flow`.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | source | run |
+|---|---|---|---|---|---|---|---|
+| SNDR, worst of 10 samples | ≥ 70 dB | 66.55 | 65.47 | 53.02 | 67.20 | model | M |
+| SNDR, no mismatch | ≥ 70 dB | 69.18 | 67.08 | 69.88 | 69.43 | model | M |
+| notch error, worst of 56 codes | ≤ 5 kHz | 3.91 | 12.38 | 2.35 | 2.61 | model, extracted ratios | M |
+| supply spur, worst of 10 samples | ≤ -70 dBFS | -72.46 | -69.34 | -29.24 | -73.40 | model | M |
+| tone at fs/8, -6 dBFS in | -6.52 to -5.52 dBFS | -6.001 | -6.019 | -6.044 | -6.011 | transistors | T |
+| agreement with the model | ≤ 0.5 dB | 0.017 | 0.035 | 0.017 | 0.012 | transistors and model | T |
+| power | ≤ 0.8 mW (tt) | 0.654 | 0.546 | 0.492 | 0.790 | transistors | T |
+| OTA settling, 0.4 V to 0.05% | ≤ 90 ns | 100.1 | 131.7 | 99.0 | 77.8 | schematic OTA, extracted switches and bank | B |
+| OTA phase margin | ≥ 60° | 86.5 | 74.9 | 49.3 | 88.0 | schematic OTA (AC at the operating point) | B |
+| CMFB phase margin | ≥ 45° | 87.0 | 85.6 | 73.8 | 87.1 | schematic OTA (AC at the operating point) | B |
+| OTA offset, worst of 10 samples | ≤ 5 mV | 1.64 | 1.71 | 1.84 | 1.61 | schematic OTA | B |
+| slots to common mode | ≤ 4 | 6 | 7 | 5 | 5 | schematic OTA | B |
+| start-up order errors | 0 | 0 | 0 | 0 | 0 | schematic phase generator | B |
+
+The logic's bench finds no failed check and no unknown output after reset; the stock OpenROAD
+flow routes it with no violation and a worst slack of 0.448 ns at the slow and 0.186 ns at the
+fast corner, both hold, with the 5% derate (run L). The 78 dB SNDR and -85 dBFS spur stretch
+rows are not met (best 69.88 dB and -88.65 dBFS in the plain runs; the spur stretch is met only
+at ff_cold).
+
+The SNDR is set by the OTA's sampled noise, an estimate: without noise the model gives 75.3 dB
+at tt. In two of the ten ss_cold samples one OTA's transfer folds about 0.5 V from rest, which
+gives the 53.02 dB and the -29.24 dBFS.
+
+## Curves
+
+![Spectrum at fs/8](model_spectrum.png)
+
+The model at tt with its block figures and the noise estimate, a -6 dBFS tone at fs/8, code 32,
+2^18 samples (`python3 -m vouch_notch.plots`, from the saved runs of
+`signoff sim signoff/vouch_notch.toml model`). The line at 3 MHz is the quantisation pattern of a
+tone at exactly fs/8, which the ideal loop shows too; it lies far outside the band.
+
+![Notch against code](model_notch.png)
+
+The model's plain runs at the four corners (run M), every valid code: the gain's share grows as
+cot θ toward code 55.
+
+![SNDR against input level](model_sndr_level.png)
+
+The model at tt with noise, a tone at fs/8 + 120 Hz from -80 to 0 dBFS: 70.1 dB at -5 dBFS and
+70.8 dB at 0 dBFS, where the OTA's swing still holds at tt.
+
+![Placement of one path](vn_path_placement.png)
+
+The four drawn leaves of one path as placed, before a path cell joins them.
+
+## Bias points and power
+
+| quantity | value | source |
+|---|---|---|
+| VCM, VREFP, VREFN | 0.55 V, 0.85 V, 0.25 V from the bench through 50 Ω | |
+| IBIAS | 10 µA, 5 µA to each OTA | |
+| X (OTA inputs, top plates) | at VREFP, 0.85 V | design |
+| OTA outputs, common mode | VCM | design |
+| one OTA's supply current | 256.6 µA at tt, 282.1 µA at ff_cold | extracted OTA, `signoff/vn_ota.toml` |
+| OTA gain at rest | 76.5 dB tt, 70.9 ss_hot, 81.0 ss_cold, 78.8 ff_cold | schematic OTA, run M |
+| OTA gain, lowest over ±0.6 V | 72.6 dB tt, 39.8 ss_hot, 74.9 ss_cold, 76.7 ff_cold | schematic OTA, `ota_params` bench |
+| OTA sampled noise at X | 98.6 µV rms at tt (estimate from `.noise`) | schematic OTA, run M |
+| whole IP power | 0.654 mW at tt, 0.790 mW at ff_cold | transistors, run T |
+
+## Area
+
+| cell | size | area |
+|---|---|---|
+| vn_ota | 57.6 µm × 155.2 µm | 8882 µm² |
+| vn_comp | 14.6 µm × 38.7 µm | 566 µm² |
+| vn_sc | 101.0 µm × 130.0 µm | 13130 µm² |
+| vn_capbank | 488.3 µm × 254.7 µm | 0.124 mm² |
+| vn_logic (routed) | | 16549 µm² |
+
+A path is not drawn as one cell yet; its four leaves add up to about 0.147 mm², and the two
+paths to about 0.29 mm² with the logic. The bank is about three times the size a compact array
+would take (open item).
+
+## Limits of the design
+
+- The loop is second order at the notch. Its ideal SNDR at exactly fs/8 is 77.7 dB before any
+  thermal noise, so the 78 dB stretch row is out of its reach; a second, cascaded modulator
+  (MASH) is the way past it.
+- Random cmim mismatch moves the notch by about 3 kHz (σ) at code 55; the notch row holds the
+  systematic part.
+- Every in-band noise figure is an estimate from ngspice `.noise`: ngspice has no periodic noise
+  analysis, and its devices are silent in transient.
+
+## Open items
+
+Every row not met and every part not built stands in `signoff/pending` with its reason and best
+figure. In short:
+
+- SNDR (53.02 dB worst), notch at ss_hot (12.38 kHz), supply spur (-29.24 dBFS worst): the
+  OTA's noise, its gain and headroom over the swing at 1.08 V, and its PSRR.
+- OTA settling (131.7 ns), phase margin at ss_cold (49.3° from an AC run that cannot keep a
+  bootstrapped switch on), common-mode recovery (7 slots).
+- The path is not drawn as one cell, and the bank is 0.124 mm², about three times a compact
+  array; the OTA is simulated as a schematic in the modulator's benches.
+- The planted β-decode fault cannot be caught by the notch row while that row misses at ss_hot
+  (with the fault, the model's notch at tt moves from 3.91 kHz to 404.2 kHz).
+- The crossed corners were last run on an earlier circuit.
