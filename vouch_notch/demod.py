@@ -77,18 +77,24 @@ def slot_bits(time, volts, first_edge, count, threshold, supply, period=SLOT_SEC
     return (level > threshold).astype(int)
 
 
-def interleave(douta, doutb):
-    """Output stream y(n) = +-1, n = 0 .. count-2, slot 0 being A's first active slot.
-
-    A decides its even slot n at the start of slot n+1 and holds it on DOUTA through
-    slots n+1 and n+2, B likewise for odd n on DOUTB, so y(n) is read in slot n+1.
-    """
+def path_levels(douta, doutb):
+    """DOUTA and DOUTB slot levels as arrays, checked: equal lengths of two or more, 0 and 1 only."""
     douta = np.asarray(douta)
     doutb = np.asarray(doutb)
     if douta.shape != doutb.shape or douta.ndim != 1 or len(douta) < 2:
         raise ValueError(f"DOUTA and DOUTB slot counts differ or are too short: {douta.shape}, {doutb.shape}")
     if not np.all(np.isin(douta, (0, 1)) & np.isin(doutb, (0, 1))):
         raise ValueError("DOUTA and DOUTB must hold logic levels 0 and 1")
+    return douta, doutb
+
+
+def interleave(douta, doutb):
+    """Output stream y(n) = +-1, n = 0 .. count-2, slot 0 being A's first active slot.
+
+    A decides its even slot n at the start of slot n+1 and holds it on DOUTA through
+    slots n+1 and n+2, B likewise for odd n on DOUTB, so y(n) is read in slot n+1.
+    """
+    douta, doutb = path_levels(douta, doutb)
     n = np.arange(len(douta) - 1)
     held = np.where(n % 2 == 0, douta[n + 1], doutb[n + 1])
     return 2 * held - 1

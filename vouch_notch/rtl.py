@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import demod
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 PLAYER = ROOT / "benches" / "logic_tb.sv"
@@ -148,12 +150,7 @@ def interleave(douta, doutb, folder=None):
 
     Level m belongs to slot m after reset; y(n), n = 0 .. count-2, leaves the RTL in slot n+2.
     """
-    douta = np.asarray(douta)
-    doutb = np.asarray(doutb)
-    if douta.shape != doutb.shape or douta.ndim != 1 or len(douta) < 2:
-        raise ValueError(f"DOUTA and DOUTB slot counts differ or are too short: {douta.shape}, {doutb.shape}")
-    if not np.all(np.isin(douta, (0, 1)) & np.isin(doutb, (0, 1))):
-        raise ValueError("DOUTA and DOUTB must hold logic levels 0 and 1")
+    douta, doutb = demod.path_levels(douta, doutb)
     count = len(douta)
     zeros = np.zeros(count + 1, dtype=int)
     inputs = {"test": zeros, "code_in": zeros, "douta": np.append(douta, douta[-1]), "doutb": np.append(doutb, doutb[-1])}
