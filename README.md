@@ -141,7 +141,14 @@ hold) with the 5% derate; 1300 cells, 16,549 µm².
 
 ### Self-test on transistors
 
-{SELFTEST}
+The whole circuit with TEST high from reset at code 0 (the input at VCM, CHOP, DITHA and DITHB
+from the RTL played through 50 Ω, CHOP after the falling CLK edge) ran 2090 slots at tt, and its
+DOUTA and DOUTB went through the RTL: DONE in slot 2085, MAG = 474 in the window 398 to 638, so
+PASS (the ideal loop predicts 478 for the same slots, and the Python correlator read 474 from
+the same bits). From `make selftest` (`signoff sim signoff/vouch_notch.toml selftest --corner
+tt`) on 2026-12-21: 3039 s on one thread, 833 Newton iterations a clock; transistors, extracted
+bank, switches and comparator, the OTA and the phase generator as schematics. The other corners
+were not run.
 
 ### Blocks in their path
 
