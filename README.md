@@ -88,8 +88,10 @@ schematics). Figures from `signoff sim signoff/vouch_notch.toml tran --corner X`
 | Newton iterations a clock | about 800 (plan) | 788 | 795 | 842 | 803 |
 | tran wall time | 40 min (plan) | 11.2 min | 13.2 min | 14.7 min | 14.2 min |
 
-The same commit's tran had taken 17 to 19 minutes a corner on one machine and 80 to 85 on
-another: minutes follow the machine, iterations a clock do not. The earlier circuits are in
+The `.ci/run` of the same day, on a clean clone with the four corners side by side, gave the
+same figures to the last digit in 699 to 758 s a corner; the whole `.ci/run` took 27 minutes.
+The circuit before the LFSR dither had taken 17 to 19 minutes a corner on one machine and 80 to
+85 on another: minutes follow the machine, iterations a clock do not. The earlier circuits are in
 `doc/failures.md`: the first cut's ss_cold bit stream was an exact period-8 pattern
 (-8.343 dBFS), because a transmission gate at VCM = 0.55 V on 1.08 V is nearly off at ss_cold.
 
