@@ -82,17 +82,16 @@ were not run.
 
 ## Results
 
-Each run is named by its command; all were made on 2026-12-21 at the commit that this
-datasheet describes, or, for the block rows, on the same circuit by the last `signoff run` of
-`signoff/vouch_notch.toml` (run B).
+Each run is named by its command; all were made on 2026-12-21 on the circuit that this
+datasheet describes, and the `.ci/run` of the same day gave the same figures.
 
 - Run M: `signoff sim signoff/vouch_notch.toml model --corner tt,ss_hot,ss_cold,ff_cold`: the
   model, with block runs on the extracted bank, switches and comparator and the OTA's schematic.
   A plain run at each corner and 10 fixed-seed mismatch samples at each corner.
 - Run T: `signoff sim signoff/vouch_notch.toml tran --corner X`: the whole circuit, 624
   MOSFETs, extracted bank, switches and comparator, the OTA and the phase generator as schematics.
-- Run B: `signoff run signoff/vouch_notch.toml`, the OTA's benches in their path (the same
-  extracted and schematic leaves as run T).
+- Run B: `signoff run signoff/vouch_notch.toml` in the `.ci/run`, the OTA's benches in their
+  path (the same extracted and schematic leaves as run T).
 - Run L: `signoff sim signoff/vouch_notch.toml logic` and `... flow`.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | run |
@@ -114,8 +113,8 @@ datasheet describes, or, for the block rows, on the same circuit by the last `si
 The logic's bench finds no failed check and no unknown output after reset; the stock OpenROAD
 flow routes it with no violation and a worst slack of 0.448 ns at the slow and 0.186 ns at the
 fast corner, both hold, with the 5% derate (run L). The 78 dB SNDR and -85 dBFS spur stretch
-rows are not met (best 69.88 dB and -88.65 dBFS in the plain runs; the spur stretch is met only
-at ff_cold).
+rows are not met (best 69.88 dB and -88.65 dBFS in the plain runs; the spur stretch holds in
+the plain runs at tt and ff_cold only).
 
 The SNDR is set by the OTA's sampled noise, an estimate: without noise the model gives 75.3 dB
 at tt. In two of the ten ss_cold samples one OTA's transfer folds about 0.5 V from rest, which
