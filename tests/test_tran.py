@@ -37,7 +37,7 @@ def test_truncated_record_fails():
 # SLOTS
 def record_with_ph2(first_rise, slots=12):
     time_axis = np.arange(0, slots * SLOT, 0.1e-9)
-    edges = tran.CLOCK_DELAY + 0.45e-9 + SLOT * np.arange(slots)
+    edges = tran.CLOCK_DELAY + tran.CLOCK_CROSSING + SLOT * np.arange(slots)
     # PH2 high in odd slots from 5 ns after the edge, starting with the first rise
     phase2 = np.zeros_like(time_axis)
     for edge in edges[1:]:
@@ -47,13 +47,21 @@ def record_with_ph2(first_rise, slots=12):
 
 
 def test_slot_zero_is_one_slot_before_the_edge_of_the_first_ph2():
-    time_axis, phase2, edges = record_with_ph2(tran.CLOCK_DELAY + 0.45e-9 + 5 * SLOT + 5e-9)
+    time_axis, phase2, edges = record_with_ph2(tran.CLOCK_DELAY + tran.CLOCK_CROSSING + 5 * SLOT + 5e-9)
     assert tran.first_slot(time_axis, phase2, 1.2) == pytest.approx(edges[4])
 
 
 def test_ph2_one_slot_late_moves_slot_zero_one_slot():
-    time_axis, phase2, edges = record_with_ph2(tran.CLOCK_DELAY + 0.45e-9 + 6 * SLOT + 5e-9)
+    time_axis, phase2, edges = record_with_ph2(tran.CLOCK_DELAY + tran.CLOCK_CROSSING + 6 * SLOT + 5e-9)
     assert tran.first_slot(time_axis, phase2, 1.2) == pytest.approx(edges[5])
+
+
+def test_slot_zero_away_from_the_logics_fails():
+    time_axis, phase2, edges = record_with_ph2(tran.CLOCK_DELAY + tran.CLOCK_CROSSING + (tran.FIRST_EDGE + 2) * SLOT + 5e-9)
+    with pytest.raises(ValueError):
+        tran.shared_first_slot(time_axis, phase2, 1.2)
+    time_axis, phase2, edges = record_with_ph2(tran.CLOCK_DELAY + tran.CLOCK_CROSSING + (tran.FIRST_EDGE + 1) * SLOT + 5e-9)
+    assert tran.shared_first_slot(time_axis, phase2, 1.2) == pytest.approx(edges[tran.FIRST_EDGE])
 
 
 def test_ph2_never_rising_fails():

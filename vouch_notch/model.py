@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 
 import numpy as np
 from scipy import signal
@@ -107,7 +107,6 @@ class Model:
     noise_active: float = 0.0        # output-referred rms a slot, volts differential (estimate)
     noise_correction: float = 0.0
     dither: float = DITHER_VOLTS     # comparator dither, volts at the comparator
-    extra: dict = field(default_factory=dict)
 
 
 def ideal(code, gain=None):
@@ -134,10 +133,6 @@ def ktc_noise(path, c_f, kelvin, ota_rms=0.0):
 
 
 # LOOP
-def polarity(count):
-    return loop.polarity(count)
-
-
 def solve(right, load, g, low, high):
     """Output v of a slot whose charge balance at X is v + (1 + load) g(v) = right.
 
@@ -170,7 +165,7 @@ def run(model, x, dither_bits=None, supply=None, seed=None, start=None, trip=Non
     """
     x = np.asarray(x, float)
     count = len(x)
-    pol = polarity(count).tolist()
+    pol = loop.polarity(count).tolist()
     sampled = np.concatenate(([0.0], x[:-1])).tolist()
     if trip is None:
         bits = np.zeros(count, int) if dither_bits is None else np.asarray(dither_bits, int)

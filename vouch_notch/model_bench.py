@@ -75,8 +75,6 @@ def load(path):
 def save(path, blocks, errors, figures):
     """The block runs' parameters and the model's figures of one run, for the datasheet."""
     def plain(value):
-        if dataclasses.is_dataclass(value):
-            return plain(dataclasses.asdict(value))
         if isinstance(value, dict):
             return {str(key): plain(one) for key, one in value.items()}
         if isinstance(value, (list, tuple, np.ndarray)):

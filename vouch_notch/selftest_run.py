@@ -131,10 +131,7 @@ def main():
     time_axis, vectors = demod.read_wrdata(output, 7)
     douta, doutb, phase2 = vectors[:3]
     tran.check_complete(time_axis, stop)
-    slot0 = tran.first_slot(time_axis, phase2, vddd)
-    expected_slot0 = tran.CLOCK_DELAY + 0.45e-9 + tran.FIRST_EDGE * tran.SLOT
-    if abs(slot0 - expected_slot0) > 0.5 * tran.SLOT:
-        sys.exit(f"the phase generator left reset at {slot0:.4g} s, the logic at {expected_slot0:.4g} s")
+    slot0 = tran.shared_first_slot(time_axis, phase2, vddd)
     bits_a = demod.slot_bits(time_axis, douta, slot0, count=slots, threshold=vddd / 2, supply=vddd)
     bits_b = demod.slot_bits(time_axis, doutb, slot0, count=slots, threshold=vddd / 2, supply=vddd)
     stream = demod.interleave(bits_a, bits_b)

@@ -18,6 +18,7 @@ TONE_HZ = 1e6                 # exactly fs/8
 TONE_VOLTS = 0.15             # per side: 0.3 V differential peak, -6 dBFS of 0.6 V
 CODE = 32                     # nearest fs/8
 CLOCK_DELAY = 10e-9
+CLOCK_CROSSING = 0.45e-9      # CLK crosses half the supply this long after its source's edge starts
 RELEASE = 3.4 * SLOT          # RSTN rises inside a slot, as a pin would
 FIRST_EDGE = 5                # slot 0 starts at the second CLK edge after RSTN rises (edge 4 is the first)
 TONE_PHASE_DEG = 30           # of the differential input, as the sources are written
@@ -172,8 +173,17 @@ def first_slot(time_axis, phase2, supply):
     if not len(high):
         raise RuntimeError("PH2 never rose: the phase generator did not leave reset")
     rise = time_axis[high[0]]
-    edges = CLOCK_DELAY + 0.45e-9 + SLOT * np.arange(int(rise / SLOT) + 2)
+    edges = CLOCK_DELAY + CLOCK_CROSSING + SLOT * np.arange(int(rise / SLOT) + 2)
     return edges[edges < rise][-1] - SLOT
+
+
+def shared_first_slot(time_axis, phase2, supply):
+    """Slot 0 of the phase generator, which must be the logic's slot 0 as well."""
+    slot0 = first_slot(time_axis, phase2, supply)
+    logic = CLOCK_DELAY + CLOCK_CROSSING + FIRST_EDGE * SLOT
+    if abs(slot0 - logic) > 0.5 * SLOT:
+        raise ValueError(f"the phase generator left reset at {slot0:.4g} s, the logic at {logic:.4g} s")
+    return slot0
 
 
 def slot_levels(levels):
@@ -220,10 +230,7 @@ def main():
 
     time_axis, (douta, doutb, phase2, current_a, current_d, volts_a, volts_d) = demod.read_wrdata(output, 7)
     check_complete(time_axis, stop)
-    slot0 = first_slot(time_axis, phase2, vddd)
-    expected_slot0 = CLOCK_DELAY + 0.45e-9 + FIRST_EDGE * SLOT
-    if abs(slot0 - expected_slot0) > 0.5 * SLOT:
-        sys.exit(f"the phase generator left reset at {slot0:.4g} s, the logic at {expected_slot0:.4g} s")
+    slot0 = shared_first_slot(time_axis, phase2, vddd)
     bits_a = demod.slot_bits(time_axis, douta, slot0, count=slots, threshold=vddd / 2, supply=vddd)
     bits_b = demod.slot_bits(time_axis, doutb, slot0, count=slots, threshold=vddd / 2, supply=vddd)
     # the RTL interleaves the comparators' bits as the chip does
