@@ -293,7 +293,9 @@ stand in ``signoff/pending`` under the row or key named in the last column.
      - serious
      - ota_pm and cmfb_pm come from a DC-linearised AC run in which a bootstrapped switch is
        nearly off.
-     - Open: loop gains from the state a transient leaves.
+     - Open: loop gains from the state a transient leaves. With the β switches held on (a
+       measurement outside the project's benches) the drawn OTA still misses 60° at ss_cold, so
+       the miss is also the OTA's.
      - ``ota_pm`` in ``signoff/pending``; listed as ``cmfb_pm_bench``
    * - DR-33
      - serious

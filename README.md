@@ -171,11 +171,13 @@ the bootstrapped switches. What is left is one exponential of about 13 ns at tt 
 paths share: the correcting OTA settles its DAC step while it drives the active path's β
 array, and the extracted bank's wiring on BB (0.78 pF) and X (0.33 pF) makes it 13 ns where
 the schematic bank gives 9.6 ns (76.6 ns to the band; scratch runs of the bench). ota_pm at
-ss_cold is what the AC bench reads with the β switches nearly off: the AC analysis linearises
-at the DC operating point, where a bootstrapped gate sits at 0.93 V instead of about 1.5 V
-(`doc/failures.md`). The offset is now read on the OTA alone (`benches/ota_dc.sp`), since
-the reset no longer puts the OTA in unity gain. The start-up bench finds path A first after
-every reset at every corner, with non-overlap gaps of 1.24 ns (ff_cold) to 2.81 ns.
+ss_cold is read by an AC run with the β switches nearly off (a bootstrapped gate sits at
+0.93 V at the DC operating point instead of about 1.5 V), but the miss is the OTA's: the drawn
+OTA fails 60° there also with the β switches held on as in a slot, in a loop measurement made
+outside the project's benches (`doc/failures.md`). The offset is now read on the OTA alone
+(`benches/ota_dc.sp`), since the reset no longer puts the OTA in unity gain. The start-up bench
+finds path A first after every reset at every corner, with non-overlap gaps of 1.24 ns
+(ff_cold) to 2.81 ns.
 
 The crossed corners (`doc/corners.md`) were run once on the circuit before the bootstrapped
 switches: every block row holds at 14 crossings except the OTA's current at ff, 1.32 V, 85 °C

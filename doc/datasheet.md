@@ -188,8 +188,9 @@ figure. In short:
 
 - SNDR (53.02 dB worst), notch at ss_hot (12.38 kHz), supply spur (-29.24 dBFS worst): the
   OTA's noise, its gain and headroom over the swing at 1.08 V, and its PSRR.
-- OTA settling (131.7 ns), phase margin at ss_cold (49.3° from an AC run that cannot keep a
-  bootstrapped switch on), common-mode recovery (7 slots).
+- OTA settling (131.7 ns), phase margin at ss_cold (49.3° from the AC run; the drawn OTA
+  fails 60° there also with the β switches held on as in a slot, in a loop measurement made
+  outside the project's benches), common-mode recovery (7 slots).
 - The path is not drawn as one cell, and the bank is 0.124 mm², about three times a compact
   array; the OTA is simulated as a schematic in the modulator's benches.
 - The planted β-decode fault cannot be caught by the notch row while that row misses at ss_hot

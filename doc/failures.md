@@ -159,7 +159,7 @@ settled. Fix: reset holds X at VREFP through one PMOS a side and OUT at VCM; wit
 fix, ota_step at tt fell from 95.6 to 85.5 ns on the schematic bank (scratch run). The whole
 circuit gains the same clean start after reset.
 
-### ota_ac cannot see a bootstrapped switch on (open)
+### Phase margin at ss_cold: the AC bench and the drawn OTA (open)
 With the bootstrapped β switches, `signoff run signoff/vouch_notch.toml` read ota_pm 49.3° at
 ss_cold (correcting case, code 0; 86.5° at tt), where the OTA with the transmission gates had
 given 66.6°, at crossovers of 78 to 125 MHz against 37 to 60 MHz at tt. The AC analysis
@@ -167,9 +167,16 @@ linearises the circuit at its DC operating point, and a bootstrapped gate is hel
 the charge of its capacitor: at DC the gate of the β switch to the other path settles at
 0.93 V (an operating-point run of the ota_ac deck at ss_cold), against about 1.5 V in
 operation, so the switch is nearly off in the AC run and the loop sees BB through a large
-resistance. The row is listed as not met until the loop is measured in a way that keeps the
-switches as they are in a slot, for example a loop-gain run from a transient with the phases
-held after the bootstrap capacitors have charged.
+resistance. That bench fault is not the whole miss: a loop measurement made outside the
+project's benches, in the whole modulator with the drawn (extracted) OTA, switches, bank and
+comparator, phase 1 held as in a slot, the bootstrapped gates held above their driven side and
+the charges of C_F and of the switched-capacitor CMFB held at their slot values, still finds
+the active OTA short of 60° at ss_cold, code 0, whatever the held gate level; every other case
+at the four corners holds there, the CMFB loops too. The same measurement with the OTA's
+schematic gives a wider margin at tt than with the drawn OTA, so the drawn OTA's wiring costs
+margin that ota_ac, which takes only the schematic, does not see. Fix: open; the margin at
+ss_cold has to come from the OTA itself, with its layout, and ota_ac has to measure the loop
+as in a slot on the extracted OTA.
 
 ### OTA output common mode through reset
 With the CMFB node held at VBREF in reset, the outputs sat where the current balance put them:
