@@ -179,9 +179,12 @@ outside the project's benches (`doc/failures.md`). The offset is now read on the
 finds path A first after every reset at every corner, with non-overlap gaps of 1.24 ns
 (ff_cold) to 2.81 ns.
 
-The crossed corners (`doc/corners.md`) were run once on the circuit before the bootstrapped
-switches: every block row holds at 14 crossings except the OTA's current at ff, 1.32 V, 85 °C
-(302.3 µA against 285 µA), and the OTA's gain falls to 44.6 dB when hot with bcs passives.
+The crossed corners (`doc/corners.md`, runs of 2026-12-22 on this circuit) hold the
+comparator, bank, switch and start-up rows at all fourteen crossings. The OTA misses its
+current row hot at fast corners (311.6 µA at ff, 1.32 V, 85 °C, extracted), ota_settle at every
+hot crossing (133.2 ns worst), ota_pm at 1.08 V and -20 °C in the DC-linearised AC run (40.9°
+with bcs passives) and cm_recover at ten crossings; its gain over the swing falls to 47.0 dB
+hot with bcs passives (schematic). Each is listed under a `crossed_` key.
 
 The ideal loop model (`vouch_notch/loop.py`, pytest) reproduces the plan's swing peaks
 (0.281 V at code 0, 0.351 V at code 32, 0.512 V at code 55) and gives, at code 32 with a

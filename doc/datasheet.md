@@ -195,4 +195,6 @@ figure. In short:
   array; the OTA is simulated as a schematic in the modulator's benches.
 - The planted β-decode fault cannot be caught by the notch row while that row misses at ss_hot
   (with the fault, the model's notch at tt moves from 3.91 kHz to 404.2 kHz).
-- The crossed corners were last run on an earlier circuit.
+- At crossed corners (`doc/corners.md`) the OTA draws up to 311.6 µA (ff, 1.32 V, 85 °C), its
+  gain over the swing falls to 47 dB hot with bcs passives, and it misses settling, phase
+  margin and common-mode recovery there as at the locked corners.

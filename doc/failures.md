@@ -255,6 +255,20 @@ The gain is 73.4 dB at ss_hot against the 78 dB that the notch budget asks for; 
 78.6 dB before the tail mirror was trimmed to 130 µA, after which the larger fold current made
 the sinks lossier. At ±0.6 V differential and 1.08 V it falls to 55-59 dB at the slow corners.
 
+### Current, gain and common mode at the crossed corners (open)
+At crossings of the specification's ranges that the locked corners leave out (`doc/corners.md`,
+runs of 2026-12-22), one OTA draws 311.6 µA at ff, 1.32 V, 85 °C against the 285 µA row, its
+lowest gain over the swing is 47 dB hot with bcs passives, and its common mode settles 15.4 mV
+below VCM at ss_hot with bcs passives. Cause: the bias is set by rhigh drops and by a mirror
+whose reference device follows the supply. XN1's drain sits at PB, so its current rises 12%
+with VDDA against the IBIAS diode XN0; XR4's drop, which holds the top mirror's reference XP1
+through its cascode, falls from 120 to 91 mV with bcs resistors, so XP1 sits below the folding
+devices' source-drain voltage and the fold pair carries 42.5 times its reference against 39.1;
+and XR4 and XR6 leave the folding devices and the sinks 95 and 107 mV at ss_hot with bcs
+passives, against 155 and 145 mV at ss_hot. Fix, not made yet: a cascoded XN1, XP1 held at
+the folding devices' source-drain voltage, the headroom resistors in rppd (about ±10% between
+the passive corners), and the current sized against ff at 1.32 V and 85 °C.
+
 ## Comparator
 
 ### Hysteresis from the SR latch
