@@ -356,7 +356,7 @@ against which the comparator's decision is sized.
   offset: the dither step is smallest at ff_hot_low, 20.5 mV (about ±FS/5.7 at the input,
   against ±FS/4 at tt), and the offset largest at fs_low_hot, 5.31 mV.
 
-## Changes that would mend them
+## Changes proposed, not yet made or run
 
 - OTA bias: give XN1 a cascode, so that its drain-source voltage is XN0's at every supply;
   hold XP1 at the folding devices' source-drain voltage, and draw XR1, XR2, XR4, XR5 and XR6 in
