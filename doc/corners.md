@@ -12,8 +12,8 @@ keys that start with `crossed_`.
 ## How the runs were made
 
 On 2026-12-22, at commit 13ff7aa (bootstrapped β switches, reset at VREFP, the OTA's replica
-bias), from the project's root after `make layout`, each command one ngspice thread, up to
-nine commands side by side. Each configuration is a scratch copy of the project's own, whose
+bias), from the project's root after `make layout`, each command one ngspice thread, several
+commands side by side. Each configuration is a scratch copy of the project's own, whose
 `include` points at a corners file holding tt and the crossings; the copy of
 `signoff/vouch_notch.toml` includes a copy of the limits file with every row kept (its rows
 that name the four locked corners name tt instead, so that the file validates without them).

@@ -259,15 +259,17 @@ the sinks lossier. At ±0.6 V differential and 1.08 V it falls to 55-59 dB at th
 At crossings of the specification's ranges that the locked corners leave out (`doc/corners.md`,
 runs of 2026-12-22), one OTA draws 311.6 µA at ff, 1.32 V, 85 °C against the 285 µA row, its
 lowest gain over the swing is 47 dB hot with bcs passives, and its common mode settles 15.4 mV
-below VCM at ss_hot with bcs passives. Cause: the bias is set by rhigh drops and by a mirror
-whose reference device follows the supply. XN1's drain sits at PB, so its current rises 12%
-with VDDA against the IBIAS diode XN0; XR4's drop, which holds the top mirror's reference XP1
+below VCM at ss_hot with bcs passives. Cause of the current and the gain: the bias is set by
+rhigh drops and by a mirror whose reference device follows the supply. XN1's drain sits at PB,
+so its current rises 12% with VDDA against the IBIAS diode XN0; XR4's drop, which holds the top mirror's reference XP1
 through its cascode, falls from 120 to 91 mV with bcs resistors, so XP1 sits below the folding
 devices' source-drain voltage and the fold pair carries 42.5 times its reference against 39.1;
 and XR4 and XR6 leave the folding devices and the sinks 95 and 107 mV at ss_hot with bcs
 passives, against 155 and 145 mV at ss_hot. Fix, not made yet: a cascoded XN1, XP1 held at
 the folding devices' source-drain voltage, the headroom resistors in rppd (about ±10% between
-the passive corners), and the current sized against ff at 1.32 V and 85 °C.
+the passive corners), and the current sized against ff at 1.32 V and 85 °C. The common-mode
+offset is traced only as far as the replica: with the sinks at its level, the ota_dc servo
+puts 5.3 µA into the outputs at ss_hot with bcs passives; its fix is not known yet.
 
 ## Comparator
 
