@@ -183,8 +183,9 @@ The crossed corners (`doc/corners.md`, runs of 2026-12-22 on this circuit) hold 
 comparator, bank, switch and start-up rows at all fourteen crossings. The OTA misses its
 current row hot at fast corners (311.6 µA at ff, 1.32 V, 85 °C, extracted), ota_settle at every
 hot crossing (133.2 ns worst), ota_pm at 1.08 V and -20 °C in the DC-linearised AC run (40.9°
-with bcs passives) and cm_recover at ten crossings; its gain over the swing falls to 47.0 dB
-hot with bcs passives (schematic). Each is listed under a `crossed_` key.
+with bcs passives) and cm_recover at ten crossings, these three with the OTA's schematic among
+the extracted switches, bank and comparator; its gain over the swing falls to 47.0 dB hot with
+bcs passives (schematic). Each is listed under a `crossed_` key.
 
 The ideal loop model (`vouch_notch/loop.py`, pytest) reproduces the plan's swing peaks
 (0.281 V at code 0, 0.351 V at code 32, 0.512 V at code 55) and gives, at code 32 with a
