@@ -295,6 +295,45 @@ def rhigh(cell, x, y, w, l, nets):
     return terminals
 
 
+def rppd(cell, x, y, w, l, nets):
+    """A straight rppd resistor of body w by l from (x, y), current along y.
+
+    As the kit's PCell draws it for b = 0: the body on PolyRes under SalBlock (Sal.c beyond
+    its sides), GatPoly heads with one contact row each, Rppd.c from the SalBlock; pSD over
+    all (Rppd.b around the poly) and no nSD, which tells the LVS deck rppd from rhigh;
+    EXTBlock over the SalBlock and around each head (Rppd.d). Square contacts stand in for
+    the PCell's contact bar, as in rhigh(). The deck measures w across the body where it
+    meets a head and l along the PolyRes. nets = (bottom head, top head). Returns the two
+    head terminals: the bottom one leaves downward, the top one upward.
+    """
+    to_body = RULES["Rppd_c"]                     # contact to SalBlock, min and max
+    head = to_body + CONT + CONT_IN_POLY
+    rect(cell, "PolyRes", x, y, x + w, y + l)
+    rect(cell, "GatPoly", x, y - head, x + w, y)
+    rect(cell, "GatPoly", x, y + l, x + w, y + l + head)
+    salblock = RULES["Sal_c"]
+    rect(cell, "SalBlock", x - salblock, y, x + w + salblock, y + l)
+    rect(cell, "EXTBlock", x - salblock, y, x + w + salblock, y + l)
+    ext = RULES["Rppd_d"]
+    rect(cell, "EXTBlock", x - ext, y - head - ext, x + w + ext, y)
+    rect(cell, "EXTBlock", x - ext, y + l, x + w + ext, y + l + head + ext)
+    implant = RULES["Rppd_b"]
+    rect(cell, "pSD", x - implant, y - head - implant, x + w + implant, y + l + head + implant)
+    count = max(1, int((w - 2 * CONT_IN_POLY + CONT_SPACE) / (CONT + CONT_SPACE) + 1e-6))
+    used = count * CONT + (count - 1) * CONT_SPACE
+    start = snap(x + (w - used) / 2)
+    terminals = []
+    for net, bottom, side in ((nets[0], y - to_body - CONT, "down"), (nets[1], y + l + to_body, "up")):
+        for index in range(count):
+            left = start + index * (CONT + CONT_SPACE)
+            rect(cell, "Cont", left, bottom, left + CONT, bottom + CONT)
+        # the head's Metal1 spans the body at least, which meets M1.d for one contact
+        left, right = min(start - M1_END, x), max(start + used + M1_END, x + w)
+        box = rect(cell, "Metal1", left, bottom - M1_END, right, bottom + CONT + M1_END)
+        terminals.append(Terminal(net, box, side))
+    return terminals
+
+
 def pin(cell, net, metal, box):
     """A port of the top cell: the pin shape on the metal and its name as a label."""
     rect(cell, metal + ".pin", *box)

@@ -11,7 +11,7 @@ track with a Metal1 line and one Via1. A net with tracks in more than one channe
 gets a Metal3 spine near the mean of its wires, with a Via2 on each of its tracks: a net and
 its partner at mirrored places, a net that is its own partner on both sides.
 
-Besides MOSFETs and taps a row may hold rhigh resistors and cap_cmim capacitors; a capacitor
+Besides MOSFETs and taps a row may hold rhigh or rppd resistors and cap_cmim capacitors; a capacitor
 reaches its row's channels through via stacks, and no spine crosses a stack's Metal3 pad.
 """
 
@@ -81,28 +81,36 @@ class Tap:
 
 # Resistor body to the side of its item: the implants and SalBlock clear a neighbour's
 RESISTOR_SIDE = 0.3
-# Resistor heads and implants below and above the body
-RESISTOR_END = snap(kit.RULES["Rhi_d"] + kit.CONT + kit.CONT_IN_POLY + kit.RULES["Rhi_c"])
+# Resistor heads and implants below and above the body, for each kind
+RESISTOR_END = {
+    "rhigh": snap(kit.RULES["Rhi_d"] + kit.CONT + kit.CONT_IN_POLY + kit.RULES["Rhi_c"]),
+    "rppd": snap(kit.RULES["Rppd_c"] + kit.CONT + kit.CONT_IN_POLY
+                 + max(kit.RULES["Rppd_b"], kit.RULES["Rppd_d"])),
+}
+RESISTOR_DRAW = {"rhigh": kit.rhigh, "rppd": kit.rppd}
 
 
 @dataclass
 class Resistor:
-    """A straight rhigh of body w by l; nets = [bottom head, top head]."""
+    """A straight resistor of body w by l; nets = [bottom head, top head]; kind "rhigh"
+    (high-resistance poly, the default) or "rppd" (p+ poly)."""
     w: float
     l: float
     nets: list
+    kind: str = "rhigh"
 
     def mirrored(self, partner):
-        return Resistor(self.w, self.l, [partner.get(n, n) for n in self.nets])
+        return Resistor(self.w, self.l, [partner.get(n, n) for n in self.nets], self.kind)
 
     def span(self):
         return snap(self.w + 2 * RESISTOR_SIDE)
 
     def height(self):
-        return snap(self.l + 2 * RESISTOR_END)
+        return snap(self.l + 2 * RESISTOR_END[self.kind])
 
     def draw(self, cell, x, y, height):
-        terminals = kit.rhigh(cell, x + RESISTOR_SIDE, y + RESISTOR_END, self.w, self.l, self.nets)
+        terminals = RESISTOR_DRAW[self.kind](cell, x + RESISTOR_SIDE, y + RESISTOR_END[self.kind],
+                                             self.w, self.l, self.nets)
         return terminals, (x, y, x + self.span(), y + self.height()), []
 
 

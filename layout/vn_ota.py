@@ -49,7 +49,7 @@ ROWS = [
     # TAIL AND CMFB SINKS
     # XM0, eight fingers; XM9 and XM10 mirrored beside it
     Row(left=[Tap("ptap", "VSS"), Device("nmos", 7.5, 0.7, fingers("SNKP", "CMFB", "VSS", 2))],
-        centre=Device("nmos", 9.25, 1.0, fingers("TAIL", "IBIAS", "VSS", 8))),
+        centre=Device("nmos", 9.625, 1.0, fingers("TAIL", "IBG", "VSS", 8))),
 
     # INPUT PAIR, FIRST ROW
     # Five fingers of XM2 (INN, FOLDP) left and five of XM1 right; the crossed row above puts
@@ -75,20 +75,23 @@ ROWS = [
 
     # NMOS OF THE PMOS-CASCODE BOOST, AND THE BIAS NMOS
     # From the outside: the boost tail XB5, its pair XB1-XB2, the level-shift sink XS1; in the
-    # middle XN4, the replica XN5-XN10, the IBIAS diode XN0, XN1-XN2, XN3
+    # middle XN4, the replica XN5-XN10, the IBIAS diode XN0, XN1-XN2, XN3, the reference
+    # cascodes XN1C and XN2C
     Row(left=[Tap("ptap", "VSS"),
-              Device("nmos", 6.72, 1.0, ["VSS", "IBIAS", "SRCP1"]),
+              Device("nmos", 6.72, 1.0, ["VSS", "IBG", "SRCP1"]),
               Device("nmos", 3.2, 2.0, ["AP1", "VREFPS", "SRCP1", "SHP", "GPP"]),
-              Device("nmos", 6.1, 2.0, ["VSS", "IBIAS", "SHP"])],
+              Device("nmos", 6.1, 2.0, ["VSS", "IBG", "SHP"])],
         centre=[Device("nmos", 7.3, 0.4, ["VREFN", "NBC", "NBC"]),
                 Device("nmos", 3.0, 0.4, ["VBREF", "NBC", "N1"]),
                 Device("nmos", 2.45, 3.0, ["N1", "VBREF", "VSS"]),
                 Device("nmos", 2.58, 0.5, ["R2", "INP", "RT", "INN", "R2"]),
-                Device("nmos", 2.92, 1.0, ["RT", "IBIAS", "VSS"]),
-                Device("nmos", 0.69, 4.0, ["VSS", "IBIAS", "R2"]),
-                Device("nmos", 4.2, 1.0, ["IBIAS", "IBIAS", "VSS"]),
-                Device("nmos", 3.6, 1.0, ["PB", "IBIAS", "VSS", "IBIAS", "PBC"]),
-                Device("nmos", 3.6, 1.0, ["VSS", "IBIAS", "VREFPS"])]),
+                Device("nmos", 3.04, 1.0, ["RT", "IBG", "VSS"]),
+                Device("nmos", 0.69, 4.0, ["VSS", "IBG", "R2"]),
+                Device("nmos", 4.2, 1.0, ["IBG", "IBG", "VSS"]),
+                Device("nmos", 4.7, 1.0, ["PBD", "IBG", "VSS", "IBG", "PBCD"]),
+                Device("nmos", 6.1, 2.0, ["VSS", "IBG", "VREFPS"]),
+                Device("nmos", 10.0, 0.4, ["PB", "IBIAS", "PBD"]),
+                Device("nmos", 10.0, 0.4, ["PBCD", "IBIAS", "PBC"])]),
 
     # PMOS CASCODES AND THEIR BOOST AMPLIFIERS
     # From the outside: the boost tail XA5, its pair XA1-XA2, the PMOS-cascode boost loads
@@ -100,7 +103,7 @@ ROWS = [
               Device("pmos", 9.0, 0.25, fingers("OUTP", "GPP", "FOLDP", 4))],
         centre=[Device("pmos", 9.1, 0.25, ["PB", "PBC", "R1"]),
                 Device("pmos", 9.1, 0.25, ["VREFP", "PBC", "PBC"]),
-                Device("pmos", 9.1, 0.25, ["R2", "PBC", "VBREF"])],
+                Device("pmos", 3.0, 0.25, ["R2", "PBC", "VBREF"])],
         nwell=True),
 
     # FOLDING PMOS, BIAS PMOS, CMFB TRANSMISSION GATES
@@ -117,14 +120,16 @@ ROWS = [
 
     # RESISTORS AND REFRESH CAPACITORS
     # From the outside: the level shift XR1, the refresh capacitors XCR1 and XCR3; in the
-    # middle the references XR4, XR5 (two halves in series, 11.85 um each) and XR6
+    # middle the bias cascode level XRB (rhigh), the references XR4 (rppd), XR5 (rhigh, as
+    # XR1) and the two rppd halves of XR6
     Row(left=[Resistor(1.0, 23.0, ["SHP", "FOLDP"]),
               Capacitor(10.0, 10.0, ["T1P", "B1P"]),
               Capacitor(10.0, 10.0, ["T2P", "B2P"])],
-        centre=[Resistor(0.5, 7.7, ["VDDA", "VREFP"]),
-                Resistor(0.5, 11.85, ["VDDA", "R5M"]),
-                Resistor(0.5, 11.85, ["VREFPS", "R5M"]),
-                Resistor(0.5, 7.9, ["VSS", "VREFN"])]),
+        centre=[Resistor(0.5, 12.0, ["IBG", "IBIAS"]),
+                Resistor(0.5, 21.0, ["VREFP", "VDDA"], kind="rppd"),
+                Resistor(1.0, 23.0, ["VREFPS", "VREFP"]),
+                Resistor(0.5, 24.0, ["VREFN", "VREFNM"], kind="rppd"),
+                Resistor(0.5, 24.0, ["VSS", "VREFNM"], kind="rppd")]),
 
     # SENSE AND LEVEL-SHIFT CAPACITORS
     # The bypass XC1 outside, the sense capacitor XCS1 inside

@@ -10,7 +10,7 @@ Xcmfb VDDA VSS OUTP OUTN VCM PHA PHC RST CMFB VBREF vn_ota_cmfb
 * INPUT PAIR AND TAIL
 XM1 FOLDN INP TAIL VSS sg13_lv_nmos w=98u l=0.5u ng=10 ad=18.6p as=21.6p pd=102u ps=122u  $ size_ota.py: gm 1.3 mS at ss_hot, gm/ID 20
 XM2 FOLDP INN TAIL VSS sg13_lv_nmos w=98u l=0.5u ng=10 ad=18.6p as=21.6p pd=102u ps=122u
-XM0 TAIL IBIAS VSS VSS sg13_lv_nmos w=74u l=1u ng=8 ad=14.1p as=16.8p pd=76.8u ps=96.1u  $ 130 uA at the 0.85 V input common mode; trimmed in simulation, the diode sits at a higher VDS
+XM0 TAIL IBG VSS VSS sg13_lv_nmos w=77u l=1u ng=8 ad=14.6p as=17.5p pd=79.8u ps=99.8u  $ 130 uA at the 0.85 V input common mode; trimmed in simulation, the diode sits at a higher VDS; 77 um, as XRB raises the pin and its 1 MOhm source keeps less of IBIAS
 
 * FOLDED CASCODE
 XM3 FOLDP PB VDDA VDDA sg13_lv_pmos w=118.8u l=0.5u ng=12 ad=22.6p as=25.5p pd=123u ps=144u  $ size_ota.py: 95 uA at 0.2 V VSD
@@ -41,44 +41,58 @@ XR1 FOLDP SHP VSS rhigh w=1u l=23u  $ 42 kOhm, 0.25 V at 6 uA; a larger R leaves
 XR2 FOLDN SHN VSS rhigh w=1u l=23u
 XC1 FOLDP SHP cap_cmim w=5.77u l=5.77u  $ bypass of the shift
 XC2 FOLDN SHN cap_cmim w=5.77u l=5.77u
-XS1 SHP IBIAS VSS VSS sg13_lv_nmos w=6.1u l=2u ng=1 ad=2.07p as=2.07p pd=12.9u ps=12.9u  $ 6 uA; long, as its mismatch shifts the fold node
-XS2 SHN IBIAS VSS VSS sg13_lv_nmos w=6.1u l=2u ng=1 ad=2.07p as=2.07p pd=12.9u ps=12.9u
+XS1 SHP IBG VSS VSS sg13_lv_nmos w=6.1u l=2u ng=1 ad=2.07p as=2.07p pd=12.9u ps=12.9u  $ 6 uA; long, as its mismatch shifts the fold node
+XS2 SHN IBG VSS VSS sg13_lv_nmos w=6.1u l=2u ng=1 ad=2.07p as=2.07p pd=12.9u ps=12.9u
 XB1 AP1 VREFPS SRCP1 VSS sg13_lv_nmos w=3.2u l=2u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u  $ 4 uA; four times the area of size_ota.py, as its offset shifts the fold node
 XB2 GPP SHP SRCP1 VSS sg13_lv_nmos w=3.2u l=2u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
 XB3 AP1 AP1 VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=1 ad=2.24p as=2.24p pd=13.9u ps=13.9u  $ size_ota.py: mirror load, long for gain
 XB4 GPP AP1 VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=1 ad=2.24p as=2.24p pd=13.9u ps=13.9u
-XB5 SRCP1 IBIAS VSS VSS sg13_lv_nmos w=6.72u l=1u ng=1 ad=2.28p as=2.28p pd=14.1u ps=14.1u  $ 8 uA tail
+XB5 SRCP1 IBG VSS VSS sg13_lv_nmos w=6.72u l=1u ng=1 ad=2.28p as=2.28p pd=14.1u ps=14.1u  $ 8 uA tail
 XB6 AP2 VREFPS SRCP2 VSS sg13_lv_nmos w=3.2u l=2u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
 XB7 GPN SHN SRCP2 VSS sg13_lv_nmos w=3.2u l=2u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
 XB8 AP2 AP2 VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=1 ad=2.24p as=2.24p pd=13.9u ps=13.9u
 XB9 GPN AP2 VDDA VDDA sg13_lv_pmos w=6.6u l=1u ng=1 ad=2.24p as=2.24p pd=13.9u ps=13.9u
-XB10 SRCP2 IBIAS VSS VSS sg13_lv_nmos w=6.72u l=1u ng=1 ad=2.28p as=2.28p pd=14.1u ps=14.1u
+XB10 SRCP2 IBG VSS VSS sg13_lv_nmos w=6.72u l=1u ng=1 ad=2.28p as=2.28p pd=14.1u ps=14.1u
 
 * BIAS
-XN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4.2u l=1u ng=1 ad=1.43p as=1.43p pd=9.08u ps=9.08u  $ size_ota.py: takes the 5 uA share of IBIAS
-* top PMOS gate from a replica held at 0.2 V VSD
+* The pin takes the 5 uA share of IBIAS through XRB, so the pin stands about 0.18 V above the
+* diode's gate IBG: that level is the gate of the reference cascodes XN1C and XN2C, which hold
+* XN1 and XN2 near 0.2 V VDS whatever VDDA is (their drains PB and PBC follow VDDA, and an
+* uncascoded L = 1 um mirror gave 9% more current from 1.08 V to 1.32 V). No gate in the bias
+* waits for PB, so there is no state with every branch off once IBIAS flows
+XRB IBIAS IBG VSS rhigh w=0.5u l=12u  $ 35 kOhm: XN1 and XN2 at 0.17 to 0.27 V VDS over the corners and crossings, above their saturation voltage at 5 uA
+XN0 IBG IBG VSS VSS sg13_lv_nmos w=4.2u l=1u ng=1 ad=1.43p as=1.43p pd=9.08u ps=9.08u  $ size_ota.py: takes the 5 uA share of IBIAS
+* Top PMOS gate from a replica whose VSD is the folding devices' own: XP2 and XP3 carry equal
+* currents, so R1 sits at VREFP, and the boost holds the fold nodes at VREFPS plus the level
+* shift, which XR5 and XN3 copy, so also at VREFP. The folding devices' VSD is then the rppd
+* drop of XR4 alone: a rhigh drop moved 2.3 times over the corners (TC1 -2300 ppm/K, 25%
+* process), an rppd drop moves about 10% (+170 ppm/K)
 XP1 R1 PB VDDA VDDA sg13_lv_pmos w=6.25u l=0.5u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u  $ top / 19
 XP2 PB PBC R1 VDDA sg13_lv_pmos w=9.1u l=0.25u ng=1 ad=3.09p as=3.09p pd=18.9u ps=18.9u  $ PMOS cascode / 6
-XN1 PB IBIAS VSS VSS sg13_lv_nmos w=3.6u l=1u ng=1 ad=1.22p as=1.22p pd=7.88u ps=7.88u
-XR4 VDDA VREFP VSS rhigh w=0.5u l=7.7u  $ 29 kOhm, sized for 0.2 V below VDDA; an operating-point run gives 0.12 V at tt (doc/corners.md), so the top PMOS sits at about 0.15 V VSD
+XN1 PBD IBG VSS VSS sg13_lv_nmos w=4.7u l=1u ng=1 ad=1.6p as=1.6p pd=10.1u ps=10.1u  $ 4.9 uA at tt (4.5 to 5.2 over the corners and crossings): at 0.2 V VDS it carries less per width than the diode
+XN1C PB IBIAS PBD VSS sg13_lv_nmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ wide, so its VGS leaves XN1 its VDS
+XR4 VDDA VREFP VSS rppd w=0.5u l=21u  $ 10.8 kOhm at 11 uA (XP3 and XN3): the folding devices at 0.10 to 0.14 V VSD over the corners and crossings; a larger drop costs gain at ss_hot and swing at ss_cold (ota_gain)
 XP3 PBC PBC VREFP VDDA sg13_lv_pmos w=9.1u l=0.25u ng=1 ad=3.09p as=3.09p pd=18.9u ps=18.9u
-XN2 PBC IBIAS VSS VSS sg13_lv_nmos w=3.6u l=1u ng=1 ad=1.22p as=1.22p pd=7.88u ps=7.88u
-* boost reference
-XR5 VDDA VREFPS VSS rhigh w=0.5u l=23.7u  $ 90 kOhm, VDDA - 0.45 V at 5 uA
-XN3 VREFPS IBIAS VSS VSS sg13_lv_nmos w=3.6u l=1u ng=1 ad=1.22p as=1.22p pd=7.88u ps=7.88u
+XN2 PBCD IBG VSS VSS sg13_lv_nmos w=4.7u l=1u ng=1 ad=1.6p as=1.6p pd=10.1u ps=10.1u  $ as XN1, so that R1 sits at VREFP
+XN2C PBC IBIAS PBCD VSS sg13_lv_nmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
+* boost reference: a copy of the level shift below VREFP
+XR5 VREFP VREFPS VSS rhigh w=1u l=23u  $ as XR1
+XN3 VREFPS IBG VSS VSS sg13_lv_nmos w=6.1u l=2u ng=1 ad=2.07p as=2.07p pd=12.9u ps=12.9u  $ as XS1, at the same drain level
 XP4 NBC PB VDDA VDDA sg13_lv_pmos w=6.25u l=0.5u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u
 XN4 NBC NBC VREFN VSS sg13_lv_nmos w=7.3u l=0.4u ng=1 ad=2.48p as=2.48p pd=15.3u ps=15.3u  $ NMOS cascode / 6
-XR6 VREFN VSS VSS rhigh w=0.5u l=7.9u  $ 30 kOhm, 0.15 V at 5 uA
+* the sinks' headroom, in rppd for the same reason as XR4; two halves in series
+XR6A VREFN VREFNM VSS rppd w=0.5u l=24u  $ 24.7 kOhm with XR6B: VREFN 0.12 to 0.165 V over the corners and crossings
+XR6B VREFNM VSS VSS rppd w=0.5u l=24u
 * SINK GATE FOR THE CMFB REFERENCE
 * A replica of one half at 1/19: the top, its share of the input pair and tail, the level
 * shift and the sink. The replica pair takes INP and INN, so its tail sits at TAIL's level
 * and follows the input common mode, which moves the tail current by about 15 %
 XP5 R2 PB VDDA VDDA sg13_lv_pmos w=6.25u l=0.5u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u  $ top / 19
-XP6 VBREF PBC R2 VDDA sg13_lv_pmos w=9.1u l=0.25u ng=1 ad=3.09p as=3.09p pd=18.9u ps=18.9u  $ holds XP5 at the top's VSD
+XP6 VBREF PBC R2 VDDA sg13_lv_pmos w=3u l=0.25u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ holds XP5 near the top's VSD; it carries the sink share, about a third of XP3's current, and its width sets the bench's common-mode servo current within 4.7 uA of zero over the corners and crossings (ota_dc)
 XN7 R2 INP RT VSS sg13_lv_nmos w=2.58u l=0.5u ng=1 ad=0.877p as=0.877p pd=5.84u ps=5.84u  $ input device / 38
 XN8 R2 INN RT VSS sg13_lv_nmos w=2.58u l=0.5u ng=1 ad=0.877p as=0.877p pd=5.84u ps=5.84u
-XN9 RT IBIAS VSS VSS sg13_lv_nmos w=2.92u l=1u ng=1 ad=0.993p as=0.993p pd=6.52u ps=6.52u  $ tail / 38 by simulation: narrow fingers carry less per width
-XN10 R2 IBIAS VSS VSS sg13_lv_nmos w=0.69u l=4u ng=1 ad=0.235p as=0.235p pd=2.06u ps=2.06u  $ level shift / 19 by simulation
+XN9 RT IBG VSS VSS sg13_lv_nmos w=3.04u l=1u ng=1 ad=1.03p as=1.03p pd=6.76u ps=6.76u  $ tail / 38 by simulation: narrow fingers carry less per width
+XN10 R2 IBG VSS VSS sg13_lv_nmos w=0.69u l=4u ng=1 ad=0.235p as=0.235p pd=2.06u ps=2.06u  $ level shift / 19 by simulation
 XN5 VBREF NBC N1 VSS sg13_lv_nmos w=3u l=0.4u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ NMOS cascode at the bias density
 XN6 N1 VBREF VSS VSS sg13_lv_nmos w=2.45u l=3u ng=1 ad=0.833p as=0.833p pd=5.58u ps=5.58u  $ sink / 19 by simulation; long, so its VGS follows the sinks over temperature
 .ends

@@ -161,7 +161,7 @@ The four drawn leaves of one path as placed, before a path cell joins them.
 
 | cell | size | area |
 |---|---|---|
-| vn_ota | 57.6 µm × 155.2 µm | 8882 µm² |
+| vn_ota | 59.8 µm × 161.5 µm | 9659 µm² |
 | vn_comp | 14.6 µm × 38.7 µm | 566 µm² |
 | vn_sc | 101.0 µm × 130.0 µm | 13130 µm² |
 | vn_capbank | 488.3 µm × 254.7 µm | 0.124 mm² |

@@ -33,6 +33,7 @@ no number of the kit is restated. Coordinates snap to the 5 nm grid.
 | `via` | cell, x, y, bottom, top, alone | one cut a level from metal bottom to metal top (up to TopMetal2) with square pads; alone pads are stretched to the metal's minimum area |
 | `cap_cmim` | cell, x, y, w, l | MIM, Metal5 bottom plate (MIM.c), TopVia1 grid and TopMetal1 top plate as the kit's PCell places them |
 | `rhigh` | cell, x, y, w, l, nets | a straight rhigh: PolyRes body under SalBlock, poly heads with a contact row, pSD, nSD and EXTBlock over all |
+| `rppd` | cell, x, y, w, l, nets | a straight rppd as the kit's PCell draws it: PolyRes body under SalBlock and EXTBlock, poly heads with a contact row and EXTBlock around them, pSD over all and no nSD (which tells the LVS deck rppd from rhigh) |
 | `pin` | cell, net, metal, box | a port: pin shape and label on the metal, in the top cell |
 
 Every primitive returns its terminals (a Metal1 box, its net and the side its wire leaves) or
@@ -63,7 +64,7 @@ their spine, on Metal3.
 |---|---|---|
 | `Device` | kind, w (per finger), l, nets | a MOSFET, as `mosfet` draws it |
 | `Tap` | kind, net | a tap as tall as the row |
-| `Resistor` | w, l, nets (bottom, top) | a straight rhigh, 0.3 µm clear of its neighbours on each side; its heads leave down and up |
+| `Resistor` | w, l, nets (bottom, top), kind ("rhigh", the default, or "rppd") | a straight resistor, 0.3 µm clear of its neighbours on each side; its heads leave down and up |
 | `Capacitor` | w, l, nets (top, bottom) | a cap_cmim whose Metal5 plate fills the item's width; the bottom plate reaches a Metal1 to Metal5 stack below the MIM, the top plate runs up on TopMetal1 over the MIM's edge to a stack above it |
 
 A row's centre may be a list of items, drawn as given and not mirrored: the devices that have
@@ -250,7 +251,7 @@ the OTAs more than the estimates did; the OTA benches now see them through the e
 
 ![vn_ota](vn_ota_layout.png)
 
-The drawn OTA, 57.6 µm by 155.2 µm (8882 µm²); the picture comes from
+The drawn OTA, 59.8 µm by 161.5 µm (9659 µm²); the picture comes from
 `$PYTHON_EXE layout/picture.py build/gds/vn_ota.gds doc/vn_ota_layout.png 260` after
 `make layout` ($PYTHON_EXE is the Python with the klayout module). Rows from the bottom:
 
@@ -262,14 +263,16 @@ The drawn OTA, 57.6 µm by 155.2 µm (8882 µm²); the picture comes from
 4. the NMOS cascodes XM7 and XM8 next to the axis, their boost loads, the NMOS of the CMFB
    transmission gates and the bottom-plate switches outside; the phase inverters' NMOS and the
    common-mode hold XH1 in the middle;
-5. the NMOS of the PMOS-cascode boost (tail, pair, level-shift sink) mirrored, the bias NMOS and
-   the CMFB reference's replica (XN5-XN10) in the middle;
+5. the NMOS of the PMOS-cascode boost (tail, pair, level-shift sink) mirrored, the bias NMOS,
+   the reference cascodes XN1C and XN2C and the CMFB reference's replica (XN5-XN10) in the
+   middle;
 6. the PMOS cascodes XM5 and XM6 next to the axis, the PMOS-cascode boost loads and the
    NMOS-cascode boost pairs and tails outside; the bias cascodes in the middle;
 7. the folding PMOS XM3 and XM4, twelve fingers each, mirrored, with the CMFB gates' PMOS
    outside; the bias PMOS, a well tap and the inverters' PMOS in the middle;
-8. the level-shift resistors XR1 and XR2 and the refresh capacitors mirrored, the reference
-   resistors XR4, XR5 and XR6 in the middle;
+8. the level-shift resistors XR1 and XR2 and the refresh capacitors mirrored, the bias cascode
+   level XRB, the reference resistors XR4 (rppd) and XR5 (rhigh, as XR1) and the two rppd halves
+   of XR6 in the middle;
 9. the level-shift bypasses XC1 and XC2 outside and the sense capacitors XCS1 and XCS2 inside.
 
 The OUTP side is on the left and the OUTN side its mirror image. INP, INN and IBIAS have their
@@ -277,20 +280,19 @@ pins at the bottom edge; OUTP, OUTN, VCM, PHA, PHC and RST at the top edge, wher
 VDDA and VSS are pinned on their spines. Every PMOS row has well taps at both ends and in the
 middle; every NMOS row has substrate taps at both ends. The tracks are packed (`pack`).
 
-XR5 (23.7 µm) is drawn as two halves of 11.85 µm in series, so that it fits the row of the
-other resistors; LVS merges them, and the extracted netlist keeps two resistors, whose extra
-heads add about 0.3 kΩ (0.4%) to its 90 kΩ. Every other device has the schematic's W, L and
+XR6 (rppd, 48 µm in all) is two halves of 24 µm in series in the schematic and in the drawing,
+so that it fits the row of the other resistors. Every device has the schematic's W, L and
 finger count.
 
 ### vn_ota results
 
-`signoff run -j 2 signoff/vn_ota.toml` on the GDS of `make layout`:
+`signoff run signoff/vn_ota.toml` on the GDS of `make layout` (2026-12-22, the bias with its reference cascodes and rppd headroom):
 
 | check | result |
 |---|---|
 | DRC (main and maximal rules, density and antennas aside) | 0 errors |
-| LVS (Magic extraction, netgen) | match, 103 devices and 52 nets after merging |
-| ota_idd, supply current (`benches/ota_dc.sp`, extracted) | 256.6 µA tt, 238.2 ss_hot, 211.9 ss_cold, 282.1 ff_cold; limit 285 |
+| LVS (Magic extraction, netgen) | match, 96 devices and 11 ports |
+| ota_idd, supply current (`benches/ota_dc.sp`, extracted) | 247.2 µA tt, 243.9 ss_hot, 232.9 ss_cold, 250.1 ff_cold; 232.9 to 262.9 µA over the four corners each at 1.08 and 1.32 V and at -20 and 85 °C (worst ff at 1.32 V and 85 °C); limit 285 |
 
 Wiring capacitance of the extracted OTA before the replica bias and the larger CMFB capacitors
 (`signoff extract signoff/vn_ota.toml`, sum of each
