@@ -88,7 +88,7 @@ ROWS = [
                 Device("nmos", 3.04, 1.0, ["RT", "IBG", "VSS"]),
                 Device("nmos", 0.69, 4.0, ["VSS", "IBG", "R2"]),
                 Device("nmos", 4.2, 1.0, ["IBG", "IBG", "VSS"]),
-                Device("nmos", 4.7, 1.0, ["PBD", "IBG", "VSS", "IBG", "PBCD"]),
+                Device("nmos", 4.5, 1.0, ["PBD", "IBG", "VSS", "IBG", "PBCD"]),
                 Device("nmos", 6.1, 2.0, ["VSS", "IBG", "VREFPS"]),
                 Device("nmos", 10.0, 0.4, ["PB", "IBIAS", "PBD"]),
                 Device("nmos", 10.0, 0.4, ["PBCD", "IBIAS", "PBC"])]),
@@ -103,7 +103,7 @@ ROWS = [
               Device("pmos", 9.0, 0.25, fingers("OUTP", "GPP", "FOLDP", 4))],
         centre=[Device("pmos", 9.1, 0.25, ["PB", "PBC", "R1"]),
                 Device("pmos", 9.1, 0.25, ["VREFP", "PBC", "PBC"]),
-                Device("pmos", 3.0, 0.25, ["R2", "PBC", "VBREF"])],
+                Device("pmos", 4.0, 0.25, ["R2", "PBC", "VBREF"])],
         nwell=True),
 
     # FOLDING PMOS, BIAS PMOS, CMFB TRANSMISSION GATES
@@ -126,7 +126,7 @@ ROWS = [
               Capacitor(10.0, 10.0, ["T1P", "B1P"]),
               Capacitor(10.0, 10.0, ["T2P", "B2P"])],
         centre=[Resistor(0.5, 12.0, ["IBG", "IBIAS"]),
-                Resistor(0.5, 21.0, ["VREFP", "VDDA"], kind="rppd"),
+                Resistor(0.5, 27.0, ["VREFP", "VDDA"], kind="rppd"),
                 Resistor(1.0, 23.0, ["VREFPS", "VREFP"]),
                 Resistor(0.5, 24.0, ["VREFN", "VREFNM"], kind="rppd"),
                 Resistor(0.5, 24.0, ["VSS", "VREFNM"], kind="rppd")]),

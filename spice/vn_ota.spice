@@ -69,11 +69,11 @@ XN0 IBG IBG VSS VSS sg13_lv_nmos w=4.2u l=1u ng=1 ad=1.43p as=1.43p pd=9.08u ps=
 * process), an rppd drop moves about 10% (+170 ppm/K)
 XP1 R1 PB VDDA VDDA sg13_lv_pmos w=6.25u l=0.5u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u  $ top / 19
 XP2 PB PBC R1 VDDA sg13_lv_pmos w=9.1u l=0.25u ng=1 ad=3.09p as=3.09p pd=18.9u ps=18.9u  $ PMOS cascode / 6
-XN1 PBD IBG VSS VSS sg13_lv_nmos w=4.7u l=1u ng=1 ad=1.6p as=1.6p pd=10.1u ps=10.1u  $ 4.9 uA at tt (4.5 to 5.2 over the corners and crossings): at 0.2 V VDS it carries less per width than the diode
+XN1 PBD IBG VSS VSS sg13_lv_nmos w=4.5u l=1u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u  $ 4.7 uA at tt (4.2 to 4.9 over the corners and crossings); more fold current lowers the gain at ss_hot and moves the code-55 notch (model)
 XN1C PB IBIAS PBD VSS sg13_lv_nmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u  $ wide, so its VGS leaves XN1 its VDS
-XR4 VDDA VREFP VSS rppd w=0.5u l=21u  $ 10.8 kOhm at 11 uA (XP3 and XN3): the folding devices at 0.10 to 0.14 V VSD over the corners and crossings; a larger drop costs gain at ss_hot and swing at ss_cold (ota_gain)
+XR4 VDDA VREFP VSS rppd w=0.5u l=27u  $ 13.8 kOhm at 11 uA (XP3 and XN3): the folding devices at 0.13 to 0.17 V VSD over the corners and crossings; less leaves them near triode, with more noise (model), more costs the swing at ss_cold (ota_gain)
 XP3 PBC PBC VREFP VDDA sg13_lv_pmos w=9.1u l=0.25u ng=1 ad=3.09p as=3.09p pd=18.9u ps=18.9u
-XN2 PBCD IBG VSS VSS sg13_lv_nmos w=4.7u l=1u ng=1 ad=1.6p as=1.6p pd=10.1u ps=10.1u  $ as XN1, so that R1 sits at VREFP
+XN2 PBCD IBG VSS VSS sg13_lv_nmos w=4.5u l=1u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u  $ as XN1, so that R1 sits at VREFP
 XN2C PBC IBIAS PBCD VSS sg13_lv_nmos w=10u l=0.4u ng=1 ad=3.4p as=3.4p pd=20.7u ps=20.7u
 * boost reference: a copy of the level shift below VREFP
 XR5 VREFP VREFPS VSS rhigh w=1u l=23u  $ as XR1
@@ -81,14 +81,14 @@ XN3 VREFPS IBG VSS VSS sg13_lv_nmos w=6.1u l=2u ng=1 ad=2.07p as=2.07p pd=12.9u 
 XP4 NBC PB VDDA VDDA sg13_lv_pmos w=6.25u l=0.5u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u
 XN4 NBC NBC VREFN VSS sg13_lv_nmos w=7.3u l=0.4u ng=1 ad=2.48p as=2.48p pd=15.3u ps=15.3u  $ NMOS cascode / 6
 * the sinks' headroom, in rppd for the same reason as XR4; two halves in series
-XR6A VREFN VREFNM VSS rppd w=0.5u l=24u  $ 24.7 kOhm with XR6B: VREFN 0.12 to 0.165 V over the corners and crossings
+XR6A VREFN VREFNM VSS rppd w=0.5u l=24u  $ 24.7 kOhm with XR6B: VREFN 0.11 to 0.15 V over the corners and crossings
 XR6B VREFNM VSS VSS rppd w=0.5u l=24u
 * SINK GATE FOR THE CMFB REFERENCE
 * A replica of one half at 1/19: the top, its share of the input pair and tail, the level
 * shift and the sink. The replica pair takes INP and INN, so its tail sits at TAIL's level
 * and follows the input common mode, which moves the tail current by about 15 %
 XP5 R2 PB VDDA VDDA sg13_lv_pmos w=6.25u l=0.5u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u  $ top / 19
-XP6 VBREF PBC R2 VDDA sg13_lv_pmos w=3u l=0.25u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ holds XP5 near the top's VSD; it carries the sink share, about a third of XP3's current, and its width sets the bench's common-mode servo current within 4.7 uA of zero over the corners and crossings (ota_dc)
+XP6 VBREF PBC R2 VDDA sg13_lv_pmos w=4u l=0.25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ holds XP5 near the top's VSD; it carries the sink share, about a third of XP3's current, and its width sets the bench's common-mode servo current within 6.4 uA of zero over the corners and crossings (ota_dc)
 XN7 R2 INP RT VSS sg13_lv_nmos w=2.58u l=0.5u ng=1 ad=0.877p as=0.877p pd=5.84u ps=5.84u  $ input device / 38
 XN8 R2 INN RT VSS sg13_lv_nmos w=2.58u l=0.5u ng=1 ad=0.877p as=0.877p pd=5.84u ps=5.84u
 XN9 RT IBG VSS VSS sg13_lv_nmos w=3.04u l=1u ng=1 ad=1.03p as=1.03p pd=6.76u ps=6.76u  $ tail / 38 by simulation: narrow fingers carry less per width

@@ -251,7 +251,7 @@ the OTAs more than the estimates did; the OTA benches now see them through the e
 
 ![vn_ota](vn_ota_layout.png)
 
-The drawn OTA, 59.8 µm by 161.5 µm (9659 µm²); the picture comes from
+The drawn OTA, 59.8 µm by 164.5 µm (9838 µm²); the picture comes from
 `$PYTHON_EXE layout/picture.py build/gds/vn_ota.gds doc/vn_ota_layout.png 260` after
 `make layout` ($PYTHON_EXE is the Python with the klayout module). Rows from the bottom:
 
@@ -292,7 +292,7 @@ finger count.
 |---|---|
 | DRC (main and maximal rules, density and antennas aside) | 0 errors |
 | LVS (Magic extraction, netgen) | match, 96 devices and 11 ports |
-| ota_idd, supply current (`benches/ota_dc.sp`, extracted) | 247.2 µA tt, 243.9 ss_hot, 232.9 ss_cold, 250.1 ff_cold; 232.9 to 262.9 µA over the four corners each at 1.08 and 1.32 V and at -20 and 85 °C (worst ff at 1.32 V and 85 °C); limit 285 |
+| ota_idd, supply current (`benches/ota_dc.sp`, extracted) | 234.2 µA tt, 231.4 ss_hot, 219.7 ss_cold, 236.8 ff_cold; 219.7 to 249.6 µA over the four corners each at 1.08 and 1.32 V and at -20 and 85 °C (worst ff at 1.32 V and 85 °C); limit 285 |
 
 Wiring capacitance of the extracted OTA before the replica bias and the larger CMFB capacitors
 (`signoff extract signoff/vn_ota.toml`, sum of each
