@@ -45,10 +45,12 @@ matches LVS and meets its own row on the extracted netlist at every corner:
 |---|---|---|---|---|
 | `signoff/vn_comp.toml` | decision at 1 mV overdrive | ≤ 2500 ps | 1837 ps (ss_cold) | 1005 ps |
 | `signoff/vn_capbank.toml` | C_β/C_F against (26 + code)/41, codes 0, 32, 55 | ≤ 150 ppm | 40.8 ppm (tt) | 40.8 ppm |
-| `signoff/vn_ota.toml` | supply current of one OTA | ≤ 285 µA | 282.1 µA (ff_cold) | 256.6 µA |
+| `signoff/vn_ota.toml` | supply current of one OTA, at 1.08 and 1.32 V and at -20 and 85 °C at each corner | ≤ 285 µA | 249.6 µA (ff_cold at 1.32 V, 85 °C) | 234.2 µA |
 | `signoff/vn_sc.toml` | worst switch time constant on its bank capacitor | ≤ 6.3 ns | 6.12 ns (ss_cold, BI1's reset) | 1.06 ns |
 
-These come from the `.ci/run` of 2026-12-21, which also gives each a SIGNOFF PASS.
+These come from the `.ci/run` of 2026-12-21, which also gives each a SIGNOFF PASS, but for the
+vn_ota row, which is from `signoff run signoff/vn_ota.toml` of 2026-12-22 on this revision's
+OTA bias (SIGNOFF PASS).
 
 The vn_sc configuration also plants a layout fault (a sampler PMOS well on VDDD in place of its
 pin side, `tests/faults/sampler_well_on_vddd.patch`), which LVS catches. The drawn bank is
@@ -75,21 +77,29 @@ DITHB are the RTL's LFSR bits, played a level a CLK edge through 50 Ω, and DOUT
 through the RTL's interleave (it agreed with the Python interleave on every bit of every run
 below). The same bench then makes the model's block runs at its corner and runs the model on
 the same stimulus, and `tone_err_db` is the difference of the two amplitudes. The circuit has
-624 MOSFETs (extracted switches, bank and comparator; the OTA and the phase generator are
-schematics). Figures from `signoff sim signoff/vouch_notch.toml tran --corner X` on 2026-12-21
-(tt alone, the other three side by side with model runs on the 8 cores of this machine):
+628 MOSFETs (extracted switches, bank and comparator; the OTA and the phase generator are
+schematics). Figures from `signoff sim signoff/vouch_notch.toml tran --corner X`: tt and
+ss_cold on 2026-12-22 on this revision's OTA bias (side by side with the OTA's crossing runs on
+the 8 cores of this machine), ss_hot and ff_cold on 2026-12-21 on the earlier bias (not run
+again before this revision's `.ci/run`):
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
+| row | limit | tt | ss_hot (2026-12-21) | ss_cold | ff_cold (2026-12-21) |
 |---|---|---|---|---|---|
-| tone_tt, tone (transistors) | -6.52 to -5.52 dBFS | -6.001 | -6.019 | -6.044 | -6.011 |
-| the model on the same stimulus | | -6.018 | -6.054 | -6.026 | -6.022 |
-| agreement | ≤ 0.5 dB | 0.017 | 0.035 | 0.017 | 0.012 |
-| power | ≤ 0.8 mW at tt | 0.654 | 0.546 | 0.492 | 0.790 |
-| Newton iterations a clock | about 800 (plan) | 788 | 795 | 842 | 803 |
-| tran wall time | 40 min (plan) | 11.2 min | 13.2 min | 14.7 min | 14.2 min |
+| tone_tt, tone (transistors) | -6.52 to -5.52 dBFS | -6.005 | -6.019 | -6.029 | -6.011 |
+| the model on the same stimulus | | -6.026 | -6.054 | -6.018 | -6.022 |
+| agreement | ≤ 0.5 dB | 0.021 | 0.035 | 0.011 | 0.012 |
+| power | ≤ 0.8 mW at tt | 0.615 | 0.546 | 0.528 | 0.790 |
+| Newton iterations a clock | about 800 (plan) | 793 | 795 | 846 | 803 |
+| tran wall time | 40 min (plan) | 38.4 min | 13.2 min | 40.4 min | 14.2 min |
 
-The `.ci/run` of the same day, on a clean clone with the four corners side by side, gave the
-same figures to the last digit in 699 to 758 s a corner; the whole `.ci/run` took 27 minutes.
+On the earlier bias tt and ss_cold gave -6.001 and -6.044 dBFS, 0.654 and 0.492 mW, and 788 and
+842 Newton iterations a clock; the wall times of 2026-12-22 were taken with six to eight other
+ngspice runs beside them.
+
+The `.ci/run` of 2026-12-21, on a clean clone with the four corners side by side, gave the
+earlier bias's figures to the last digit in 699 to 758 s a corner; the whole `.ci/run` took 27
+minutes. Two `.ci/run`s of 2026-12-22 on the same circuit took 1947 to 2503 s a corner and 61.5
+and 82.5 minutes in all on this machine.
 The circuit before the LFSR dither had taken 17 to 19 minutes a corner on one machine and 80 to
 85 on another: minutes follow the machine, iterations a clock do not. The earlier circuits are in
 `doc/failures.md`: the first cut's ss_cold bit stream was an exact period-8 pattern
@@ -107,29 +117,39 @@ switches and comparator at the corner and sample: the charges of every valid cod
 (`vouch_notch/charges.py`), and the OTA's transfer, the pair's settling, its noise and supply
 coupling (`vouch_notch/ota_runs.py`). A plain run measures all 56 codes, a mismatch sample codes
 0, 32 and 55; a run takes about 2.5 minutes of one core. Figures from
-`signoff sim signoff/vouch_notch.toml model --corner X` on 2026-12-21 (model; block runs on the
-extracted bank, switches and comparator and the OTA's schematic):
+`signoff sim signoff/vouch_notch.toml model --corner X` (model; block runs on the extracted
+bank, switches and comparator and the OTA's schematic). The plain runs are of 2026-12-22, on
+the OTA bias of this revision (reference cascodes, rppd headroom; `doc/failures.md`), made with
+the scratch crossing configuration of `doc/corners.md`, which holds the locked corners and
+changes no deck; the mismatch samples are of 2026-12-21, on the bias before it, and were not
+run again before this revision's `.ci/run`:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| sndr, worst of 10 samples | ≥ 70 dB | 66.55 | 65.47 | 53.02 | 67.20 |
-| sndr, plain run | ≥ 70 dB | 69.18 | 67.08 | 69.88 | 69.43 |
-| notch, worst of 56 codes (code 55) | ≤ 5 kHz | 3.91 | 12.38 | 2.35 | 2.61 |
-| spur, worst of 10 samples | ≤ -70 dBFS | -72.46 | -69.34 | -29.24 | -73.40 |
-| OTA gain at rest, plain run | | 76.5 dB | 70.9 dB | 81.0 dB | 78.8 dB |
-| active settling share, plain run | | 71 ppm | 753 ppm | 78 ppm | 5 ppm |
+| sndr, worst of 10 samples (2026-12-21, earlier bias) | ≥ 70 dB | 66.55 | 65.47 | 53.02 | 67.20 |
+| sndr, plain run | ≥ 70 dB | 69.33 | 67.72 | 69.88 | 69.69 |
+| notch, worst of 56 codes (code 55), plain run | ≤ 5 kHz | 2.77 | 10.80 | 2.78 | 1.24 |
+| spur, worst of 10 samples (2026-12-21, earlier bias) | ≤ -70 dBFS | -72.46 | -69.34 | -29.24 | -73.40 |
+| spur, plain run | ≤ -70 dBFS | -83.90 | -74.88 | -80.73 | -86.07 |
+| OTA gain at rest, plain run | | 79.5 dB | 71.9 dB | 80.2 dB | 84.8 dB |
+| active settling share, plain run | | 52 ppm | 632 ppm | 101 ppm | 0.4 ppm |
+
+On the earlier bias the plain runs gave 69.18, 67.08, 69.88 and 69.43 dB and a notch of 3.91,
+12.38, 2.35 and 2.61 kHz.
 
 SNDR is the lowest in fs/8 ± 2 kHz over tone offsets of 0 to 250 Hz and two tone phases
-(2^18 samples each). Without its noise the model gives 75.3 dB at tt: the OTA's sampled noise,
-98.6 µV rms at X over its 60.5 MHz closed-loop noise bandwidth, sets the SNDR, and is an
-estimate. The notch moves most at code 55, where the OTA's gain at ss_hot (70.9 dB at rest,
-39.8 dB over ±0.6 V) and the pair's 753 ppm settling share shrink β. The spur is the largest
+(2^18 samples each). On the earlier bias, without its noise the model gave 75.3 dB at tt: the
+OTA's sampled noise, 98.6 µV rms at X over its 60.5 MHz closed-loop noise bandwidth, sets the
+SNDR, and is an estimate; the plain run's `noise_active_uv` (the output-referred noise a slot)
+is 334.4 µV at tt on this bias and 339.2 µV on the earlier one. The notch moves most at code 55, where the OTA's gain at ss_hot (71.9 dB at rest)
+and the pair's 632 ppm settling share shrink β. The spur is the largest
 line that a 20 mVpp tone on both supplies puts in the band, at f0 + 1 kHz, fs/4 - f0 + 1 kHz
 and fs/4 + f0 + 1 kHz, at codes 0, 32 and 55; it comes from mismatch, which gives up to 4e-3
-V/V of VDDA coupling into an OTA's step. In two of the ten ss_cold samples one OTA's transfer
-folds about 0.5 V from rest (`doc/failures.md`): those give the 53.02 dB and the -29.24 dBFS.
+V/V of VDDA coupling into an OTA's step. In two of the ten ss_cold samples of the earlier bias
+one OTA's transfer folds about 0.5 V from rest (`doc/failures.md`): those give the 53.02 dB and
+the -29.24 dBFS.
 The fault planted in the β decode (bits 3 and 4 crossed in the drawn bank) moves the model's
-notch at tt from 3.91 kHz to 404.2 kHz. The curves are in `doc/datasheet.md`.
+notch at tt from 2.77 kHz to 403.87 kHz (plain runs, 2026-12-22). The curves are in `doc/datasheet.md`.
 
 ### Logic
 
@@ -148,44 +168,55 @@ from the RTL played through 50 Ω, CHOP after the falling CLK edge) ran 2090 slo
 DOUTA and DOUTB went through the RTL: DONE in slot 2085, MAG = 474 in the window 398 to 638, so
 PASS (the ideal loop predicts 478 for the same slots, and the Python correlator read 474 from
 the same bits). From `make selftest` (`signoff sim signoff/vouch_notch.toml selftest --corner
-tt`) on 2026-12-21: 3039 s on one thread, 833 Newton iterations a clock; transistors, extracted
+tt`) on 2026-12-21, on the OTA bias before the change of 2026-12-22, not run again since:
+3039 s on one thread, 833 Newton iterations a clock; transistors, extracted
 bank, switches and comparator, the OTA and the phase generator as schematics. The other corners
 were not run.
 
 ### Blocks in their path
 
-From `signoff run signoff/vouch_notch.toml` on 2026-12-21, present circuit (extracted switches,
-bank and comparator, the OTA's schematic):
+The OTA's benches in their path (extracted switches, bank and comparator, the OTA's
+schematic) on this revision's OTA bias, 2026-12-22, from the same benches run with the scratch
+crossing configuration of `doc/corners.md`, which holds the locked corners and changes no deck;
+the offset's mismatch samples and the start-up bench are from `signoff run
+signoff/vouch_notch.toml` of 2026-12-21 (the offset on the earlier bias):
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| ota_settle: 0.4 V step to 0.05% of its held value | ≤ 90 ns | 100.1 | 131.7 | 99.0 | 77.8 |
-| ota_pm: differential loop, worst of 4 cases | ≥ 60° | 86.5 | 74.9 | 49.3 | 88.0 |
-| cmfb_pm: common-mode loop, worst of 4 cases | ≥ 45° | 87.0 | 85.6 | 73.8 | 87.1 |
-| cm_recover: slots to within 10 mV of VCM, worst start | ≤ 4 | 6 | 7 | 5 | 5 |
-| ota_offset: OTA alone at 0.85 V input, worst of 10 samples | ≤ 5 mV | 1.64 | 1.71 | 1.84 | 1.61 |
+| ota_settle: 0.4 V step to 0.05% of its held value | ≤ 90 ns | 97.4 | 128.3 | 103.4 | 73.3 |
+| ota_pm: differential loop, worst of 4 cases | ≥ 60° | 81.6 | 73.6 | 54.5 | 79.9 |
+| cmfb_pm: common-mode loop, worst of 4 cases | ≥ 45° | 88.7 | 86.9 | 76.4 | 89.5 |
+| cm_recover: slots to within 10 mV of VCM, worst start | ≤ 4 | 7 | 7 | 5 | 7 |
+| ota_offset: OTA alone at 0.85 V input, worst of 10 samples (earlier bias) | ≤ 5 mV | 1.64 | 1.71 | 1.84 | 1.61 |
 | startup_order: slots with path A not first | 0 | 0 | 0 | 0 | 0 |
 
-The settling figures were 169.7, 402.7, 781.2 and 111.9 ns before the keeper, the reset and
-the bootstrapped switches. What is left is one exponential of about 13 ns at tt that both
+On the earlier bias (`signoff run`, 2026-12-21) the first four rows read 100.1, 131.7, 99.0
+and 77.8 ns; 86.5°, 74.9°, 49.3° and 88.0°; 87.0°, 85.6°, 73.8° and 87.1°; and 6, 7, 5 and 5
+slots. The settling figures were 169.7, 402.7, 781.2 and 111.9 ns before the keeper, the reset
+and the bootstrapped switches. What is left is one exponential of about 13 ns at tt that both
 paths share: the correcting OTA settles its DAC step while it drives the active path's β
 array, and the extracted bank's wiring on BB (0.78 pF) and X (0.33 pF) makes it 13 ns where
 the schematic bank gives 9.6 ns (76.6 ns to the band; scratch runs of the bench). ota_pm at
 ss_cold is read by an AC run with the β switches nearly off (a bootstrapped gate sits at
-0.93 V at the DC operating point instead of about 1.5 V), but the miss is the OTA's: the drawn
-OTA fails 60° there also with the β switches held on as in a slot, in a loop measurement made
-outside the project's benches (`doc/failures.md`). The offset is now read on the OTA alone
+0.93 V at the DC operating point instead of about 1.5 V), but the miss is the OTA's: on the
+earlier bias the drawn OTA failed 60° there also with the β switches held on as in a slot, in a
+loop measurement made outside the project's benches (`doc/failures.md`). The offset is now read on the OTA alone
 (`benches/ota_dc.sp`), since the reset no longer puts the OTA in unity gain. The start-up bench
 finds path A first after every reset at every corner, with non-overlap gaps of 1.24 ns
 (ff_cold) to 2.81 ns.
 
-The crossed corners (`doc/corners.md`, runs of 2026-12-22 on this circuit) hold the
-comparator, bank, switch and start-up rows at all fourteen crossings. The OTA misses its
-current row hot at fast corners (311.6 µA at ff, 1.32 V, 85 °C, extracted), ota_settle at every
-hot crossing (133.2 ns worst), ota_pm at 1.08 V and -20 °C in the DC-linearised AC run (40.9°
-with bcs passives) and cm_recover at ten crossings, these three with the OTA's schematic among
-the extracted switches, bank and comparator; its gain over the swing falls to 47.0 dB hot with
-bcs passives (schematic). Each is listed under a `crossed_` key.
+The crossed corners (`doc/corners.md`, two rounds of 2026-12-22) hold the comparator, bank,
+switch and start-up rows at all fourteen crossings. The first round found the OTA over its
+current row hot at fast corners (311.6 µA at ff, 1.32 V, 85 °C, extracted), its gain over the
+swing at 47.0 dB hot with bcs passives and its common mode 15.4 mV off VCM at ss_hot with bcs
+passives; the OTA's bias was changed for it (reference cascodes, the fold level copied under
+VREFP, rppd headroom; `doc/failures.md`). In the second round, on this revision, one OTA draws
+213.0 to 249.6 µA over the corners and crossings, its lowest gain over the swing hot at 1.08 V
+is 52.1 dB (schematic), and ota_idd is judged at both ends of the supply and temperature ranges
+at each corner in CI. The OTA still misses ota_settle at every hot crossing (120.8 ns worst),
+ota_pm at 1.08 V and -20 °C in the DC-linearised AC run (39.4° with bcs passives) and at ss,
+1.32 V, -20 °C (57.4°), and cm_recover at nine crossings (at a tenth, sf at 1.32 V and -20 °C, one start stops in its operating point), these with the OTA's schematic
+among the extracted switches, bank and comparator. Each is listed under a `crossed_` key.
 
 The ideal loop model (`vouch_notch/loop.py`, pytest) reproduces the plan's swing peaks
 (0.281 V at code 0, 0.351 V at code 32, 0.512 V at code 55) and gives, at code 32 with a

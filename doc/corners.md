@@ -4,10 +4,13 @@ The locked corners (`signoff/corners.toml`) tie slow devices to the low supply a
 passives, and fast devices to the high supply, the cold end and the bcs passives. The
 specification's ranges (1.08 to 1.32 V, -20 to 85 °C) allow other crossings, and the kit has
 skewed MOS corners (`mos_sf`: slow NMOS, fast PMOS; `mos_fs`: the reverse) in
-`cornerMOSlv.lib`. Each block's shortest bench was run once at the crossings below. These runs
-are outside CI and judge nothing in sign-off; they show where a block would move off its row
-if a die met such a crossing. The rows that miss here are listed in `signoff/pending` under the
-keys that start with `crossed_`.
+`cornerMOSlv.lib`. Each block's shortest bench was run at the crossings below: a first round
+on every block, and a second round on the OTA's benches after its bias was changed to mend what
+the first round found (`doc/failures.md`, "Current, gain and common mode at the crossed
+corners"). These runs are outside CI; they show where a block would move off its row if a die
+met such a crossing. The rows that still miss here are listed in `signoff/pending` under the
+keys that start with `crossed_`. One crossing is now a row in CI: ota_idd is judged at both
+ends of the supply and temperature ranges at each locked corner (`signoff/vn_ota.toml`).
 
 ## How the runs were made
 
@@ -39,6 +42,14 @@ comparison, are from `signoff sim signoff/vn_ota.toml ota_dc --corner tt,ss_hot,
 -j 1` on the same commit, and from `signoff/pending` and the README for the others. The
 operating points quoted under the OTA's findings come from the ota_dc deck as signoff wrote it
 with `--schematic`, with zero-volt sources in each branch from VDDA, run by ngspice alone.
+
+The second round (2026-12-22, on the circuit of this revision: the OTA bias with its reference
+cascodes XN1C and XN2C, the copy of the level shift under VREFP and the rppd headroom
+resistors) ran ota_dc, ota_gain, ota_ac, ota_step and cm_recover the same way, with the locked
+corners added to the scratch corners file, so that one command gives both (`ALL` is then tt,
+the fourteen crossings, ss_hot, ss_cold and ff_cold). The comparator, the bank, the switches and
+the phase generator did not change, so their first-round figures stand. In the OTA's tables
+below, the figures are the second round's and the last column is the first round's.
 
 ## Crossings
 
@@ -155,135 +166,142 @@ capacitors sit in the bootstrap circuits and do not set the worst time constant.
 
 Row ota_idd: supply current of one OTA, phases static, outputs servoed to 0.55 V, at most
 285 µA. `cm_servo_ua` is the current that the bench's servo puts into the outputs (negative:
-it takes current out).
+it takes current out). Second round; the last column is the first round's current.
 
-| corner | idd_ua (≤ 285) | cm_servo_ua |
-|---|---|---|
-| tt | 256.6 met | -5.6 |
-| ff_hot_low | **287.6** missed | -4.1 |
-| ff_hot_high | **311.6** missed | -5.3 |
-| ss_cold_high | 239.9 met | 2.1 |
-| ss_hot_bcs | 256.7 met | 5.3 |
-| ss_cold_bcs | 220.4 met | 8.8 |
-| ff_cold_wcs | 272.4 met | -3.8 |
-| sf_low_hot | 256.6 met | -6.5 |
-| sf_low_cold | 227.7 met | 3.8 |
-| sf_high_hot | 278.8 met | -6.9 |
-| sf_high_cold | 254.9 met | 0.9 |
-| fs_low_hot | 262.1 met | -9.1 |
-| fs_low_cold | 236.3 met | -1.7 |
-| fs_high_hot | **285.6** missed | -10.0 |
-| fs_high_cold | 264.3 met | -3.6 |
+| corner | idd_ua (≤ 285) | cm_servo_ua | idd_ua, first round |
+|---|---|---|---|
+| tt | 234.2 met | -1.2 | 256.6 |
+| ff_hot_low | 245.0 met | -4.7 | **287.6** |
+| ff_hot_high | 249.6 met | -5.7 | **311.6** |
+| ss_cold_high | 224.7 met | 3.4 | 239.9 |
+| ss_hot_bcs | 225.6 met | -1.6 | 256.7 |
+| ss_cold_bcs | 213.0 met | 6.4 | 220.4 |
+| ff_cold_wcs | 244.3 met | 0.8 | 272.4 |
+| sf_low_hot | 234.1 met | -4.3 | 256.6 |
+| sf_low_cold | 221.4 met | 4.3 | 227.7 |
+| sf_high_hot | 238.3 met | -4.5 | 278.8 |
+| sf_high_cold | 226.1 met | 4.6 | 254.9 |
+| fs_low_hot | 242.3 met | -5.0 | 262.1 |
+| fs_low_cold | 231.2 met | 1.8 | 236.3 |
+| fs_high_hot | 247.5 met | -6.3 | **285.6** |
+| fs_high_cold | 236.1 met | 2.0 | 264.3 |
+| ss_hot | 231.4 met | -5.1 | 238.2 |
+| ss_cold | 219.7 met | 3.0 | 211.9 |
+| ff_cold | 236.8 met | 2.7 | 282.1 |
 
-Locked corners, same bench and commit: 256.65 µA at tt, 238.15 at ss_hot, 211.89 at ss_cold,
-282.11 at ff_cold.
-
+Since the second round, `signoff/vn_ota.toml` judges this row at 1.08 and 1.32 V and at -20
+and 85 °C at each locked corner (`at`): 219.7 to 249.6 µA, worst ff at 1.32 V and 85 °C.
 ### OTA gain over the swing (ota_gain, schematic)
 
 Row ota_gain_swing: no limit; the lowest small-signal gain over the output swing, printed for
-the model. `gain_db_mid` is the gain at zero differential output.
+the model. `gain_db_mid` is the gain at zero differential output. Second round; the last column
+is the first round's (at ss_cold the first round's bench stopped with "argument out of range
+for db", listed as ota_headroom).
 
-| corner | gain_db_mid | gain_db_min |
-|---|---|---|
-| tt | 74.2 | 70.2 |
-| ff_hot_low | 53.6 | 47.0 |
-| ff_hot_high | 58.4 | 56.6 |
-| ss_cold_high | 80.2 | 74.0 |
-| ss_hot_bcs | 51.3 | 47.1 |
-| ss_cold_bcs | 68.0 | 62.5 |
-| ff_cold_wcs | 79.6 | 72.1 |
-| sf_low_hot | 63.5 | 55.8 |
-| sf_low_cold | 76.3 | 70.6 |
-| sf_high_hot | 66.4 | 63.3 |
-| sf_high_cold | 77.5 | 73.4 |
-| fs_low_hot | 57.7 | 48.0 |
-| fs_low_cold | 77.0 | 69.4 |
-| fs_high_hot | 63.1 | 61.1 |
-| fs_high_cold | 79.5 | 73.5 |
-
-Locked corners, same bench and commit: 74.2 / 70.2 dB at tt, 68.1 / 55.9 at ss_hot, 76.6 /
-72.0 at ff_cold; at ss_cold the bench stops with "argument out of range for db" (listed as
-ota_headroom).
-
+| corner | gain_db_mid | gain_db_min | first round, mid / min |
+|---|---|---|---|
+| tt | 76.5 | 68.8 | 74.2 / 70.2 |
+| ff_hot_low | 62.9 | 55.0 | 53.6 / 47.0 |
+| ff_hot_high | 69.6 | 62.3 | 58.4 / 56.6 |
+| ss_cold_high | 81.8 | 73.7 | 80.2 / 74.0 |
+| ss_hot_bcs | 61.2 | 54.4 | 51.3 / 47.1 |
+| ss_cold_bcs | 69.6 | 64.6 | 68.0 / 62.5 |
+| ff_cold_wcs | 81.6 | 73.8 | 79.6 / 72.1 |
+| sf_low_hot | 68.6 | 60.1 | 63.5 / 55.8 |
+| sf_low_cold | 77.7 | 71.0 | 76.3 / 70.6 |
+| sf_high_hot | 72.6 | 62.1 | 66.4 / 63.3 |
+| sf_high_cold | 80.9 | 71.3 | 77.5 / 73.4 |
+| fs_low_hot | 61.1 | 52.1 | 57.7 / 48.0 |
+| fs_low_cold | 77.3 | 69.9 | 77.0 / 69.4 |
+| fs_high_hot | 68.6 | 66.0 | 63.1 / 61.1 |
+| fs_high_cold | 81.6 | 70.8 | 79.5 / 73.5 |
+| ss_hot | 68.8 | 56.6 | 68.1 / 55.9 |
+| ss_cold | error | error | error / error |
+| ff_cold | 81.3 | 67.4 | 76.6 / 72.0 |
 ### OTA loops in the path (ota_ac)
 
 Rows ota_pm (at least 60°) and cmfb_pm (at least 45°): worst of the four cases (A active or
 correcting, codes 0 and 55). The loop gain at 10 kHz has no row; it shows the OTA's DC gain.
 The bench linearises at the DC operating point, where a bootstrapped β switch cannot hold its
-boosted gate (`signoff/pending`, ota_pm).
+boosted gate (`signoff/pending`, ota_pm). Second round; the last column is the first round's
+phase margin.
 
-| corner | pm_deg (≥ 60) | worst case | cmfb_pm_deg (≥ 45) | worst case | lowest loop gain at 10 kHz, dB |
-|---|---|---|---|---|---|
-| tt | 86.5 met | active, code 0 | 87.0 met | active, code 0 | 61.5 |
-| ff_hot_low | 80.9 met | active, code 0 | 85.7 met | active, code 0 | 41.9 |
-| ff_hot_high | 83.4 met | active, code 0 | 85.7 met | active, code 0 | 46.9 |
-| ss_cold_high | 78.7 met | correcting, code 55 | 89.7 met | active, code 0 | 64.9 |
-| ss_hot_bcs | 77.9 met | active, code 0 | 84.0 met | active, code 0 | 41.1 |
-| ss_cold_bcs | **40.9** missed | correcting, code 0 | 70.1 met | active, code 55 | 61.1 |
-| ff_cold_wcs | 92.5 met | active, code 0 | 89.3 met | active, code 0 | 64.9 |
-| sf_low_hot | 80.6 met | active, code 0 | 85.6 met | active, code 0 | 53.2 |
-| sf_low_cold | **58.9** missed | correcting, code 0 | 84.2 met | active, code 0 | 63.4 |
-| sf_high_hot | 84.6 met | active, code 0 | 86.4 met | active, code 0 | 56.0 |
-| sf_high_cold | 87.0 met | active, code 0 | 87.6 met | active, code 0 | 64.3 |
-| fs_low_hot | 95.7 met | active, code 0 | 91.3 met | active, code 0 | 46.4 |
-| fs_low_cold | **56.7** missed | correcting, code 0 | 83.5 met | active, code 0 | 66.2 |
-| fs_high_hot | 85.8 met | active, code 0 | 87.6 met | active, code 0 | 52.1 |
-| fs_high_cold | 88.8 met | active, code 0 | 88.7 met | active, code 0 | 65.4 |
-
-Locked corners, same bench and commit: pm_deg 86.5° at tt, 74.9° at ss_hot, **49.3°** at
-ss_cold (correcting, code 0), 88.0° at ff_cold; cmfb_pm_deg 73.8° to 87.1°.
-
+| corner | pm_deg (≥ 60) | worst case | cmfb_pm_deg (≥ 45) | worst case | lowest loop gain at 10 kHz, dB | pm_deg, first round |
+|---|---|---|---|---|---|---|
+| tt | 81.6 met | active, code 0 | 88.7 met | active, code 0 | 63.4 | 86.5 |
+| ff_hot_low | 76.6 met | active, code 0 | 87.6 met | active, code 0 | 51.9 | 80.9 |
+| ff_hot_high | 78.8 met | active, code 0 | 88.2 met | active, code 0 | 57.9 | 83.4 |
+| ss_cold_high | **57.4** missed | active, code 55 | 82.9 met | active, code 55 | 67.4 | 78.7 |
+| ss_hot_bcs | 74.6 met | active, code 0 | 86.7 met | active, code 0 | 51.7 | 77.9 |
+| ss_cold_bcs | **39.4** missed | correcting, code 0 | 65.6 met | active, code 55 | 63.9 | **40.9** |
+| ff_cold_wcs | 88.6 met | active, code 0 | 90.0 met | active, code 0 | 66.2 | 92.5 |
+| sf_low_hot | 77.2 met | active, code 0 | 87.6 met | active, code 0 | 58.0 | 80.6 |
+| sf_low_cold | **56.7** missed | correcting, code 0 | 85.9 met | active, code 0 | 64.6 | **58.9** |
+| sf_high_hot | 79.3 met | active, code 0 | 88.7 met | active, code 0 | 61.3 | 84.6 |
+| sf_high_cold | 81.0 met | active, code 0 | 89.5 met | active, code 0 | 66.6 | 87.0 |
+| fs_low_hot | 95.1 met | active, code 0 | 93.6 met | active, code 0 | 49.4 | 95.7 |
+| fs_low_cold | **54.8** missed | correcting, code 0 | 85.3 met | active, code 0 | 64.4 | **56.7** |
+| fs_high_hot | 80.1 met | active, code 0 | 89.2 met | active, code 0 | 58.3 | 85.8 |
+| fs_high_cold | 81.6 met | active, code 0 | 90.4 met | active, code 0 | 66.8 | 88.8 |
+| ss_hot | 73.6 met | correcting, code 0 | 86.9 met | active, code 0 | 55.5 | 74.9 |
+| ss_cold | **54.5** missed | correcting, code 0 | 76.4 met | correcting, code 0 | 65.6 | **49.3** |
+| ff_cold | 79.9 met | active, code 0 | 89.5 met | active, code 0 | 66.5 | 88.0 |
 ### OTA step in the path (ota_step)
 
 Row ota_settle: 0.4 V step within 0.05% of its held value, at most 90 ns. `ota_ua` is the
-OTA's mean current in the path with the phases running (no row).
+OTA's mean current in the path with the phases running (no row). Second round; the last column
+is the first round's settling time.
 
-| corner | settle_ns (≤ 90) | slot_end_err_mv | step_v | ota_ua |
-|---|---|---|---|---|
-| tt | **100.2** missed | -0.032 | 0.389 | 263.1 |
-| ff_hot_low | **113.9** missed | -0.099 | 0.385 | 292.2 |
-| ff_hot_high | **107.3** missed | -0.061 | 0.389 | 316.5 |
-| ss_cold_high | **99.2** missed | -0.030 | 0.378 | 248.2 |
-| ss_hot_bcs | **133.2** missed | -0.346 | 0.376 | 262.9 |
-| ss_cold_bcs | 83.8 met | -0.011 | 0.398 | 227.7 |
-| ff_cold_wcs | 88.7 met | -0.010 | 0.392 | 279.2 |
-| sf_low_hot | **117.4** missed | -0.130 | 0.390 | 262.4 |
-| sf_low_cold | 86.3 met | -0.013 | 0.387 | 234.9 |
-| sf_high_hot | **115.0** missed | -0.109 | 0.392 | 285.1 |
-| sf_high_cold | 86.0 met | -0.007 | 0.390 | 262.9 |
-| fs_low_hot | **125.9** missed | -0.230 | 0.385 | 267.1 |
-| fs_low_cold | 89.0 met | -0.010 | 0.371 | 242.7 |
-| fs_high_hot | **119.9** missed | -0.158 | 0.390 | 291.1 |
-| fs_high_cold | 89.4 met | -0.010 | 0.385 | 271.4 |
-
-Locked corners (`signoff/pending`): 100.1 ns at tt, 131.7 at ss_hot, 99.0 at ss_cold, 77.8 at
-ff_cold.
-
+| corner | settle_ns (≤ 90) | slot_end_err_mv | step_v | ota_ua | settle_ns, first round |
+|---|---|---|---|---|---|
+| tt | **97.4** missed | -0.024 | 0.389 | 247.0 | **100.2** |
+| ff_hot_low | **104.4** missed | -0.047 | 0.391 | 254.0 | **113.9** |
+| ff_hot_high | **100.5** missed | -0.034 | 0.392 | 258.7 | **107.3** |
+| ss_cold_high | **98.2** missed | -0.025 | 0.380 | 241.7 | **99.2** |
+| ss_hot_bcs | **118.8** missed | -0.143 | 0.381 | 236.2 | **133.2** |
+| ss_cold_bcs | 82.6 met | -0.010 | 0.393 | 226.2 | 83.8 |
+| ff_cold_wcs | 86.0 met | -0.007 | 0.392 | 259.5 | 88.7 |
+| sf_low_hot | **112.8** missed | -0.095 | 0.391 | 245.7 | **117.4** |
+| sf_low_cold | 84.3 met | -0.011 | 0.387 | 235.7 | 86.3 |
+| sf_high_hot | **110.7** missed | -0.079 | 0.392 | 250.0 | **115.0** |
+| sf_high_cold | 83.0 met | -0.003 | 0.391 | 240.9 | 86.0 |
+| fs_low_hot | **120.8** missed | -0.164 | 0.386 | 253.0 | **125.9** |
+| fs_low_cold | 87.2 met | -0.007 | 0.371 | 244.8 | 89.0 |
+| fs_high_hot | **114.5** missed | -0.106 | 0.391 | 258.4 | **119.9** |
+| fs_high_cold | 86.6 met | -0.006 | 0.386 | 250.2 | 89.4 |
+| ss_hot | **128.3** missed | -0.260 | 0.380 | 244.6 | **131.7** |
+| ss_cold | **103.4** missed | -0.047 | 0.410 | 236.1 | **99.0** |
+| ff_cold | 73.3 met | -0.002 | 0.392 | 248.7 | 77.8 |
 ### Common-mode recovery (cm_recover)
 
 Row cm_recover: slots until both OTAs' output common modes stay within 10 mV of VCM, at most 4
-(32 if never); worst of the CMFB node and the outputs started at either rail.
+(32 if never); worst of the CMFB node and the outputs started at either rail. Second round;
+the last column is the first round's.
 
-| corner | cm_recover_slots (≤ 4) | cm_settle_slots | worst start | largest settled CM error, mV |
-|---|---|---|---|---|
-| tt | **6** missed | 6 | CMFB node low, outputs high | +2.7 |
-| ff_hot_low | **5** missed | 5 | CMFB node low, outputs high | -4.8 |
-| ff_hot_high | **5** missed | 5 | CMFB node low, outputs high | -3.8 |
-| ss_cold_high | 3 met | 3 | CMFB node high, outputs low | -2.2 |
-| ss_hot_bcs | **32** missed | 5 | CMFB node low, outputs high | -15.4 |
-| ss_cold_bcs | **8** missed | 6 | CMFB node high, outputs low | -7.7 |
-| ff_cold_wcs | **6** missed | 6 | CMFB node low, outputs high | +0.7 |
-| sf_low_hot | **6** missed | 5 | CMFB node low, outputs high | +1.9 |
-| sf_low_cold | 3 met | 3 | CMFB node low, outputs low | -3.3 |
-| sf_high_hot | **6** missed | 6 | CMFB node low, outputs high | +0.8 |
-| sf_high_cold | 3 met | 3 | CMFB node low, outputs low | -2.1 |
-| fs_low_hot | **6** missed | 6 | CMFB node low, outputs high | +4.3 |
-| fs_low_cold | **5** missed | 5 | CMFB node high, outputs low | +1.8 |
-| fs_high_hot | **6** missed | 6 | CMFB node low, outputs high | +3.8 |
-| fs_high_cold | 3 met | 3 | CMFB node low, outputs low | +1.7 |
+| corner | cm_recover_slots (≤ 4) | cm_settle_slots | worst start | largest settled CM error, mV | cm_recover_slots, first round |
+|---|---|---|---|---|---|
+| tt | **7** missed | 7 | CMFB node low, outputs high | -1.3 | **6** |
+| ff_hot_low | **6** missed | 6 | CMFB node low, outputs high | +0.8 | **5** |
+| ff_hot_high | **8** missed | 8 | CMFB node low, outputs high | +3.2 | **5** |
+| ss_cold_high | 3 met | 3 | CMFB node low, outputs low | -1.7 | 3 |
+| ss_hot_bcs | **6** missed | 7 | CMFB node low, outputs high | -3.2 | **32** |
+| ss_cold_bcs | **7** missed | 6 | CMFB node high, outputs low | -3.7 | **8** |
+| ff_cold_wcs | **6** missed | 6 | CMFB node low, outputs high | -2.5 | **6** |
+| sf_low_hot | **6** missed | 6 | CMFB node low, outputs high | +1.9 | **6** |
+| sf_low_cold | 3 met | 3 | CMFB node low, outputs low | -2.8 | 3 |
+| sf_high_hot | **8** missed | 8 | CMFB node low, outputs high | +2.3 | **6** |
+| sf_high_cold | **3 of three starts**; CMFB node low, outputs high: operating point failed | 3 | CMFB node low, outputs low | -3.8 | 3 |
+| fs_low_hot | **6** missed | 6 | CMFB node low, outputs high | +1.1 | **6** |
+| fs_low_cold | 3 met | 3 | CMFB node low, outputs low | -1.7 | **5** |
+| fs_high_hot | **8** missed | 8 | CMFB node low, outputs high | +3.5 | **6** |
+| fs_high_cold | 3 met | 3 | CMFB node low, outputs low | -2.6 | 3 |
+| ss_hot | **7** missed | 7 | CMFB node low, outputs high | +3.6 | **7** |
+| ss_cold | **5** missed | 5 | CMFB node high, outputs low | +0.9 | **5** |
+| ff_cold | **7** missed | 7 | CMFB node low, outputs high | -3.9 | **5** |
 
-Locked corners (`signoff/pending`): 6, 7, 5 and 5 slots, settled within 6.6 mV of VCM.
-
+At sf_high_cold the start with the CMFB node low and the outputs high stops in its transient
+operating point ("timestep too small"), and `signoff sim` voids the run ("not measured"); the
+deck's own worst over the other three starts reads 3 slots, which is not the row's figure.
 ### Phase generator start-up (startup, schematic)
 
 Row startup_order: slots after reset in which path A does not lead, over 12 release cases, at
@@ -310,44 +328,29 @@ against which the comparator's decision is sized.
 
 ## What failed and why
 
-- **ota_idd** misses at ff_hot_high (311.6 µA), ff_hot_low (287.6 µA) and fs_high_hot
-  (285.6 µA) against 285 µA, extracted; the locked corners' worst is 282.1 µA at ff_cold. With
-  the phases running (ota_step's `ota_ua`, no row) the OTA draws 316.5 µA at ff_hot_high. Cause,
-  from operating points of the schematic OTA in the ota_dc fixture (311.1 µA there at
-  ff_hot_high, 256.5 µA at tt): the two folding PMOS devices XM3 and XM4 carry 235.7 µA against
-  193.5 µA at tt. Their reference branch, XN1 copying the IBIAS diode XN0, carries 5.55 µA
-  against 4.95 µA: its drain sits at PB, which follows VDDA (0.75 V at tt, 0.93 V at
-  ff_hot_high), while XN0's drain is at its own gate. And the top mirror copies it 42.5 times
-  against 39.1 at tt: its reference device XP1 has 90 mV source-drain against the folding
-  devices' 132 mV (117 mV against 155 mV at tt), because its drain is held at VREFP by the
-  cascode XP2, and the drop across XR4 (rhigh) that sets VREFP falls from 120 mV to 91 mV with
-  the bcs resistors. The boost amplifiers' branches add about 8 µA more.
-- **ota_pm** misses at the cold crossings at 1.08 V: 40.9° at ss_cold_bcs, 56.7° at fs_low_cold
-  and 58.9° at sf_low_cold, each in the correcting slot at code 0, the case where the locked
-  ss_cold reads 49.3° (crossover 93.8 MHz at ss_cold_bcs, 104.1 MHz at ss_cold). The bench
-  linearises at the DC operating point, where the bootstrapped β switches are nearly off, so
-  these are not the loop's margins in a slot; at ss_cold the miss is also the OTA's
-  (`signoff/pending`, ota_pm). cmfb_pm holds everywhere (70.1° worst, ss_cold_bcs).
-- **ota_settle** misses at every hot crossing (107.3 ns at ff_hot_high to 133.2 ns at
-  ss_hot_bcs) and at ss_cold_high (99.2 ns), as at tt, ss_hot and ss_cold; the locked worst is
-  131.7 ns at ss_hot. The other cold crossings meet 90 ns (83.8 ns at ss_cold_bcs to 89.4 ns at
-  fs_high_cold). The cause stands in `signoff/pending` (ota_settle); the crossings add that
-  the hot corners are the worst, led by the bcs passives at ss.
-- **cm_recover** misses at ten of the fourteen crossings, as at the locked corners (5 to 7
-  slots); ss_cold_high, sf_low_cold, sf_high_cold and fs_high_cold meet it with 3 slots. At
-  ss_hot_bcs the common mode settles within 5 slots but 15.4 mV below VCM, so it never enters
-  the 10 mV window; at ss_cold_bcs it settles 7.7 mV below VCM and enters the window after 8
-  slots. At both the ota_dc servo puts current into the outputs with the sinks at the replica
-  level (5.3 µA at ss_hot_bcs, 8.8 µA at ss_cold_bcs): the replica bias does not balance the
-  output branches with the bcs resistors, and the sampled CMFB leaves the offset that moves the
-  sinks' gates by the difference. Not traced further.
+### First round (13ff7aa)
+
+- **ota_idd** missed at ff_hot_high (311.6 µA), ff_hot_low (287.6 µA) and fs_high_hot
+  (285.6 µA) against 285 µA, extracted; the locked corners' worst was 282.1 µA at ff_cold.
+  Cause, from operating points of the schematic OTA in the ota_dc fixture (311.1 µA there at
+  ff_hot_high, 256.5 µA at tt): the two folding PMOS devices XM3 and XM4 carried 235.7 µA
+  against 193.5 µA at tt. Their reference branch, XN1 copying the IBIAS diode XN0, carried
+  5.55 µA against 4.95 µA: its drain sat at PB, which follows VDDA (0.75 V at tt, 0.93 V at
+  ff_hot_high), while XN0's drain is at its own gate. And the top mirror copied it 42.5 times
+  against 39.1 at tt: its reference device XP1 had 90 mV source-drain against the folding
+  devices' 132 mV (117 mV against 155 mV at tt), because its drain was held at VREFP by the
+  cascode XP2, and the drop across XR4 (rhigh) that set VREFP fell from 120 mV to 91 mV with
+  the bcs resistors.
 - **OTA gain over the swing** (no row; it enters the model's notch): lowest 47.0 dB at
-  ff_hot_low, 47.1 dB at ss_hot_bcs and 48.0 dB at fs_low_hot, against 55.9 dB at ss_hot; at
-  zero output 51.3 dB at ss_hot_bcs against 68.1 dB at ss_hot. Cause, from the same operating
-  points: the folding PMOS devices' source-drain voltage and the sinks' drain-source voltage
-  are set by currents times rhigh (XR4 for VREFP, XR6 for VREFN), which spreads about 25%
-  between the passive corners. At ss_hot the folding devices have 155 mV and the sinks 145 mV;
-  at ss_hot_bcs 95 mV and 107 mV, at ff_hot_low 117 mV and 115 mV.
+  ff_hot_low, 47.1 dB at ss_hot_bcs and 48.0 dB at fs_low_hot, against 55.9 dB at ss_hot. The
+  folding devices' source-drain voltage and the sinks' drain-source voltage were set by
+  currents times rhigh, which spreads about 25% between the passive corners: 95 mV and 107 mV
+  at ss_hot_bcs against 155 mV and 145 mV at ss_hot.
+- **cm_recover**: at ss_hot_bcs the common mode settled 15.4 mV below VCM and never entered
+  the 10 mV window; the ota_dc servo put 5.3 µA into the outputs there with the sinks at the
+  replica level.
+- **ota_pm** and **ota_settle** missed as at the locked corners (40.9° at ss_cold_bcs; 133.2 ns
+  at ss_hot_bcs).
 - Met at every crossing: comp_decision (worst 1837.1 ps at ss_cold_bcs, equal to ss_cold),
   capbank_beta (worst 42.8 ppm at ff_cold_wcs), sc_switch_tau (worst 6.12 ns at ss_cold_bcs,
   equal to ss_cold), startup_order (no order error and no overlap; the shortest gap 1.24 ns at
@@ -356,14 +359,47 @@ against which the comparator's decision is sized.
   offset: the dither step is smallest at ff_hot_low, 20.5 mV (about ±FS/5.7 at the input,
   against ±FS/4 at tt), and the offset largest at fs_low_hot, 5.31 mV.
 
+### The change
+
+The OTA's bias (`spice/vn_ota.spice`, `doc/failures.md`): XN1 and XN2 have cascodes gated
+from the IBIAS pin, which XRB lifts 0.18 V above the diode; XR5 and XN3 copy the level shift
+below VREFP, so XP1 sits at the folding devices' source-drain voltage (within 2 to 10 mV at
+every corner and crossing) and that voltage is XR4's drop; XR4 and XR6 are rppd. The locked
+corners were not changed; ota_idd is now judged at 1.08 and 1.32 V and at -20 and 85 °C at each
+of them (`signoff/vn_ota.toml`), which holds ff at 1.32 V and 85 °C with bcs passives.
+
+### Second round (this revision)
+
+- **ota_idd** holds everywhere: 213.0 µA (ss_cold_bcs) to 249.6 µA (ff_hot_high), extracted;
+  the spread from the lowest to the highest is 17% against 47%.
+- **OTA gain over the swing**: at the hot crossings at 1.08 V the lowest gain rose to 55.0 dB
+  (ff), 54.4 dB (ss with bcs passives) and 52.1 dB (fs), against 56.6 dB at ss_hot; the
+  folding devices have 0.13 to 0.17 V and the sinks 0.11 to 0.15 V at every corner and
+  crossing. At ss_cold the bench still stops ("argument out of range for db"): the transfer
+  folds near an edge of the swing, as on the earlier bias. At tt the lowest gain fell from
+  70.2 to 68.8 dB and at ff_cold from 72.0 to 67.4 dB.
+- **cm_recover**: the settled common mode lies within 3.9 mV of VCM at every corner and
+  crossing (15.4 mV off at ss_hot_bcs before), and ss_hot_bcs now recovers in 6 slots instead
+  of never. The slot count misses at nine crossings and at the four locked corners, and grew by
+  one to three slots at tt (7), ff_cold (7), ff_hot_high (8), sf_high_hot and fs_high_hot (8),
+  always from the start with the CMFB node low and the outputs high. At sf_high_cold that start
+  stops in its operating point, so the crossing is not measured.
+- **ota_pm** misses at the cold crossings at 1.08 V as before (39.4° at ss_cold_bcs, 54.8° at
+  fs_low_cold, 56.7° at sf_low_cold, correcting slot, code 0) and now also at ss_cold_high,
+  57.4° (active slot, code 55, crossover 136 MHz; 78.7° on the earlier bias); at the locked
+  ss_cold it rose from 49.3° to 54.5°. The bench's doubt stands (`signoff/pending`, ota_pm).
+  cmfb_pm holds everywhere (65.6° worst, ss_cold_bcs).
+- **ota_settle** misses at every hot crossing (100.5 ns at ff_hot_high to 120.8 ns at
+  fs_low_hot, from 107.3 to 133.2 ns) and at ss_cold_high (98.2 ns), as at tt, ss_hot and
+  ss_cold (97.4, 128.3 and 103.4 ns); the other cold crossings meet 90 ns.
+
 ## Changes proposed, not yet made or run
 
-- OTA bias: give XN1 a cascode, so that its drain-source voltage is XN0's at every supply;
-  hold XP1 at the folding devices' source-drain voltage, and draw XR1, XR2, XR4, XR5 and XR6 in
-  rppd (about ±10% between wcs and bcs) in place of rhigh, with nominal drops that leave the
-  folding devices and the sinks their saturation voltage at bcs and 85 °C; then size the OTA's
-  current against ff_hot_high, or add ff at 1.32 V and 85 °C to the corners the OTA is sized
-  at.
-- Keep ff_hot_high, ss_hot_bcs and ss_cold_bcs among the scratch crossings of every OTA change:
-  they are where the current, the gain, the phase margin and the common mode are closest to
-  their limits.
+- A replica of the output branches that follows temperature: the ota_dc servo current still
+  runs from -6.3 µA hot to +6.4 µA cold, and the sampled CMFB turns it into the common-mode
+  offset.
+- The OTA's gain, speed and swing at 1.08 V (settling, phase margin, the fold at ss_cold):
+  these are the OTA's own, as at the locked corners, and wait for its redesign.
+- Keep ff_hot_high, ss_hot_bcs, ss_cold_bcs and ss_cold_high among the scratch crossings of
+  every OTA change: they are where the current, the gain, the phase margin and the common mode
+  are closest to their limits.

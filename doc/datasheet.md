@@ -28,7 +28,7 @@ and the phase generator are simulated as schematics in the modulator's benches.
 | INP, INN | macro | input | differential input, common mode VCM, full scale ±0.3 V a side |
 | VREFP, VREFN | macro | input | references, 0.85 V and 0.25 V (FS = VREFP - VREFN) |
 | VCM | macro | input | 0.55 V, common mode of the input and of the OTA outputs |
-| IBIAS | macro | input | 10 µA into the IP |
+| IBIAS | macro | input | 10 µA into the IP; the pin stands at 0.35 to 0.60 V over the corners (0.48 V at tt) |
 | CLK | both | input | 8 MHz clock; a slot starts at its rising edge |
 | RSTN | both | input | reset, low active; released away from a rising CLK edge |
 | CODE_IN[5:0] | logic | input | notch code; 56 to 63 act as 55 |
@@ -76,57 +76,65 @@ from the RTL played through 50 Ω, CHOP after the falling CLK edge) ran 2090 slo
 DOUTA and DOUTB went through the RTL: DONE in slot 2085, MAG = 474 in the window 398 to 638, so
 PASS (the ideal loop predicts 478 for the same slots, and the Python correlator read 474 from
 the same bits). From `make selftest` (`signoff sim signoff/vouch_notch.toml selftest --corner
-tt`) on 2026-12-21: 3039 s on one thread, 833 Newton iterations a clock; transistors, extracted
+tt`) on 2026-12-21, on the OTA bias before the change of 2026-12-22, not run again since:
+3039 s on one thread, 833 Newton iterations a clock; transistors, extracted
 bank, switches and comparator, the OTA and the phase generator as schematics. The other corners
 were not run.
 
 ## Results
 
-Each run is named by its command; all were made on 2026-12-21 on the circuit that this
-datasheet describes, and the `.ci/run` of the same day gave the same figures.
+Each run is named by its command and date. The OTA's bias changed on 2026-12-22 (reference
+cascodes, rppd headroom; `doc/failures.md`); a figure of 2026-12-21 is of the bias before it
+and was not run again before this revision's `.ci/run`, and says so.
 
 - Run M: `signoff sim signoff/vouch_notch.toml model --corner tt,ss_hot,ss_cold,ff_cold`: the
   model, with block runs on the extracted bank, switches and comparator and the OTA's schematic.
-  A plain run at each corner and 10 fixed-seed mismatch samples at each corner.
-- Run T: `signoff sim signoff/vouch_notch.toml tran --corner X`: the whole circuit, 624
-  MOSFETs, extracted bank, switches and comparator, the OTA and the phase generator as schematics.
-- Run B: `signoff run signoff/vouch_notch.toml` in the `.ci/run`, the OTA's benches in their
-  path (the same extracted and schematic leaves as run T).
-- Run L: `signoff sim signoff/vouch_notch.toml logic` and `... flow`.
+  The plain runs are of 2026-12-22 (made with the scratch crossing configuration of
+  `doc/corners.md`, which holds the locked corners and changes no deck); the 10 fixed-seed
+  mismatch samples at each corner are of 2026-12-21.
+- Run T: `signoff sim signoff/vouch_notch.toml tran --corner X`: the whole circuit, 628
+  MOSFETs, extracted bank, switches and comparator, the OTA and the phase generator as
+  schematics; tt and ss_cold of 2026-12-22, ss_hot and ff_cold of 2026-12-21.
+- Run B: the OTA's benches in their path (the same extracted and schematic leaves as run T),
+  2026-12-22, from the scratch crossing configuration of `doc/corners.md`; the offset's
+  mismatch samples and the start-up bench are from `signoff run signoff/vouch_notch.toml` in the
+  `.ci/run` of 2026-12-21.
+- Run L: `signoff sim signoff/vouch_notch.toml logic` and `... flow`, 2026-12-21.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| SNDR, worst of 10 samples | ≥ 70 dB | 66.55 | 65.47 | 53.02 | 67.20 | model | M |
-| SNDR, no mismatch | ≥ 70 dB | 69.18 | 67.08 | 69.88 | 69.43 | model | M |
-| notch error, worst of 56 codes | ≤ 5 kHz | 3.91 | 12.38 | 2.35 | 2.61 | model, extracted ratios | M |
-| supply spur, worst of 10 samples | ≤ -70 dBFS | -72.46 | -69.34 | -29.24 | -73.40 | model | M |
-| tone at fs/8, -6 dBFS in | -6.52 to -5.52 dBFS | -6.001 | -6.019 | -6.044 | -6.011 | transistors | T |
-| agreement with the model | ≤ 0.5 dB | 0.017 | 0.035 | 0.017 | 0.012 | transistors and model | T |
-| power | ≤ 0.8 mW (tt) | 0.654 | 0.546 | 0.492 | 0.790 | transistors | T |
-| OTA settling, 0.4 V to 0.05% | ≤ 90 ns | 100.1 | 131.7 | 99.0 | 77.8 | schematic OTA, extracted switches and bank | B |
-| OTA phase margin | ≥ 60° | 86.5 | 74.9 | 49.3 | 88.0 | schematic OTA (AC at the operating point) | B |
-| CMFB phase margin | ≥ 45° | 87.0 | 85.6 | 73.8 | 87.1 | schematic OTA (AC at the operating point) | B |
-| OTA offset, worst of 10 samples | ≤ 5 mV | 1.64 | 1.71 | 1.84 | 1.61 | schematic OTA | B |
-| slots to common mode | ≤ 4 | 6 | 7 | 5 | 5 | schematic OTA | B |
+| SNDR, worst of 10 samples (2026-12-21, earlier bias) | ≥ 70 dB | 66.55 | 65.47 | 53.02 | 67.20 | model | M |
+| SNDR, no mismatch | ≥ 70 dB | 69.33 | 67.72 | 69.88 | 69.69 | model | M |
+| notch error, worst of 56 codes | ≤ 5 kHz | 2.77 | 10.80 | 2.78 | 1.24 | model, extracted ratios | M |
+| supply spur, worst of 10 samples (2026-12-21, earlier bias) | ≤ -70 dBFS | -72.46 | -69.34 | -29.24 | -73.40 | model | M |
+| supply spur, no mismatch | ≤ -70 dBFS | -83.90 | -74.88 | -80.73 | -86.07 | model | M |
+| tone at fs/8, -6 dBFS in | -6.52 to -5.52 dBFS | -6.005 | -6.019 (2026-12-21) | -6.029 | -6.011 (2026-12-21) | transistors | T |
+| agreement with the model | ≤ 0.5 dB | 0.021 | 0.035 (2026-12-21) | 0.011 | 0.012 (2026-12-21) | transistors and model | T |
+| power | ≤ 0.8 mW (tt) | 0.615 | 0.546 (2026-12-21) | 0.528 | 0.790 (2026-12-21) | transistors | T |
+| OTA settling, 0.4 V to 0.05% | ≤ 90 ns | 97.4 | 128.3 | 103.4 | 73.3 | schematic OTA, extracted switches and bank | B |
+| OTA phase margin | ≥ 60° | 81.6 | 73.6 | 54.5 | 79.9 | schematic OTA (AC at the operating point) | B |
+| CMFB phase margin | ≥ 45° | 88.7 | 86.9 | 76.4 | 89.5 | schematic OTA (AC at the operating point) | B |
+| OTA offset, worst of 10 samples (2026-12-21, earlier bias) | ≤ 5 mV | 1.64 | 1.71 | 1.84 | 1.61 | schematic OTA | B |
+| slots to common mode | ≤ 4 | 7 | 7 | 5 | 7 | schematic OTA | B |
 | start-up order errors | 0 | 0 | 0 | 0 | 0 | schematic phase generator | B |
 
 The logic's bench finds no failed check and no unknown output after reset; the stock OpenROAD
 flow routes it with no violation and a worst slack of 0.448 ns at the slow and 0.186 ns at the
 fast corner, both hold, with the 5% derate (run L). The 78 dB SNDR and -85 dBFS spur stretch
-rows are not met (best 69.88 dB and -88.65 dBFS in the plain runs; the spur stretch holds in
-the plain runs at tt and ff_cold only).
+rows are not met (best 69.88 dB and -86.07 dBFS in the plain runs of 2026-12-22; the spur
+stretch holds in the plain run at ff_cold only).
 
-The SNDR is set by the OTA's sampled noise, an estimate: without noise the model gives 75.3 dB
-at tt. In two of the ten ss_cold samples one OTA's transfer folds about 0.5 V from rest, which
-gives the 53.02 dB and the -29.24 dBFS.
+The SNDR is set by the OTA's sampled noise, an estimate: on the earlier bias, without noise the
+model gave 75.3 dB at tt. In two of the ten ss_cold samples of the earlier bias one OTA's
+transfer folds about 0.5 V from rest, which gives the 53.02 dB and the -29.24 dBFS.
 
 ## Curves
 
 ![Spectrum at fs/8](model_spectrum.png)
 
 The model at tt with its block figures and the noise estimate, a -6 dBFS tone at fs/8, code 32,
-2^18 samples (`python3 -m vouch_notch.plots`, from the saved runs of
-`signoff sim signoff/vouch_notch.toml model`). The line at 3 MHz is the quantisation pattern of a
+2^18 samples (`python3 -m vouch_notch.plots`, from the saved plain runs of run M of
+2026-12-22). The line at 3 MHz is the quantisation pattern of a
 tone at exactly fs/8, which the ideal loop shows too; it lies far outside the band.
 
 ![Notch against code](model_notch.png)
@@ -136,8 +144,8 @@ cot θ toward code 55.
 
 ![SNDR against input level](model_sndr_level.png)
 
-The model at tt with noise, a tone at fs/8 + 120 Hz from -80 to 0 dBFS: 70.1 dB at -5 dBFS and
-70.8 dB at 0 dBFS, where the OTA's swing still holds at tt.
+The model at tt with noise, a tone at fs/8 + 120 Hz from -80 to 0 dBFS: 70.9 dB at -5 dBFS and
+71.7 dB at 0 dBFS, where the OTA's swing still holds at tt (plain run of 2026-12-22).
 
 ![Placement of one path](vn_path_placement.png)
 
@@ -151,17 +159,18 @@ The four drawn leaves of one path as placed, before a path cell joins them.
 | IBIAS | 10 µA, 5 µA to each OTA | |
 | X (OTA inputs, top plates) | at VREFP, 0.85 V | design |
 | OTA outputs, common mode | VCM | design |
-| one OTA's supply current | 256.6 µA at tt, 282.1 µA at ff_cold | extracted OTA, `signoff/vn_ota.toml` |
-| OTA gain at rest | 76.5 dB tt, 70.9 ss_hot, 81.0 ss_cold, 78.8 ff_cold | schematic OTA, run M |
-| OTA gain, lowest over ±0.6 V | 72.6 dB tt, 39.8 ss_hot, 74.9 ss_cold, 76.7 ff_cold | schematic OTA, `ota_params` bench |
-| OTA sampled noise at X | 98.6 µV rms at tt (estimate from `.noise`) | schematic OTA, run M |
-| whole IP power | 0.654 mW at tt, 0.790 mW at ff_cold | transistors, run T |
+| one OTA's supply current | 234.2 µA at tt, 249.6 µA at ff_cold at 1.32 V and 85 °C (worst of the corners at both ends of the supply and temperature ranges) | extracted OTA, `signoff run signoff/vn_ota.toml`, 2026-12-22 |
+| OTA gain at rest | 79.5 dB tt, 71.9 ss_hot, 80.2 ss_cold, 84.8 ff_cold | schematic OTA, run M |
+| OTA gain, lowest over ±0.6 V | 72.6 dB tt, 39.8 ss_hot, 74.9 ss_cold, 76.7 ff_cold (2026-12-21, earlier bias) | schematic OTA, `ota_params` bench |
+| OTA gain, lowest over the output swing | 68.8 dB tt, 56.6 ss_hot, the bench stops at ss_cold, 67.4 ff_cold | schematic OTA, `ota_gain` bench, 2026-12-22 (`doc/corners.md`) |
+| OTA sampled noise at X | 98.6 µV rms at tt (estimate from `.noise`, 2026-12-21, earlier bias) | schematic OTA, run M |
+| whole IP power | 0.615 mW at tt (2026-12-22), 0.790 mW at ff_cold (2026-12-21, earlier bias) | transistors, run T |
 
 ## Area
 
 | cell | size | area |
 |---|---|---|
-| vn_ota | 59.8 µm × 161.5 µm | 9659 µm² |
+| vn_ota | 59.8 µm × 164.5 µm | 9838 µm² |
 | vn_comp | 14.6 µm × 38.7 µm | 566 µm² |
 | vn_sc | 101.0 µm × 130.0 µm | 13130 µm² |
 | vn_capbank | 488.3 µm × 254.7 µm | 0.124 mm² |
@@ -186,15 +195,17 @@ would take (open item).
 Every row not met and every part not built stands in `signoff/pending` with its reason and best
 figure. In short:
 
-- SNDR (53.02 dB worst), notch at ss_hot (12.38 kHz), supply spur (-29.24 dBFS worst): the
-  OTA's noise, its gain and headroom over the swing at 1.08 V, and its PSRR.
-- OTA settling (131.7 ns), phase margin at ss_cold (49.3° from the AC run; the drawn OTA
-  fails 60° there also with the β switches held on as in a slot, in a loop measurement made
-  outside the project's benches), common-mode recovery (7 slots).
+- SNDR (53.02 dB worst of the samples of the earlier bias, 67.72 dB in the plain run at ss_hot),
+  notch at ss_hot (10.80 kHz), supply spur (-29.24 dBFS worst of the samples of the earlier
+  bias): the OTA's noise, its gain and headroom over the swing at 1.08 V, and its PSRR.
+- OTA settling (128.3 ns), phase margin at ss_cold (54.5° from the AC run; on the earlier bias
+  the drawn OTA failed 60° there also with the β switches held on as in a slot, in a loop
+  measurement made outside the project's benches), common-mode recovery (7 slots).
 - The path is not drawn as one cell, and the bank is 0.124 mm², about three times a compact
   array; the OTA is simulated as a schematic in the modulator's benches.
 - The planted β-decode fault cannot be caught by the notch row while that row misses at ss_hot
-  (with the fault, the model's notch at tt moves from 3.91 kHz to 404.2 kHz).
-- At crossed corners (`doc/corners.md`) the OTA draws up to 311.6 µA (ff, 1.32 V, 85 °C), its
-  gain over the swing falls to 47 dB hot with bcs passives, and it misses settling, phase
-  margin and common-mode recovery there as at the locked corners.
+  (with the fault, the model's notch at tt moves from 2.77 kHz to 403.87 kHz).
+- At crossed corners (`doc/corners.md`) the OTA's supply current holds its row (249.6 µA worst,
+  ff at 1.32 V and 85 °C, now a row of `signoff/vn_ota.toml`); its gain over the swing falls to
+  52.1 dB hot at 1.08 V, and it misses settling, phase margin and common-mode recovery there as
+  at the locked corners.

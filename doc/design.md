@@ -50,6 +50,18 @@ simulation, and the long replica sink follows the sinks over temperature. DC run
 with the outputs held at 0.55 V (scratch, schematic) put VBREF within 7.4 mV of the needed
 gate at the 0.55 V input common mode and within 14 mV at 0.85 V, at every corner.
 
+The top mirror's reference XP1 must sit at the folding devices' source-drain voltage, since
+both run near 0.15 V, where the current moves steeply with it. The boost holds the fold nodes
+at VREFPS plus the level shift (XR1, XS1); XR5 and XN3 are copies of that shift hung below
+VREFP, so the fold nodes sit at VREFP, and XP2 and XP3 at equal currents put XP1's drain there
+too. The folding devices' headroom is then XR4's drop alone, and the sinks' is XR6's; both are
+rppd, whose drop moves about 10% over the corners, where a rhigh drop moved 2.3 times. The
+reference sinks XN1 and XN2 have cascodes whose gate is the IBIAS pin, held 0.18 V above the
+diode by XRB, so their current does not follow VDDA, and no branch waits for another to start.
+Over the locked corners and fourteen crossings (`doc/corners.md`, ota_dc, 2026-12-22) the
+folding devices have 0.13 to 0.17 V, XP1 is within 10 mV of them, and one OTA draws 213.0 to
+249.6 µA (extracted).
+
 Each refresh capacitor (152 fF) is three times the direct sense capacitor (51 fF). The two
 refresh sets swap every slot, so one set always senses, and each slot removes about three
 quarters of a stored error (one 51 fF unit against 97 fF removed a third).

@@ -255,21 +255,46 @@ The gain is 73.4 dB at ss_hot against the 78 dB that the notch budget asks for; 
 78.6 dB before the tail mirror was trimmed to 130 µA, after which the larger fold current made
 the sinks lossier. At ±0.6 V differential and 1.08 V it falls to 55-59 dB at the slow corners.
 
-### Current, gain and common mode at the crossed corners (open)
+### Current, gain and common mode at the crossed corners (current and gain mended)
 At crossings of the specification's ranges that the locked corners leave out (`doc/corners.md`,
-runs of 2026-12-22), one OTA draws 311.6 µA at ff, 1.32 V, 85 °C against the 285 µA row, its
-lowest gain over the swing is 47 dB hot with bcs passives, and its common mode settles 15.4 mV
-below VCM at ss_hot with bcs passives. Cause of the current and the gain: the bias is set by
-rhigh drops and by a mirror whose reference device follows the supply. XN1's drain sits at PB,
-so its current rises 12% with VDDA against the IBIAS diode XN0; XR4's drop, which holds the top mirror's reference XP1
-through its cascode, falls from 120 to 91 mV with bcs resistors, so XP1 sits below the folding
-devices' source-drain voltage and the fold pair carries 42.5 times its reference against 39.1;
-and XR4 and XR6 leave the folding devices and the sinks 95 and 107 mV at ss_hot with bcs
-passives, against 155 and 145 mV at ss_hot. Fix, not made yet: a cascoded XN1, XP1 held at
-the folding devices' source-drain voltage, the headroom resistors in rppd (about ±10% between
-the passive corners), and the current sized against ff at 1.32 V and 85 °C. The common-mode
-offset is traced only as far as the replica: with the sinks at its level, the ota_dc servo
-puts 5.3 µA into the outputs at ss_hot with bcs passives; its fix is not known yet.
+first round of 2026-12-22, on 13ff7aa), one OTA drew 311.6 µA at ff, 1.32 V, 85 °C against the
+285 µA row, its lowest gain over the swing was 47 dB hot with bcs passives, and its common mode
+settled 15.4 mV below VCM at ss_hot with bcs passives. Cause: the bias was set by rhigh drops
+and by a mirror whose reference device followed the supply. XN1's drain sat at PB, so its
+current rose 9% from 1.08 to 1.32 V against the IBIAS diode XN0; XR4's drop, which held the top
+mirror's reference XP1 through its cascode, fell from 120 to 91 mV with bcs resistors, while the
+folding devices' source-drain voltage, a difference of two other rhigh drops (XR5 against the
+level shift XR1), moved differently, so the fold pair carried 42.5 times its reference against
+39.1; and rhigh moves 2.3 times between its corners (TC1 -2300 ppm/K and ±25%), which left the
+folding devices and the sinks 95 and 107 mV at ss_hot with bcs passives. A cascode gated from
+VREFPS does not help (its gate follows VDDA, and XN1's current still rose 8.6%), and one gated
+from NBC would wait for PB, a state with every branch off.
+Fix: XN1 and XN2 have cascodes XN1C and XN2C whose gate is the IBIAS pin, lifted 0.18 V above
+the diode's gate by XRB; XR5 and XN3 are copies of the level shift XR1 and its sink XS1 hung
+below VREFP, so the boost holds the fold nodes at VREFP and XP1, through XP2 and XP3 at equal
+currents, sits within 2 to 10 mV of the folding devices' source-drain voltage at every corner
+and crossing; that voltage is the drop of XR4 alone, and XR4 and XR6 are rppd (±10%,
++170 ppm/K). The fold reference, the tail (+4%, for the higher pin), the tail's replica XN9 and
+XP6 were sized again. The first sizing, a 10.8 kΩ XR4 (0.10 to 0.14 V) and 2% more fold
+current, met the current but cost the model 1.3 dB of SNDR at tt (the folding devices near
+triode: 400 against 339 µV of noise a slot) and 0.6 kHz of notch at ss_hot; the kept one,
+13.8 kΩ (0.13 to 0.17 V) and 4.7 µA of reference, gives at least the earlier bias's plain-run
+SNDR at every corner (scratch runs of the model and ota_gain, 2026-12-22, not kept).
+Result (second round, `doc/corners.md`): 213.0 to 249.6 µA over the four corners and fourteen
+crossings (ota_dc, extracted), and the ota_idd row now holds at both ends of the supply and
+temperature ranges at each corner; the lowest gain over the swing at the hot crossings at
+1.08 V rose from 47.0 to 55.0 dB (ff), 47.1 to 54.4 (ss with bcs passives) and 48.0 to 52.1
+(fs), and at ss_hot from 55.9 to 56.6 dB; the model's plain-run notch at ss_hot fell from
+12.38 to 10.80 kHz (at ss_cold it rose from 2.35 to 2.78 kHz); the settled common mode lies
+within 3.9 mV of VCM everywhere. Not mended: the bench's common-mode servo current still spans
+-6.3 to +6.4 µA over the corners and crossings (-10.0 to +8.8 before), hot against cold, so the
+replica of the output branches does not follow temperature; ota_gain still stops at ss_cold
+(the transfer folds near the swing's edge); ota_settle, ota_pm and cm_recover's slot count are
+the OTA's own (`signoff/pending`). What the change cost, on the same benches: cm_recover from
+the outputs at the upper rail takes 7 slots at tt and ff_cold against 6 and 5; ota_pm reads
+57.4° at ss, 1.32 V, -20 °C against 78.7° (a new miss, in the DC-linearised AC run); ota_settle
+at ss_cold is 103.4 ns against 99.0; and the lowest gain over the swing at tt and ff_cold is
+68.8 and 67.4 dB against 70.2 and 72.0.
 
 ## Comparator
 
