@@ -58,8 +58,9 @@ XB10 SRCP2 IBG VSS VSS sg13_lv_nmos w=6.72u l=1u ng=1 ad=2.28p as=2.28p pd=14.1u
 * The pin takes the 5 uA share of IBIAS through XRB, so the pin stands about 0.18 V above the
 * diode's gate IBG: that level is the gate of the reference cascodes XN1C and XN2C, which hold
 * XN1 and XN2 near 0.2 V VDS whatever VDDA is (their drains PB and PBC follow VDDA, and an
-* uncascoded L = 1 um mirror gave 9% more current from 1.08 V to 1.32 V). No gate in the bias
-* waits for PB, so there is no state with every branch off once IBIAS flows
+* uncascoded L = 1 um mirror gave 9% more current from 1.08 V to 1.32 V). The cascodes' gate is
+* the pin itself, so PB's branch conducts once IBIAS flows, whatever the other branches do; a
+* gate from NBC would wait for PB, which leaves a state with every branch off
 XRB IBIAS IBG VSS rhigh w=0.5u l=12u  $ 35 kOhm: XN1 and XN2 at 0.17 to 0.27 V VDS over the corners and crossings, above their saturation voltage at 5 uA
 XN0 IBG IBG VSS VSS sg13_lv_nmos w=4.2u l=1u ng=1 ad=1.43p as=1.43p pd=9.08u ps=9.08u  $ size_ota.py: takes the 5 uA share of IBIAS
 * Top PMOS gate from a replica whose VSD is the folding devices' own: XP2 and XP3 carry equal

@@ -57,7 +57,7 @@ VREFP, so the fold nodes sit at VREFP, and XP2 and XP3 at equal currents put XP1
 too. The folding devices' headroom is then XR4's drop alone, and the sinks' is XR6's; both are
 rppd, whose drop moves about 10% over the corners, where a rhigh drop moved 2.3 times. The
 reference sinks XN1 and XN2 have cascodes whose gate is the IBIAS pin, held 0.18 V above the
-diode by XRB, so their current does not follow VDDA, and no branch waits for another to start.
+diode by XRB, so their current does not follow VDDA, and PB's branch conducts once IBIAS flows.
 Over the locked corners and fourteen crossings (`doc/corners.md`, ota_dc, 2026-12-22) the
 folding devices have 0.13 to 0.17 V, XP1 is within 10 mV of them, and one OTA draws 213.0 to
 249.6 µA (extracted).
