@@ -78,28 +78,28 @@ through the RTL's interleave (it agreed with the Python interleave on every bit 
 below). The same bench then makes the model's block runs at its corner and runs the model on
 the same stimulus, and `tone_err_db` is the difference of the two amplitudes. The circuit has
 628 MOSFETs (extracted switches, bank and comparator; the OTA and the phase generator are
-schematics). Figures from `signoff sim signoff/vouch_notch.toml tran --corner X`: tt and
-ss_cold on 2026-12-22 on this revision's OTA bias (side by side with the OTA's crossing runs on
-the 8 cores of this machine), ss_hot and ff_cold on 2026-12-21 on the earlier bias (not run
-again before this revision's `.ci/run`):
+schematics). Figures from the tran bench in the `.ci/run` of 9d3aa42 (2026-12-22, this
+revision's OTA bias, the four corners side by side with the other configurations on the 8
+cores of this machine); `signoff sim signoff/vouch_notch.toml tran --corner X` at tt and
+ss_cold the same day gave the same figures:
 
-| row | limit | tt | ss_hot (2026-12-21) | ss_cold | ff_cold (2026-12-21) |
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| tone_tt, tone (transistors) | -6.52 to -5.52 dBFS | -6.005 | -6.019 | -6.029 | -6.011 |
-| the model on the same stimulus | | -6.026 | -6.054 | -6.018 | -6.022 |
-| agreement | ≤ 0.5 dB | 0.021 | 0.035 | 0.011 | 0.012 |
-| power | ≤ 0.8 mW at tt | 0.615 | 0.546 | 0.528 | 0.790 |
-| Newton iterations a clock | about 800 (plan) | 793 | 795 | 846 | 803 |
-| tran wall time | 40 min (plan) | 38.4 min | 13.2 min | 40.4 min | 14.2 min |
+| tone_tt, tone (transistors) | -6.52 to -5.52 dBFS | -6.005 | -6.019 | -6.029 | -5.999 |
+| the model on the same stimulus | | -6.026 | -6.050 | -6.018 | -6.018 |
+| agreement | ≤ 0.5 dB | 0.021 | 0.031 | 0.011 | 0.019 |
+| power | ≤ 0.8 mW at tt | 0.615 | 0.546 | 0.528 | 0.684 |
+| Newton iterations a clock | about 800 (plan) | 793 | 796 | 846 | 821 |
+| tran wall time | 40 min (plan) | 36.5 min | 36.9 min | 39.2 min | 37.6 min |
 
-On the earlier bias tt and ss_cold gave -6.001 and -6.044 dBFS, 0.654 and 0.492 mW, and 788 and
-842 Newton iterations a clock; the wall times of 2026-12-22 were taken with six to eight other
-ngspice runs beside them.
+On the earlier bias the same rows gave -6.001, -6.019, -6.044 and -6.011 dBFS, 0.654, 0.546,
+0.492 and 0.790 mW, and 788, 795, 842 and 803 Newton iterations a clock.
 
 The `.ci/run` of 2026-12-21, on a clean clone with the four corners side by side, gave the
 earlier bias's figures to the last digit in 699 to 758 s a corner; the whole `.ci/run` took 27
-minutes. Two `.ci/run`s of 2026-12-22 on the same circuit took 1947 to 2503 s a corner and 61.5
-and 82.5 minutes in all on this machine.
+minutes. Two `.ci/run`s of 2026-12-22 on the earlier bias took 1947 to 2503 s a corner and 61.5
+and 82.5 minutes in all on this machine; the `.ci/run` of 9d3aa42 took 2190 to 2349 s a corner
+and about 74 minutes.
 The circuit before the LFSR dither had taken 17 to 19 minutes a corner on one machine and 80 to
 85 on another: minutes follow the machine, iterations a clock do not. The earlier circuits are in
 `doc/failures.md`: the first cut's ss_cold bit stream was an exact period-8 pattern
@@ -121,21 +121,23 @@ coupling (`vouch_notch/ota_runs.py`). A plain run measures all 56 codes, a misma
 bank, switches and comparator and the OTA's schematic). The plain runs are of 2026-12-22, on
 the OTA bias of this revision (reference cascodes, rppd headroom; `doc/failures.md`), made with
 the scratch crossing configuration of `doc/corners.md`, which holds the locked corners and
-changes no deck; the mismatch samples are of 2026-12-21, on the bias before it, and were not
-run again before this revision's `.ci/run`:
+changes no deck; the mismatch samples are from the `.ci/run` of 9d3aa42 (2026-12-22), on the
+same bias, where at tt sample 9 the supply-coupling block run stopped in its operating point,
+so the tt figures are of 9 samples:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| sndr, worst of 10 samples (2026-12-21, earlier bias) | ≥ 70 dB | 66.55 | 65.47 | 53.02 | 67.20 |
+| sndr, worst of 10 samples | ≥ 70 dB | 67.07 (9) | 65.86 | 67.71 | 67.55 |
 | sndr, plain run | ≥ 70 dB | 69.33 | 67.72 | 69.88 | 69.69 |
 | notch, worst of 56 codes (code 55), plain run | ≤ 5 kHz | 2.77 | 10.80 | 2.78 | 1.24 |
-| spur, worst of 10 samples (2026-12-21, earlier bias) | ≤ -70 dBFS | -72.46 | -69.34 | -29.24 | -73.40 |
+| spur, worst of 10 samples | ≤ -70 dBFS | -75.78 (9) | -70.46 | -64.49 | -68.20 |
 | spur, plain run | ≤ -70 dBFS | -83.90 | -74.88 | -80.73 | -86.07 |
 | OTA gain at rest, plain run | | 79.5 dB | 71.9 dB | 80.2 dB | 84.8 dB |
 | active settling share, plain run | | 52 ppm | 632 ppm | 101 ppm | 0.4 ppm |
 
 On the earlier bias the plain runs gave 69.18, 67.08, 69.88 and 69.43 dB and a notch of 3.91,
-12.38, 2.35 and 2.61 kHz.
+12.38, 2.35 and 2.61 kHz, and the samples' worst SNDR and spur were 66.55, 65.47, 53.02 and
+67.20 dB and -72.46, -69.34, -29.24 and -73.40 dBFS.
 
 SNDR is the lowest in fs/8 ± 2 kHz over tone offsets of 0 to 250 Hz and two tone phases
 (2^18 samples each). On the earlier bias, without its noise the model gave 75.3 dB at tt: the
@@ -146,8 +148,9 @@ and the pair's 632 ppm settling share shrink β. The spur is the largest
 line that a 20 mVpp tone on both supplies puts in the band, at f0 + 1 kHz, fs/4 - f0 + 1 kHz
 and fs/4 + f0 + 1 kHz, at codes 0, 32 and 55; it comes from mismatch, which gives up to 4e-3
 V/V of VDDA coupling into an OTA's step. In two of the ten ss_cold samples of the earlier bias
-one OTA's transfer folds about 0.5 V from rest (`doc/failures.md`): those give the 53.02 dB and
-the -29.24 dBFS.
+one OTA's transfer folded about 0.5 V from rest (`doc/failures.md`): those gave the 53.02 dB and
+the -29.24 dBFS; on this bias no ss_cold sample folds, and the spur misses at ss_cold and
+ff_cold (-64.49 and -68.20 dBFS).
 The fault planted in the β decode (bits 3 and 4 crossed in the drawn bank) moves the model's
 notch at tt from 2.77 kHz to 403.87 kHz (plain runs, 2026-12-22). The curves are in `doc/datasheet.md`.
 
@@ -178,8 +181,8 @@ were not run.
 The OTA's benches in their path (extracted switches, bank and comparator, the OTA's
 schematic) on this revision's OTA bias, 2026-12-22, from the same benches run with the scratch
 crossing configuration of `doc/corners.md`, which holds the locked corners and changes no deck;
-the offset's mismatch samples and the start-up bench are from `signoff run
-signoff/vouch_notch.toml` of 2026-12-21 (the offset on the earlier bias):
+the offset's mismatch samples and the start-up bench are from the `.ci/run` of 9d3aa42, which
+gave the same figures for the other rows:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -187,7 +190,7 @@ signoff/vouch_notch.toml` of 2026-12-21 (the offset on the earlier bias):
 | ota_pm: differential loop, worst of 4 cases | ≥ 60° | 81.6 | 73.6 | 54.5 | 79.9 |
 | cmfb_pm: common-mode loop, worst of 4 cases | ≥ 45° | 88.7 | 86.9 | 76.4 | 89.5 |
 | cm_recover: slots to within 10 mV of VCM, worst start | ≤ 4 | 7 | 7 | 5 | 7 |
-| ota_offset: OTA alone at 0.85 V input, worst of 10 samples (earlier bias) | ≤ 5 mV | 1.64 | 1.71 | 1.84 | 1.61 |
+| ota_offset: OTA alone at 0.85 V input, worst of 10 samples | ≤ 5 mV | 1.34 | 1.51 | 1.55 | 1.21 |
 | startup_order: slots with path A not first | 0 | 0 | 0 | 0 | 0 |
 
 On the earlier bias (`signoff run`, 2026-12-21) the first four rows read 100.1, 131.7, 99.0

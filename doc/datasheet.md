@@ -91,30 +91,30 @@ and was not run again before this revision's `.ci/run`, and says so.
   model, with block runs on the extracted bank, switches and comparator and the OTA's schematic.
   The plain runs are of 2026-12-22 (made with the scratch crossing configuration of
   `doc/corners.md`, which holds the locked corners and changes no deck); the 10 fixed-seed
-  mismatch samples at each corner are of 2026-12-21.
+  mismatch samples at each corner are from the `.ci/run` of 9d3aa42 (2026-12-22), where tt
+  sample 9 gave no value (its supply-coupling block run stopped in its operating point).
 - Run T: `signoff sim signoff/vouch_notch.toml tran --corner X`: the whole circuit, 628
   MOSFETs, extracted bank, switches and comparator, the OTA and the phase generator as
-  schematics; tt and ss_cold of 2026-12-22, ss_hot and ff_cold of 2026-12-21.
+  schematics; from the `.ci/run` of 9d3aa42 (2026-12-22).
 - Run B: the OTA's benches in their path (the same extracted and schematic leaves as run T),
-  2026-12-22, from the scratch crossing configuration of `doc/corners.md`; the offset's
-  mismatch samples and the start-up bench are from `signoff run signoff/vouch_notch.toml` in the
-  `.ci/run` of 2026-12-21.
+  2026-12-22, from the scratch crossing configuration of `doc/corners.md`; the `.ci/run` of
+  9d3aa42 gave the same figures, and the offset's mismatch samples and the start-up bench.
 - Run L: `signoff sim signoff/vouch_notch.toml logic` and `... flow`, 2026-12-21.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| SNDR, worst of 10 samples (2026-12-21, earlier bias) | ≥ 70 dB | 66.55 | 65.47 | 53.02 | 67.20 | model | M |
+| SNDR, worst of 10 samples | ≥ 70 dB | 67.07 (9 samples) | 65.86 | 67.71 | 67.55 | model | M |
 | SNDR, no mismatch | ≥ 70 dB | 69.33 | 67.72 | 69.88 | 69.69 | model | M |
 | notch error, worst of 56 codes | ≤ 5 kHz | 2.77 | 10.80 | 2.78 | 1.24 | model, extracted ratios | M |
-| supply spur, worst of 10 samples (2026-12-21, earlier bias) | ≤ -70 dBFS | -72.46 | -69.34 | -29.24 | -73.40 | model | M |
+| supply spur, worst of 10 samples | ≤ -70 dBFS | -75.78 (9 samples) | -70.46 | -64.49 | -68.20 | model | M |
 | supply spur, no mismatch | ≤ -70 dBFS | -83.90 | -74.88 | -80.73 | -86.07 | model | M |
-| tone at fs/8, -6 dBFS in | -6.52 to -5.52 dBFS | -6.005 | -6.019 (2026-12-21) | -6.029 | -6.011 (2026-12-21) | transistors | T |
-| agreement with the model | ≤ 0.5 dB | 0.021 | 0.035 (2026-12-21) | 0.011 | 0.012 (2026-12-21) | transistors and model | T |
-| power | ≤ 0.8 mW (tt) | 0.615 | 0.546 (2026-12-21) | 0.528 | 0.790 (2026-12-21) | transistors | T |
+| tone at fs/8, -6 dBFS in | -6.52 to -5.52 dBFS | -6.005 | -6.019 | -6.029 | -5.999 | transistors | T |
+| agreement with the model | ≤ 0.5 dB | 0.021 | 0.031 | 0.011 | 0.019 | transistors and model | T |
+| power | ≤ 0.8 mW (tt) | 0.615 | 0.546 | 0.528 | 0.684 | transistors | T |
 | OTA settling, 0.4 V to 0.05% | ≤ 90 ns | 97.4 | 128.3 | 103.4 | 73.3 | schematic OTA, extracted switches and bank | B |
 | OTA phase margin | ≥ 60° | 81.6 | 73.6 | 54.5 | 79.9 | schematic OTA (AC at the operating point) | B |
 | CMFB phase margin | ≥ 45° | 88.7 | 86.9 | 76.4 | 89.5 | schematic OTA (AC at the operating point) | B |
-| OTA offset, worst of 10 samples (2026-12-21, earlier bias) | ≤ 5 mV | 1.64 | 1.71 | 1.84 | 1.61 | schematic OTA | B |
+| OTA offset, worst of 10 samples | ≤ 5 mV | 1.34 | 1.51 | 1.55 | 1.21 | schematic OTA | B |
 | slots to common mode | ≤ 4 | 7 | 7 | 5 | 7 | schematic OTA | B |
 | start-up order errors | 0 | 0 | 0 | 0 | 0 | schematic phase generator | B |
 
@@ -126,7 +126,8 @@ stretch holds in the plain run at ff_cold only).
 
 The SNDR is set by the OTA's sampled noise, an estimate: on the earlier bias, without noise the
 model gave 75.3 dB at tt. In two of the ten ss_cold samples of the earlier bias one OTA's
-transfer folds about 0.5 V from rest, which gives the 53.02 dB and the -29.24 dBFS.
+transfer folded about 0.5 V from rest, which gave 53.02 dB and -29.24 dBFS; on this bias no
+sample folds, and the worst spur is -64.49 dBFS at ss_cold.
 
 ## Curves
 
@@ -164,7 +165,7 @@ The four drawn leaves of one path as placed, before a path cell joins them.
 | OTA gain, lowest over ±0.6 V | 72.6 dB tt, 39.8 ss_hot, 74.9 ss_cold, 76.7 ff_cold (2026-12-21, earlier bias) | schematic OTA, `ota_params` bench |
 | OTA gain, lowest over the output swing | 68.8 dB tt, 56.6 ss_hot, the bench stops at ss_cold, 67.4 ff_cold | schematic OTA, `ota_gain` bench, 2026-12-22 (`doc/corners.md`) |
 | OTA sampled noise at X | 98.6 µV rms at tt (estimate from `.noise`, 2026-12-21, earlier bias) | schematic OTA, run M |
-| whole IP power | 0.615 mW at tt (2026-12-22), 0.790 mW at ff_cold (2026-12-21, earlier bias) | transistors, run T |
+| whole IP power | 0.615 mW at tt, 0.684 mW at ff_cold | transistors, run T |
 
 ## Area
 
@@ -195,9 +196,9 @@ would take (open item).
 Every row not met and every part not built stands in `signoff/pending` with its reason and best
 figure. In short:
 
-- SNDR (53.02 dB worst of the samples of the earlier bias, 67.72 dB in the plain run at ss_hot),
-  notch at ss_hot (10.80 kHz), supply spur (-29.24 dBFS worst of the samples of the earlier
-  bias): the OTA's noise, its gain and headroom over the swing at 1.08 V, and its PSRR.
+- SNDR (65.86 dB worst, ss_hot; tt sample 9 gave no value), notch at ss_hot (10.80 kHz),
+  supply spur (-64.49 dBFS worst, ss_cold): the OTA's noise, its gain and headroom over the
+  swing at 1.08 V, and its PSRR.
 - OTA settling (128.3 ns), phase margin at ss_cold (54.5° from the AC run; on the earlier bias
   the drawn OTA failed 60° there also with the β switches held on as in a slot, in a loop
   measurement made outside the project's benches), common-mode recovery (7 slots).

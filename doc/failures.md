@@ -294,7 +294,12 @@ the OTA's own (`signoff/pending`). What the change cost, on the same benches: cm
 the outputs at the upper rail takes 7 slots at tt and ff_cold against 6 and 5; ota_pm reads
 57.4° at ss, 1.32 V, -20 °C against 78.7° (a new miss, in the DC-linearised AC run); ota_settle
 at ss_cold is 103.4 ns against 99.0; and the lowest gain over the swing at tt and ff_cold is
-68.8 and 67.4 dB against 70.2 and 72.0.
+68.8 and 67.4 dB against 70.2 and 72.0. Two runs on this bias stop in their transient operating
+point ("timestep too small"): cm_recover's start with the CMFB node low and the outputs high at
+sf, 1.32 V, -20 °C, and the supply-coupling block run (`ota_supply_vdda_up.sp`) of mismatch
+sample 9 at tt in the `.ci/run` of 9d3aa42, so the sndr and spur rows read 9 samples there; not
+traced yet. The same run's mismatch samples no longer fold at ss_cold (67.71 dB worst against
+53.02), but its worst spur at ff_cold, -68.20 dBFS, now misses -70 dBFS (-73.40 before).
 
 ## Comparator
 
