@@ -262,24 +262,18 @@ def cap_cmim(cell, x, y, w, l):
     return {"top": top, "bottom": bottom}
 
 
-def rhigh(cell, x, y, w, l, nets):
-    """A straight rhigh resistor of body w by l from (x, y), current along y.
-
-    Poly heads with one contact row each end, the body on PolyRes under SalBlock, pSD and
-    nSD over all (the kit's high-resistance implant) and EXTBlock, as the kit's PCell draws
-    them, but with square contacts in place of its contact bar. nets = (bottom head, top
-    head). Returns the two head terminals: the bottom one leaves downward, the top one upward.
-    """
-    to_body = RULES["Rhi_d"]                      # contact to SalBlock
+def poly_resistor(cell, x, y, w, l, to_body, nets):
+    """What rhigh() and rppd() share: the body of w by l from (x, y) on PolyRes under SalBlock
+    (Sal.c beyond its sides), and a GatPoly head at each end with one row of square contacts
+    to_body from the body and its Metal1; the caller adds the implants and EXTBlock.
+    nets = (bottom head, top head). Returns the two head terminals: the bottom one leaves
+    downward, the top one upward."""
     head = to_body + CONT + CONT_IN_POLY
     rect(cell, "PolyRes", x, y, x + w, y + l)
     rect(cell, "GatPoly", x, y - head, x + w, y)
     rect(cell, "GatPoly", x, y + l, x + w, y + l + head)
     salblock = RULES["Sal_c"]
     rect(cell, "SalBlock", x - salblock, y, x + w + salblock, y + l)
-    implant = RULES["Rhi_c"]
-    for layer in ("pSD", "nSD", "EXTBlock"):
-        rect(cell, layer, x - implant, y - head - implant, x + w + implant, y + l + head + implant)
     count = max(1, int((w - 2 * CONT_IN_POLY + CONT_SPACE) / (CONT + CONT_SPACE) + 1e-6))
     used = count * CONT + (count - 1) * CONT_SPACE
     start = snap(x + (w - used) / 2)
@@ -295,6 +289,23 @@ def rhigh(cell, x, y, w, l, nets):
     return terminals
 
 
+def rhigh(cell, x, y, w, l, nets):
+    """A straight rhigh resistor of body w by l from (x, y), current along y.
+
+    Poly heads with one contact row each end, the body on PolyRes under SalBlock, pSD and
+    nSD over all (the kit's high-resistance implant) and EXTBlock, as the kit's PCell draws
+    them, but with square contacts in place of its contact bar. nets = (bottom head, top
+    head). Returns the two head terminals: the bottom one leaves downward, the top one upward.
+    """
+    to_body = RULES["Rhi_d"]                      # contact to SalBlock
+    terminals = poly_resistor(cell, x, y, w, l, to_body, nets)
+    head = to_body + CONT + CONT_IN_POLY
+    implant = RULES["Rhi_c"]
+    for layer in ("pSD", "nSD", "EXTBlock"):
+        rect(cell, layer, x - implant, y - head - implant, x + w + implant, y + l + head + implant)
+    return terminals
+
+
 def rppd(cell, x, y, w, l, nets):
     """A straight rppd resistor of body w by l from (x, y), current along y.
 
@@ -307,30 +318,15 @@ def rppd(cell, x, y, w, l, nets):
     head terminals: the bottom one leaves downward, the top one upward.
     """
     to_body = RULES["Rppd_c"]                     # contact to SalBlock, min and max
+    terminals = poly_resistor(cell, x, y, w, l, to_body, nets)
     head = to_body + CONT + CONT_IN_POLY
-    rect(cell, "PolyRes", x, y, x + w, y + l)
-    rect(cell, "GatPoly", x, y - head, x + w, y)
-    rect(cell, "GatPoly", x, y + l, x + w, y + l + head)
     salblock = RULES["Sal_c"]
-    rect(cell, "SalBlock", x - salblock, y, x + w + salblock, y + l)
     rect(cell, "EXTBlock", x - salblock, y, x + w + salblock, y + l)
     ext = RULES["Rppd_d"]
     rect(cell, "EXTBlock", x - ext, y - head - ext, x + w + ext, y)
     rect(cell, "EXTBlock", x - ext, y + l, x + w + ext, y + l + head + ext)
     implant = RULES["Rppd_b"]
     rect(cell, "pSD", x - implant, y - head - implant, x + w + implant, y + l + head + implant)
-    count = max(1, int((w - 2 * CONT_IN_POLY + CONT_SPACE) / (CONT + CONT_SPACE) + 1e-6))
-    used = count * CONT + (count - 1) * CONT_SPACE
-    start = snap(x + (w - used) / 2)
-    terminals = []
-    for net, bottom, side in ((nets[0], y - to_body - CONT, "down"), (nets[1], y + l + to_body, "up")):
-        for index in range(count):
-            left = start + index * (CONT + CONT_SPACE)
-            rect(cell, "Cont", left, bottom, left + CONT, bottom + CONT)
-        # the head's Metal1 spans the body at least, which meets M1.d for one contact
-        left, right = min(start - M1_END, x), max(start + used + M1_END, x + w)
-        box = rect(cell, "Metal1", left, bottom - M1_END, right, bottom + CONT + M1_END)
-        terminals.append(Terminal(net, box, side))
     return terminals
 
 
