@@ -288,3 +288,29 @@ def test_log_problems():
 def test_pwl_corners_in_whole_picoseconds():
     text = ota_runs.pwl([(0, 0), (3.0000000001e-9, "{vddd}"), (125.2e-9, 0)])
     assert text == "pwl(0p 0\n+ 3000p {vddd}\n+ 125200p 0)"
+
+
+def test_ota_probes_schematic_and_extracted_names(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt vn_ota VDDA\n.ends\n.subckt vn_ota_core VDDA\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt vn_ota VDDA\nX1 xcore_pb VDDA\n.ends\n")
+    names = ota_runs.ota_probes(schematic)
+    assert names[("A", "pb")] == "xoa.xcore.pb"
+    assert names[("B", "cmfb")] == "xob.cmfb"
+    assert ota_runs.ota_probes(extracted)[("B", "shp")] == "xob.xcore_shp"
+    assert len(names) == 2 * (len(ota_runs.CORE_NODES) + len(ota_runs.OTA_NODES))
+
+
+def test_node_coupling_known_answer():
+    time_axis = np.array([0.0, 1.0, 2.0])
+    raised = (time_axis, {"n": np.array([0.0, 1.0, 2.0])})
+    lowered = (time_axis, {"n": np.array([0.0, 0.9, 1.8])})
+    assert ota_runs.node_coupling(raised, lowered, 0.005, 1.5)["n"] == pytest.approx(0.15 / 0.01)
+    with pytest.raises(ValueError):
+        ota_runs.node_coupling(raised, lowered, 0.005, 3.0)
+
+
+def test_node_lines_in_millivolts_a_volt():
+    lines = ota_runs.node_lines({"A": {"pb": 0.9876}, "B": {"pb": -0.0012}})
+    assert lines == ["vdda_node_pb_a_mv_v = 987.6", "vdda_node_pb_b_mv_v = -1.2"]

@@ -133,6 +133,8 @@ def main():
     print(f"notch_worst_code = {worst_code}")
     print(f"notch_code55_khz = {errors[55] / 1e3:.3f}")
     print(f"spur_dbfs = {spur:.2f}")
+    for line in ota_runs.node_lines(blocks["supply"]["nodes"]):
+        print(line)
     print(f"gain_db_zero = {float(first.ota.gain_db(0.0)):.2f}")
     print(f"settle_active_ppm = {models[32].settle_active * 1e6:.1f}")
     print(f"noise_active_uv = {models[32].noise_active * 1e6:.1f}")

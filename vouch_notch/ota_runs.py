@@ -280,7 +280,7 @@ def code_levels(code):
     return ["HI" if code >> bit & 1 else "LO" for bit in range(6)]
 
 
-def pair_deck(header, netlist, output, stop, vdda_shift=0.0, vddd_shift=0.0, hold=HOLD):
+def pair_deck(header, netlist, output, stop, vdda_shift=0.0, vddd_shift=0.0, hold=HOLD, probes=()):
     """Both paths at code 55 in slot configuration, A active in even slots.
 
     Reset holds X and OUT while the first slot sets every capacitor as a slot leaves it (B
@@ -311,6 +311,9 @@ def pair_deck(header, netlist, output, stop, vdda_shift=0.0, vddd_shift=0.0, hol
         first = f"{0.55 + sign * INPUT_FIRST / 2:.4f}"
         inputs[side] = pwl([(0, first), (change, first), (change + 2e-9, f"{0.55 + sign * INPUT / 2:.4f}")])
     code = " ".join(code_levels(CODE))
+    # node voltages of the OTAs, when asked for, in a second file beside the outputs
+    saved = " ".join(f"v({node})" for node in probes)
+    probe_lines = f"wrdata {output}.nodes {saved}" if probes else ""
     return f"""ota pair in its slots, A active at code {CODE} with B correcting
 .include "{header}"
 .include "{netlist}"
@@ -404,26 +407,33 @@ XwBBN BBBN 0 cparasitic c=15f
 .control
 set num_threads=1
 set wr_vecnames
-save v(OAP) v(OAN) v(OBP) v(OBN)
+save v(OAP) v(OAN) v(OBP) v(OBN) {saved}
 tran 0.1n {stop * 1e9:.3f}n 0 1n
 let out_a = v(OAP) - v(OAN)
 let out_b = v(OBP) - v(OBN)
 wrdata {output} out_a out_b
+{probe_lines}
 .endc
 .end
 """
 
 
-def pair_run(folder, name, header, netlist, stop, vdda_shift=0.0, vddd_shift=0.0):
-    """Differential outputs of A and B over one run of the pair."""
+def pair_run(folder, name, header, netlist, stop, vdda_shift=0.0, vddd_shift=0.0, probes=()):
+    """Differential outputs of A and B over one run of the pair; with probes, also
+    {node: voltage} of those nodes at each point of the run."""
     folder = Path(folder).resolve()
     output = folder / f"{name}.data"
-    text = pair_deck(Path(header).resolve(), Path(netlist).resolve(), output, stop, vdda_shift, vddd_shift)
+    text = pair_deck(Path(header).resolve(), Path(netlist).resolve(), output, stop, vdda_shift, vddd_shift, probes=probes)
     run_deck(folder, name, text)
     time_axis, (out_a, out_b) = read_columns(output, ["out_a", "out_b"])
     if time_axis[-1] < stop * (1 - 1e-6):
         raise ValueError(f"{output}: the run stopped at {time_axis[-1]:.4g} s of {stop:.4g} s")
-    return time_axis, out_a, out_b
+    if not probes:
+        return time_axis, out_a, out_b
+    node_axis, values = read_columns(f"{output}.nodes", [f"v({node})" for node in probes])
+    if len(node_axis) != len(time_axis) or not np.allclose(node_axis, time_axis):
+        raise ValueError(f"{output}.nodes: its time axis is not the outputs'")
+    return time_axis, out_a, out_b, dict(zip(probes, values))
 
 
 def value_at(time_axis, values, instant):
@@ -546,19 +556,63 @@ def sensitivities(raised, lowered, shift):
     return figures
 
 
+# Nodes of each OTA whose VDDA coupling the supply runs print: the bias, the fold and level
+# shift, the boost amplifiers' outputs and the sinks, by their names in spice/vn_ota.spice
+CORE_NODES = ("ibg", "pb", "pbc", "r1", "vrefp", "vrefps", "nbc", "vrefn", "r2", "tail",
+              "foldp", "foldn", "shp", "shn", "gpp", "gpn", "gnp", "gnn", "snkp", "snkn")
+OTA_NODES = ("vbref", "cmfb")
+
+
+def ota_probes(netlist):
+    """{(path, node): ngspice name} of the OTAs' probed nodes. The schematic OTA keeps its
+    halves as subcircuits (xoa.xcore.pb); an extracted one is flat (xoa.xcore_pb)."""
+    text = Path(netlist).read_text(errors="replace").lower()
+    joiner = "." if ".subckt vn_ota_core" in text else "_"
+    names = {}
+    for path in ("A", "B"):
+        instance = f"xo{path.lower()}"
+        for node in CORE_NODES:
+            names[(path, node)] = f"{instance}.xcore{joiner}{node}"
+        for node in OTA_NODES:
+            names[(path, node)] = f"{instance}.{node}"
+    return names
+
+
+def node_coupling(raised, lowered, shift, instant):
+    """Change of each probed node at instant per volt of supply, V/V, from runs at +shift and -shift."""
+    time_up, nodes_up = raised
+    time_down, nodes_down = lowered
+    return {key: (value_at(time_up, nodes_up[key], instant) - value_at(time_down, nodes_down[key], instant)) / (2 * shift)
+            for key in nodes_up}
+
+
 def supply(folder, header, netlist, shift=SUPPLY_SHIFT):
     """Per path, the change of the OTA's output step in each slot type per volt of VDDA and of VDDD:
-    {"A": {"vdda_active", "vdda_correction", "vddd_active", "vddd_correction"}, "B": {...}}."""
+    {"A": {"vdda_active", "vdda_correction", "vddd_active", "vddd_correction"}, "B": {...}}; and
+    under "nodes", per path, the change per volt of VDDA of each node of ota_probes at A's
+    sample that ends the step slot (A's active slot, B's correction slot)."""
     stop = (STEP_SLOT + 1) * SLOT + SAMPLE + 2e-9
     figures = {"A": {}, "B": {}}
+    names = ota_probes(netlist)
+    probes = tuple(names.values())
+    held = {}
     for supply_name in ("vdda", "vddd"):
         steps = []
         for sign, label in ((1, "up"), (-1, "down")):
             moved = {f"{supply_name}_shift": sign * shift}
-            steps.append(slot_steps(*pair_run(folder, f"ota_supply_{supply_name}_{label}", header, netlist, stop, **moved)))
+            if supply_name == "vdda":
+                time_axis, out_a, out_b, nodes = pair_run(folder, f"ota_supply_{supply_name}_{label}", header, netlist,
+                                                          stop, probes=probes, **moved)
+                held[label] = (time_axis, nodes)
+            else:
+                time_axis, out_a, out_b = pair_run(folder, f"ota_supply_{supply_name}_{label}", header, netlist, stop, **moved)
+            steps.append(slot_steps(time_axis, out_a, out_b))
         for path, values in sensitivities(steps[0], steps[1], shift).items():
             for key, value in values.items():
                 figures[path][f"{supply_name}_{key}"] = value
+    coupling = node_coupling(held["up"], held["down"], shift, (STEP_SLOT + 1) * SLOT + SAMPLE)
+    figures["nodes"] = {path: {node: coupling[names[(path, node)]] for (one, node) in names if one == path}
+                        for path in ("A", "B")}
     return figures
 
 
@@ -740,7 +794,10 @@ def main():
     figures["nmos_noise_ratio"] = sampled["device_ratio"]
 
     coupling = supply(folder, header, netlist)
-    for path, values in coupling.items():
+    for line in node_lines(coupling["nodes"]):
+        print(line)
+    for path in ("A", "B"):
+        values = coupling[path]
         for supply_name in ("vdda", "vddd"):
             figures[f"{supply_name}_sens_{path.lower()}"] = worst_magnitude(values[f"{supply_name}_active"], values[f"{supply_name}_correction"])
         for key, value in values.items():
@@ -752,6 +809,12 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"ota_runs_cpu_s = {time.process_time() - began + children_seconds():.1f}")
     print(sampled["note"])
+
+
+def node_lines(nodes):
+    """Printed lines of the supply runs' node coupling, in mV per volt of VDDA."""
+    return [f"vdda_node_{node}_{path.lower()}_mv_v = {value * 1e3:.6g}"
+            for path, values in nodes.items() for node, value in values.items()]
 
 
 def worst_magnitude(*values):
