@@ -314,3 +314,15 @@ def test_node_coupling_known_answer():
 def test_node_lines_in_millivolts_a_volt():
     lines = ota_runs.node_lines({"A": {"pb": 0.9876}, "B": {"pb": -0.0012}})
     assert lines == ["vdda_node_pb_a_mv_v = 987.6", "vdda_node_pb_b_mv_v = -1.2"]
+
+
+def test_refresh_levels_name_every_plate_of_both_otas(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt vn_ota_cmfb VDDA\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt vn_ota VDDA\nX1 xcmfb_t1p VDDA\n.ends\n")
+    line = ota_runs.refresh_levels(schematic)
+    assert line.startswith(".ic ")
+    assert "v(xoa.xcmfb.t1p)=0.55" in line and "v(xob.xcmfb.b2n)=0.25" in line
+    assert len(line.split()) == 1 + 2 * 8
+    assert "v(xob.xcmfb_t2n)=0.55" in ota_runs.refresh_levels(extracted)

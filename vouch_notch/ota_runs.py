@@ -311,6 +311,7 @@ def pair_deck(header, netlist, output, stop, vdda_shift=0.0, vddd_shift=0.0, hol
         first = f"{0.55 + sign * INPUT_FIRST / 2:.4f}"
         inputs[side] = pwl([(0, first), (change, first), (change + 2e-9, f"{0.55 + sign * INPUT / 2:.4f}")])
     code = " ".join(code_levels(CODE))
+    refresh_start = refresh_levels(netlist)
     # node voltages of the OTAs, when asked for, in a second file beside the outputs
     saved = " ".join(f"v({node})" for node in probes)
     probe_lines = f"wrdata {output}.nodes {saved}" if probes else ""
@@ -403,6 +404,11 @@ XwBBN BBBN 0 cparasitic c=15f
 .ic v(TAP)=0.85 v(TAN)=0.85 v(DAP)=0.85 v(DAN)=0.85 v(TBP)=0.85 v(TBN)=0.85 v(DBP)=0.85 v(DBN)=0.85
 + v(IAP1)=0.55 v(IAN1)=0.55 v(IAP2)=0.55 v(IAN2)=0.55 v(BDAP)=0.55 v(BDAN)=0.55 v(BBAP)=0.55 v(BBAN)=0.55
 + v(IBP1)=0.55 v(IBN1)=0.55 v(IBP2)=0.55 v(IBN2)=0.55 v(BDBP)=0.55 v(BDBN)=0.55 v(BBBP)=0.55 v(BBBN)=0.55
+* The OTAs' refresh capacitors as a slot leaves them, tops at VCM and bottoms near VBREF.
+* Without these their plates start where sub-pA leakage of the open switches against the
+* 1 Tohm shunts puts them, and the first phase then kicks CMFB and VBREF by up to 0.2 V
+* in a direction that a 5 mV supply step can reverse; reset does not forget that kick
+{refresh_start}
 
 .control
 set num_threads=1
@@ -416,6 +422,23 @@ wrdata {output} out_a out_b
 .endc
 .end
 """
+
+
+REFRESH_TOP = 0.55            # VCM
+REFRESH_BOTTOM = 0.25         # near VBREF, which sits at 0.24 to 0.29 V in the supply runs at ff_cold
+
+
+def refresh_levels(netlist):
+    """.ic line of both OTAs' SC CMFB refresh capacitors (tops T1P..T2N, bottoms B1P..B2N),
+    named as ota_probes names the OTAs' nodes."""
+    text = Path(netlist).read_text(errors="replace").lower()
+    joiner = "." if ".subckt vn_ota_cmfb" in text else "_"
+    levels = []
+    for instance in ("xoa", "xob"):
+        for plate, level in (("t", REFRESH_TOP), ("b", REFRESH_BOTTOM)):
+            for node in ("1p", "1n", "2p", "2n"):
+                levels.append(f"v({instance}.xcmfb{joiner}{plate}{node})={level}")
+    return ".ic " + " ".join(levels)
 
 
 def pair_run(folder, name, header, netlist, stop, vdda_shift=0.0, vddd_shift=0.0, probes=()):
