@@ -13,6 +13,11 @@ its partner at mirrored places, a net that is its own partner on both sides.
 
 Besides MOSFETs and taps a row may hold rhigh or rppd resistors and cap_cmim capacitors; a capacitor
 reaches its row's channels through via stacks, and no spine crosses a stack's Metal3 pad.
+
+A leaf may name nets whose wires keep a free place on either side (apart: no spine in the
+neighbouring places, no track on the neighbouring levels where the two overlap), and may let
+spines whose channels do not meet stand at the same place (share); by default every spine has
+a place of its own.
 """
 
 from dataclasses import dataclass, field
@@ -215,12 +220,21 @@ def _draw_row(cell, row, y):
         left = min(b[0] for _, b in boxes) - margin
         right = max(b[2] for _, b in boxes) + margin
         kit.rect(cell, "NWell", left, y - margin, right, y + height + margin)
-        # one pSD over every PMOS of the row, which closes the gaps between them (pSD.b)
-        pmos = [b for item, b in boxes if isinstance(item, Device) and item.kind == "pmos"]
-        if pmos:
-            side, end = kit.PSD_AROUND_PMOS, kit.PSD_AROUND_PMOS_END
-            kit.rect(cell, "pSD", min(b[0] for b in pmos) - side, y - end,
-                     max(b[2] for b in pmos) + side, y + height + end)
+        # one pSD over each run of PMOS between two taps, which closes the gaps between them
+        # (pSD.b); a well tap is never under it, or its Activ would be p+ and tie nothing
+        runs, pmos = [], []
+        for item, b in boxes:
+            if isinstance(item, Tap):
+                runs.append(pmos)
+                pmos = []
+            elif isinstance(item, Device) and item.kind == "pmos":
+                pmos.append(b)
+        runs.append(pmos)
+        side, end = kit.PSD_AROUND_PMOS, kit.PSD_AROUND_PMOS_END
+        for pmos in runs:
+            if pmos:
+                kit.rect(cell, "pSD", min(b[0] for b in pmos) - side, y - end,
+                         max(b[2] for b in pmos) + side, y + height + end)
     return terminals, boxes, blocked
 
 
@@ -246,16 +260,49 @@ def _order(nets, partner, side):
     return lower + alone + upper
 
 
-def _slots(wanted, pitch, free=None):
+def _slots(wanted, pitch, free=None, apart=(), reach=None):
     """Spine offsets from the axis, one per entry of wanted (name, desired offset), at least
     a pitch apart, each as near its wish as the ones placed before allow. free(name, offset),
-    when given, refuses offsets where the name's spines would cross a blocked box."""
+    when given, refuses offsets where the name's spines would cross a blocked box. A name in
+    apart keeps the places on either side of its own free, and never takes the place next
+    to the axis, whose neighbour is its own mirror image.
+
+    Without reach every spine has a place of its own. With reach(name), the first and last
+    channel that the name's spines span, two spines share a place when their channels do
+    not meet, and apart keeps free only the stretch of the neighbouring places that its
+    channels span."""
     taken, placed = [], {}
+    kept = set()          # places next to a spine of apart
+    held = {}             # with reach: place -> [(first, last, of apart)]
+
+    def meets(a, b):
+        return a[0] <= b[1] and b[0] <= a[1]
+
+    def open_for(name, candidate):
+        if candidate < 0:
+            return False
+        if reach is None:
+            if candidate in taken:
+                return False
+            if name in apart:
+                return candidate > 0 and candidate - 1 not in taken and candidate + 1 not in taken
+            return candidate not in kept
+        span = reach(name)
+        if any(meets(span, other[:2]) for other in held.get(candidate, [])):
+            return False
+        if name in apart and candidate == 0:
+            return False
+        for near in (candidate - 1, candidate + 1):
+            for other in held.get(near, []):
+                if (name in apart or other[2]) and meets(span, other[:2]):
+                    return False
+        return True
+
     for name, offset in sorted(wanted, key=lambda item: item[1]):
         slot = max(0, round((offset - pitch / 2) / pitch))
         for step in range(400):
             for candidate in (slot + step, slot - step):
-                if (candidate >= 0 and candidate not in taken
+                if (open_for(name, candidate)
                         and (free is None or free(name, snap(pitch / 2 + candidate * pitch)))):
                     break
             else:
@@ -264,20 +311,32 @@ def _slots(wanted, pitch, free=None):
         else:
             raise ValueError(f"no place for the spine of {name}")
         taken.append(candidate)
+        if reach is not None:
+            held.setdefault(candidate, []).append(reach(name) + (name in apart,))
+        if name in apart:
+            kept.update((candidate - 1, candidate + 1))
         placed[name] = snap(pitch / 2 + candidate * pitch)
     return placed
 
 
-def _levels(nets, extent, partner):
+def _levels(nets, extent, partner, apart=()):
     """Levels of a channel's tracks, packed: a track takes the lowest level where it clears
     every track already there; a pair whose two tracks clear each other shares one level.
-    extent(net) is the (left, right) of the net's track."""
-    placed = []           # per level, list of (left, right)
+    extent(net) is the (left, right) of the net's track. No track runs on the level next to
+    a track of a net in apart where the two overlap along the channel."""
+    placed = []           # per level, list of (left, right, of a net in apart)
     level_of = {}
 
-    def fits(level, spans):
-        return all(right + TRACK_CLEAR <= a or b + TRACK_CLEAR <= left
-                   for a, b in placed[level] for left, right in spans)
+    def fits(level, spans, alone):
+        if not all(right + TRACK_CLEAR <= a or b + TRACK_CLEAR <= left
+                   for a, b, _ in placed[level] for left, right in spans):
+            return False
+        for near in (level - 1, level + 1):
+            if 0 <= near < len(placed):
+                for a, b, kept in placed[near]:
+                    if (alone or kept) and any(left < b and a < right for left, right in spans):
+                        return False
+        return True
 
     for net in nets:
         if net in level_of:
@@ -289,26 +348,38 @@ def _levels(nets, extent, partner):
             if b + TRACK_CLEAR <= c or d + TRACK_CLEAR <= a:
                 unit.append(mate)
         spans = [extent(n) for n in unit]
+        alone = any(n in apart for n in unit)
         level = 0
-        while level < len(placed) and not fits(level, spans):
+        while level < len(placed) and not fits(level, spans, alone):
             level += 1
         if level == len(placed):
             placed.append([])
-        placed[level] += spans
+            # the new level is empty, but the one below may hold a track that apart keeps
+            # away from this one: go higher
+            while not fits(level, spans, alone):
+                placed.append([])
+                level += 1
+        placed[level] += [(left, right, alone) for left, right in spans]
         for n in unit:
             level_of[n] = level
     return level_of
 
 
-def build(name, rows, partner, ports, edges=None, pack=False, labels=True, spines=None):
+def build(name, rows, partner, ports, edges=None, pack=False, labels=True, spines=None,
+          apart=(), share=False):
     """Draw a leaf from its rows; partner maps each net to its mirror image (both ways).
 
     edges maps a port to "bottom" or "top": its spine runs on to that edge of the cell, and
     its pin is drawn there. With pack, tracks that do not overlap share a level of their
-    channel. Each port is labelled unless labels is false (a block inside a larger leaf); a
-    dict given as spines receives every spine's boxes. Returns the gdstk cell.
+    channel, and the nets in apart (with their partners) keep a free place on either side:
+    no other spine in the places beside theirs, no other track on the levels beside theirs
+    where the two overlap. With share, spines whose channels do not meet may stand at the
+    same place, one above the other. Each port is labelled unless labels is false (a block
+    inside a larger leaf); a dict given as spines receives every spine's boxes. Returns the
+    gdstk cell.
     """
     edges = edges or {}
+    apart = set(apart) | {partner.get(net, net) for net in apart}
     cell = gdstk.Cell(name)
 
     # ROWS, each drawn at y = 0 first
@@ -372,8 +443,19 @@ def build(name, rows, partner, ports, edges=None, pack=False, labels=True, spine
     stops = [(index, box) for index, (_, _, _, row_stops) in enumerate(drawn) for box in row_stops]
     clear = kit.SPACE["Metal3"] + SPINE_WIDTH / 2
 
+    def stretch(net):
+        members = [n for n in {net, partner.get(net, net)} if n in where]
+        first = min(min(where[n]) for n in members)
+        last = max(max(where[n]) for n in members)
+        if any(edges.get(n) == "bottom" for n in members):
+            first = -1
+        if any(edges.get(n) == "top" for n in members):
+            last = len(channels)
+        return first, last
+
     def place_spines(free):
-        offsets = _slots(wanted, SPINE_PITCH, free if stops else None)
+        offsets = _slots(wanted, SPINE_PITCH, free if stops else None, apart,
+                         stretch if share else None)
         placed = {}
         for net, offset in offsets.items():
             mate = partner.get(net, net)
@@ -414,7 +496,7 @@ def build(name, rows, partner, ports, edges=None, pack=False, labels=True, spine
                 left, right = left - short / 2 - kit.GRID, right + short / 2 + kit.GRID
             return left, right
 
-        levels = [_levels(nets, lambda net, c=c: extent(c, net), partner)
+        levels = [_levels(nets, lambda net, c=c: extent(c, net), partner, apart)
                   for c, nets in enumerate(channels)]
     else:
         levels = [{net: i for i, net in enumerate(nets)} for nets in channels]
