@@ -374,6 +374,15 @@ between them, which made the tap P+ and left the well with no tie. Fix: one pSD 
 taps, never over a tap. The same covered tap stood in the middle of vn_sc's logic PMOS row,
 whose row draws one pSD over all its PMOS; we took that tap out, as the end taps tie the well.
 
+### The OTA's middle well tap tied nothing
+vn_ota's folding row had a well tap in its middle, under the one pSD that the rows module drew
+over all PMOS of a row, so the tap was P+ and tied nothing (the cause met in vn_sc above); DRC
+passed, as the end taps lay within 20 µm of every PMOS. When that row took the NMOS-cascode
+boost's PMOS and grew to 45.7 µm, DRC found four LU.a errors near its middle, and the row of the
+NMOS cascodes with the bias NMOS, 49.0 µm wide, one LU.b. Fix: the rows module draws one pSD
+over each run of PMOS between taps, never over a tap, and the NMOS row has a substrate tap in
+its middle. The other leaves' drawings did not change.
+
 ## Phase generator
 
 ### Gaps from kit delay cells

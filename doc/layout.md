@@ -45,7 +45,8 @@ sit 0.23 µm below Activ so that their Metal1 clears the source and drain Metal1
 A leaf is a stack of rows. Each row is given by its left half from the outside in and an
 optional centre device; the right half is the left half reversed with every net replaced by its
 partner (XP by XN, ON by OP, Q by QB), so matched devices are exact mirror images about x = 0.
-A PMOS row has one NWell and one pSD over all its PMOS (pSD.b).
+A PMOS row has one NWell and one pSD over each run of its PMOS between two taps (pSD.b), so
+that a well tap in the middle of a row stays n+ and ties the well.
 
 A row's centre may be a list of items, drawn as given (not mirrored), and a tap may be made
 wider where a low row would leave it under the minimum Activ or pSD area. A block drawn with
@@ -72,7 +73,12 @@ no partner. No spine crosses a capacitor's stack: a spine that would is moved to
 place. A port may be given an edge (bottom or top): its spine runs on to that edge of the cell
 and its pin is drawn there. With `pack`, a track takes the lowest level of its channel where it
 clears the tracks already there, and a pair whose two tracks clear each other shares one level;
-vn_comp does not use it (see doc/failures.md, "Systematic offset from the drawn wiring").
+vn_comp does not use it (see doc/failures.md, "Systematic offset from the drawn wiring"). Also
+with `pack`, the nets given as `apart` (with their partners) keep a free place on either side:
+no other spine in the places beside theirs and no other track on the levels beside theirs where
+the two overlap. Every spine has a place of its own unless `share` is given: then spines whose
+channels do not meet may stand at the same place, one above the other. vn_ota uses both; the
+other leaves use neither.
 
 ## vn_comp
 
@@ -251,7 +257,7 @@ the OTAs more than the estimates did; the OTA benches now see them through the e
 
 ![vn_ota](vn_ota_layout.png)
 
-The drawn OTA, 59.8 µm by 164.5 µm (9838 µm²); the picture comes from
+The drawn OTA, 49.0 µm by 186.5 µm (9148 µm²); the picture comes from
 `$PYTHON_EXE layout/picture.py build/gds/vn_ota.gds doc/vn_ota_layout.png 260` after
 `make layout` ($PYTHON_EXE is the Python with the klayout module). Rows from the bottom:
 
@@ -260,25 +266,40 @@ The drawn OTA, 59.8 µm by 164.5 µm (9838 µm²); the picture comes from
    and five of XM1 right, sharing TAIL in the middle; an all-VSS dummy and a substrate tap at
    each end;
 3. the second row of the pair, crossed, so each device's centroid is the centre of the pair;
-4. the NMOS cascodes XM7 and XM8 next to the axis, their boost loads, the NMOS of the CMFB
-   transmission gates and the bottom-plate switches outside; the phase inverters' NMOS and the
-   common-mode hold XH1 in the middle;
-5. the NMOS of the PMOS-cascode boost (tail, pair, level-shift sink) mirrored, the bias NMOS,
-   the reference cascodes XN1C and XN2C and the CMFB reference's replica (XN5-XN10) in the
-   middle;
-6. the PMOS cascodes XM5 and XM6 next to the axis, the PMOS-cascode boost loads and the
-   NMOS-cascode boost pairs and tails outside; the bias cascodes in the middle;
-7. the folding PMOS XM3 and XM4, twelve fingers each, mirrored, with the CMFB gates' PMOS
-   outside; the bias PMOS, a well tap and the inverters' PMOS in the middle;
-8. the level-shift resistors XR1 and XR2 and the refresh capacitors mirrored, the bias cascode
-   level XRB, the reference resistors XR4 (rppd) and XR5 (rhigh, as XR1) and the two rppd halves
-   of XR6 in the middle;
-9. the level-shift bypasses XC1 and XC2 outside and the sense capacitors XCS1 and XCS2 inside.
+4. the folding PMOS XM3 and XM4, twelve fingers each, next to the axis, with the PMOS of the
+   NMOS-cascode boost (pair XA1-XA2, tail XA5) outside; the bias PMOS XP1-XP6 and a well tap in
+   the middle;
+5. the NMOS cascodes XM7 and XM8 next to the axis and their boost loads XA3-XA4 outside, above
+   the boost pairs; a substrate tap, the bias NMOS, the reference cascodes XN1C and XN2C and
+   the CMFB reference's replica (XN5-XN10) in the middle;
+6. the level-shift resistors XR1 and XR2 mirrored, their SHP and SHN heads on top; the bias
+   cascode level XRB, the reference resistors XR4 (rppd) and XR5 (rhigh, as XR1) and the two
+   rppd halves of XR6 in the middle;
+7. the NMOS of the PMOS-cascode boost (tail XB5, pair XB1-XB2) and the level-shift sinks XS1
+   and XS2 mirrored, a substrate tap in the middle;
+8. the PMOS cascodes XM5 and XM6 with their boost loads XB3-XB4 outside and the level-shift
+   bypasses XC1 and XC2 inside, a well tap in the middle;
+9. the CMFB from here up: the PMOS of its transmission gates mirrored, the phase inverters'
+   PMOS in the middle;
+10. the NMOS of the transmission gates and the bottom-plate switches mirrored, the inverters'
+    NMOS and the common-mode hold XH1 in the middle;
+11. the refresh capacitors XCR1 to XCR4;
+12. the sense capacitors XCS1 and XCS2, on a row of their own so that no row is wider than the
+    bias rows.
+
+The order follows the boost amplifiers and the level shift. Each boost amplifier has its input
+pair in the row just below its cascode and its mirror load in the cascode's row, so that its
+output (GNP, GPP) and its mirror node (AN1, AP1) span one row; the level-shift node SHP spans
+only the row of the boost pair and the sink, between the resistor's head below it and the
+bypass's plate above it. The refresh nets and the phases stay in the CMFB's rows at the top; of
+the CMFB's nets only CMFB, the sinks' gate, and the reference VBREF run down through the core.
+SHP, GPP, GNP, AP1, AN1, FOLDP and their partners are `apart`, and the spines `share` places.
 
 The OUTP side is on the left and the OUTN side its mirror image. INP, INN and IBIAS have their
 pins at the bottom edge; OUTP, OUTN, VCM, PHA, PHC and RST at the top edge, where the CMFB sits;
-VDDA and VSS are pinned on their spines. Every PMOS row has well taps at both ends and in the
-middle; every NMOS row has substrate taps at both ends. The tracks are packed (`pack`).
+VDDA and VSS are pinned on their spines. Every PMOS row has well taps at both ends, rows 4 and 8
+one in the middle too; every NMOS row has substrate taps at both ends, rows 5 and 7 one in the
+middle too (row 5 is too wide for its end taps alone, LU.b). The tracks are packed (`pack`).
 
 XR6 (rppd, 48 µm in all) is two halves of 24 µm in series in the schematic and in the drawing,
 so that it fits the row of the other resistors. Every device has the schematic's W, L and
@@ -286,7 +307,7 @@ finger count.
 
 ### vn_ota results
 
-`signoff run signoff/vn_ota.toml` on the GDS of `make layout` (2026-12-22, the bias with its reference cascodes and rppd headroom):
+`signoff run signoff/vn_ota.toml` on the GDS of `make layout` (2026-12-22, the bias with its reference cascodes and rppd headroom; again on 2026-12-23 with the row order above, with the same figures):
 
 | check | result |
 |---|---|
@@ -302,6 +323,30 @@ of a pair the couplings to any third net differ by less than 0.05 fF for INP/INN
 the PMOS-cascode gates; the fold nodes differ by 2.1 fF to VSS and 1.4 fF to TAIL, and SNKP
 takes 0.5 fF from the inverted phase PHAB where SNKN takes none.
 
+The row order above replaced one (2026-12-22) that put the NMOS-cascode boost's two halves two
+rows apart, the CMFB's switches in the NMOS-cascode and folding rows and its refresh capacitors
+beside the level-shift resistors, and gave each spine a place of its own over the whole cell.
+There SHP ran 63 µm beside the refresh capacitor's bottom plate B1P, and AN1 54 µm between CMFB
+and IBG. Wiring capacitance, sum of each net's capacitors in the netlist of `signoff extract
+signoff/vn_ota.toml`, P side (the N side's sums are within 0.01 fF, the fold nodes' within
+1.2 fF), in fF, before and after (2026-12-23):
+
+| net | all, before | all, after | to VSS, before | to VSS, after | largest couplings before | largest couplings after |
+|---|---|---|---|---|---|---|
+| SHP | 25.5 | 7.7 | 7.8 | 3.6 | B1P 10.9, T1P 1.7 | VDDA 0.8, FOLDP 0.8, IBG 0.8, CMFB 0.6 |
+| FOLDP | 61.3 | 43.7 | 9.7 | 7.1 | SNKP 10.1, VDDA 7.7, TAIL 5.9, OUTP 5.4, GPP 4.6 | VDDA 8.4, CMFB 5.8, TAIL 5.6, VBREF 4.1, OUTP 3.1 |
+| GPP | 18.0 | 7.7 | 2.0 | 2.6 | FOLDP 4.6, IBG 3.7, VDDA 1.6, NBC 1.4 | VDDA 2.4, FOLDP 1.0 |
+| GNP | 14.5 | 5.3 | 2.1 | 1.9 | PBC 3.2, SNKP 2.9, OUTP 1.5 | SNKP 1.3 |
+| AP1 | 18.2 | 6.1 | 2.5 | 1.3 | B2P 3.6, PHAB 3.6, VDDA 2.5 | VDDA 3.7 |
+| AN1 | 27.0 | 6.9 | 3.8 | 4.8 | CMFB 9.4, IBG 9.4 | (none above 1 fF) |
+| SRCP1 | 2.9 | 3.1 | 1.2 | 1.6 | AP1 1.1 | (none above 1 fF) |
+| SRCN1 | 3.7 | 3.0 | 0.2 | 0.3 | VDDA 1.1 | VDDA 1.1 |
+
+No net of the list couples more than 0.1 fF to a refresh net or a phase any more (13.5 fF for
+SHP before, 7.5 fF for AP1). The whole cell carries 787 fF of wiring, 1276 fF before; CMFB 69
+fF (109), OUTP 43 fF (47), VBREF 75 fF (63), PBC 43 fF (30). OUTP and OUTN now differ by up to
+1.0 fF in their couplings to the unpaired bias nets of the middle (PBCD).
+
 `benches/ota_dc.sp` (extracted, phases static, RST holding the CMFB node at VBREF, a bench
 servo nulling the differential output and holding the common mode at 0.55 V) gives an offset of
 0.000 mV at every corner, as it must with capacitance-only extraction of a symmetric cell; the
@@ -311,7 +356,7 @@ configuration with a stretch row on offset_mv, samples = 30, extracted) the offs
 of 1.72 mV (-3.6 to 4.8 mV) and the current a sigma of 12.3 µA (233 to 279 µA).
 
 The OTA in its path, tt, `signoff sim signoff/vouch_notch.toml BENCH --corner tt`, with
-vn_capbank and vn_sc still schematics:
+vn_capbank and vn_sc still schematics, and vn_ota as drawn before the row order above:
 
 | figure | schematic (`--schematic`) | extracted vn_ota |
 |---|---|---|
@@ -328,9 +373,9 @@ modulator's benches simulate the OTA's schematic; the figures above come from a 
 that had the key. In a scratch copy of the bench with the differential probe moved to the
 OTA's inputs and the common-mode probe between the CMFB node and the sink gates (cut in a copy
 of the extracted netlist and in the schematic alike), the worst differential margin is 56.58°
-on the schematic, equal to the bench's, and 56.70° extracted, with the crossover down from 223
-to 190 MHz (active, code 55); the worst margin of the CMFB loop cut at the sink gates is 88.40°
-on the schematic and 87.32° extracted.
+on the schematic, equal to the bench's, and 56.70° extracted (the drawing before the row order
+above), with the crossover down from 223 to 190 MHz (active, code 55); the worst margin of the
+CMFB loop cut at the sink gates is 88.40° on the schematic and 87.32° extracted.
 
 ## vn_sc
 
