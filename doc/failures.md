@@ -525,6 +525,26 @@ Fix: both references at VCM in that bench, inputs at VCM until the first samplin
 each step read from 2.5 ns into the active slot, after the reset gate has opened; nominal
 offsets are now 0.04 mV (ss_hot) and 0.01 mV (tt).
 
+### Supply coupling read from the pair runs' start
+The model's supply coupling comes from two runs of the OTA pair (`vouch_notch/ota_runs.py`,
+VDDA 5 mV up and down) and takes the difference of each OTA's step per volt. The runs started
+the OTAs' CMFB refresh capacitors where the operating point leaves floating plates between open
+switches: sub-pA leakage against the 1 TΩ shunts. The first phase then dumped an arbitrary
+charge on CMFB and VBREF. In mismatch sample 5 at ff_cold the CMFB node of path A stood at
+0.321 V in the up run and 0.054 V in the down run 25 ns in, and the two still differed by
+6 mV when reset released, 350 ns later; the step slots read that memory as -4.37 and
+-5.38 mV/V of VDDA coupling (at most 1.57 mV/V in the other samples), which gave the
+-68.20 dBFS spur. The same start stopped the supply run of sample 9 at tt in its transient
+operating point ("timestep too small"). Fix: the pair runs set the refresh capacitors as a
+slot leaves them (tops at VCM, bottoms at 0.25 V, near VBREF). Sample 5 then reads 0.90 and
+0.41 mV/V, sample 9 at tt runs, and the worst spur of 10 samples is -79.14 dBFS at ff_cold
+and -73.23 at ss_cold (-68.20 and -64.49 before; `signoff sim signoff/vouch_notch.toml
+model`, 2026-12-23, schematic OTA). The model bench prints each OTA node's coupling per volt
+of VDDA (`vdda_node_*`), which is where the start showed. The seeds were the same before and
+after the bias change, but the kit draws mismatch per device in netlist order, so the four
+devices that the bias added redrew every device after them: the two runs' samples are not
+the same draws.
+
 ### Switch bench stopped switching after its first slots
 With the beta switches bootstrapped, sc_switch was lengthened from three slots to eight to take
 BB to the other path's output at 0.30, 0.55 and 0.80 V. The first long run read BB at 0.548 V
