@@ -524,6 +524,35 @@ sources gave one pulse (phase 1) and two pulses (phase 2), their last PULSE argu
 was enough for three slots and left every switch open after them. Fix: four pulses each; a
 measure that finds no step still voids the run.
 
+### Held slot lost by 1 GΩ ties (ota_loop)
+The first AC deck of ota_loop tied every node of the held slot through 1 GΩ to its held voltage,
+with a `.nodeset` of every node, so that the floating nodes would keep their slot charge and the
+driven ones find their own level. At ff_cold, code 0, ngspice's operating point did not converge
+from the nodesets (nor with itl1 = 2000), and the dynamic gmin stepping that followed put the
+phase generator in reset (RST at 1.32 V, held at 0.5 mV), flipped path A's comparator decision,
+moved path B's comparator nodes by up to 1.17 V and left the active path's bootstrapped β gates
+150 mV low (1.47 V against 1.63 V held); with the logic nodes pinned hard (those within 50 mV of
+a rail) and 1 GΩ on the rest, gmin and true gmin stepping both failed and the operating point
+with them. Cause: 1 GΩ decides nothing against the latches of the phase generator and the
+comparators, and a stepping restarts them from no state. Fix: every node is tied through 1 Ω and
+a 1 MH inductor, a short at DC and 63 GΩ at 10 kHz, so the operating point is the held state
+itself, converged in 4 iterations. The bench checks the judged nodes against the held values and
+the current their pins carry (26 nA at most on the outputs at ff_cold, the transient's residual
+motion and its 1 GΩ shunts), and the header's 1 TΩ shunt draws only picoamperes through the
+pins. With it the active OTA reads 56.0° at 73.4 MHz at ff_cold, code 0 (scratch run of the
+bench, then `signoff sim signoff/vn_loop.toml ota_loop --corner ff_cold`, 2026-12-23).
+
+### Release of reset stalled in the held-slot transient (ota_loop)
+The first transients of ota_loop ran the split netlists, with the zero-volt joins of the loop
+breaks in place, at tran.py's trapezoidal setting. At tt, code 0, the run stopped 0.3 ns into
+the release of RSTN ('timestep too small', trouble with node vdda), the stall of the
+whole-modulator entries above; without the joins it passed, but code 55 then stopped at the same
+instant. Writing the RSTN corners in whole picoseconds or a 1 ns maximum step did not help; a 2
+ns RSTN ramp or gear integration did. Fix: the transient runs the whole netlists, the split
+copies serve the AC deck alone, and it integrates by gear. The held state does not depend on the
+method: ss_hot and ss_cold read 76.00° and 65.63° with either, ff_cold 56.01° (trapezoidal) and
+56.02° (gear) (`signoff sim signoff/vn_loop.toml ota_loop`, 2026-12-23).
+
 ## Capacitor bank
 
 ### A unit's charge depended on its neighbours
