@@ -100,6 +100,10 @@ and was not run again before this revision's `.ci/run`, and says so.
   2026-12-22, from the scratch crossing configuration of `doc/corners.md`; the `.ci/run` of
   9d3aa42 gave the same figures, and the offset's mismatch samples and the start-up bench.
 - Run L: `signoff sim signoff/vouch_notch.toml logic` and `... flow`, 2026-12-21.
+- Run H: `signoff run signoff/vn_loop.toml`, 2026-12-23: the whole modulator with the
+  extracted OTA, switches, bank and comparator, held in an A-active slot after 16 slots; each
+  OTA's loops by double injection about that state, worst of the active and correcting OTA at
+  codes 0 and 55 (`doc/design.md`, ota_loop).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | run |
 |---|---|---|---|---|---|---|---|
@@ -114,6 +118,8 @@ and was not run again before this revision's `.ci/run`, and says so.
 | OTA settling, 0.4 V to 0.05% | ≤ 90 ns | 97.4 | 128.3 | 103.4 | 73.3 | schematic OTA, extracted switches and bank | B |
 | OTA phase margin | ≥ 60° | 81.6 | 73.6 | 54.5 | 79.9 | schematic OTA (AC at the operating point) | B |
 | CMFB phase margin | ≥ 45° | 88.7 | 86.9 | 76.4 | 89.5 | schematic OTA (AC at the operating point) | B |
+| OTA loop margin in a held slot | ≥ 60° | 69.17 | 76.00 | 65.63 | 56.02 | drawn OTA, switches, bank and comparator | H |
+| CMFB loop margin in a held slot | ≥ 45° | 94.53 | 92.04 | 85.61 | 95.52 | drawn OTA, switches, bank and comparator | H |
 | OTA offset, worst of 10 samples | ≤ 5 mV | 1.34 | 1.51 | 1.55 | 1.21 | schematic OTA | B |
 | slots to common mode | ≤ 4 | 7 | 7 | 5 | 7 | schematic OTA | B |
 | start-up order errors | 0 | 0 | 0 | 0 | 0 | schematic phase generator | B |
@@ -202,6 +208,8 @@ figure. In short:
 - OTA settling (128.3 ns), phase margin at ss_cold (54.5° from the AC run; on the earlier bias
   the drawn OTA failed 60° there also with the β switches held on as in a slot, in a loop
   measurement made outside the project's benches), common-mode recovery (7 slots).
+- The drawn OTA's loop margin in a held slot at ff_cold (56.02°, active OTA, code 0; run H): the
+  extracted wiring on the gain-boost and level-shift nets costs it.
 - The path is not drawn as one cell, and the bank is 0.124 mm², about three times a compact
   array; the OTA is simulated as a schematic in the modulator's benches.
 - The planted β-decode fault cannot be caught by the notch row while that row misses at ss_hot

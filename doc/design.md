@@ -249,6 +249,40 @@ margin. `pm_deg` and `cmfb_pm_deg` are the worst over the four cases.
 | ss_cold | 55.8 (correcting, code 55) | 104.6 (active, code 55) |
 | ff_cold | 74.8 (correcting, code 0) | 92.9 (correcting, code 0) |
 
+### ota_loop: the loops in a held slot
+
+A command bench of its own configuration, `signoff/vn_loop.toml`, in which the OTA, switches,
+bank and comparator are the extracted cells (`vouch_notch/ota_loop.py`). For codes 0 and 55 the
+whole modulator runs from reset as in the tran bench, with the inputs at VCM and TEST, CHOP and
+dither low, through slots 0 to 15; CLK then stops low after its fall in slot 16, so phase 1 stays
+high (A integrates, B corrects), and the run holds 400 ns. The bench checks PH1 and PH1E high and
+PH2 and PH2E low at the end. The AC deck takes every node voltage at the end of the hold and ties
+each node to it through 1 Ω and 1 MH, a short at DC and 63 GΩ at 10 kHz: the operating point is
+the held state, with the latches' states and the charges of X, C_F, the bank, the CMFB
+capacitors and the bootstrapped gates (1 GΩ ties lost the latches, `doc/failures.md`). The
+differential loop is broken between X and the OTA's inputs in a copy of vn_path, the common-mode
+loop at the CMFB node in front of the four sink fingers' gates in a copy of the extracted vn_ota,
+each by a zero-volt source; a voltage and then a current injection at each break give T by Tian's
+formula, and the margin is 180° plus T's unwrapped phase where |T| first falls through 1 (10 kHz
+to 3 GHz, 20 points a decade). Stopping at slot 32 instead of 16 moves the active OTA's margin at
+ff_cold, code 0, by 0.03°, a 250 ns hold instead of 400 ns by 0.15° (scratch runs, 2026-12-23).
+
+`signoff run signoff/vn_loop.toml`, 2026-12-23 (about 240 s of one thread a corner):
+
+| corner | A active, code 0 | A active, code 55 | B correcting, worst code | CMFB, worst case |
+|---|---|---|---|---|
+| tt | 69.17° at 57.6 MHz | 98.2° | 96.7° | 94.5° |
+| ss_hot | 76.00° at 45.1 MHz | 102.1° | 99.7° | 92.0° |
+| ss_cold | 65.63° at 66.9 MHz | 87.2° | 96.2° | 85.6° |
+| ff_cold | 56.02° at 73.4 MHz | 89.5° | 92.5° | 95.5° |
+
+At ff_cold the active OTA misses 60° (`signoff/pending`). In AC runs of the same held state with
+parts of the extracted OTA's wiring capacitance left out (scratch runs, 2026-12-23) it reads
+70.6° without any of it, 69.3° without that on the boost amplifiers' and level shifts' nets,
+64.3° without the level shifts' alone, 57.5° without the boost amplifiers' alone and 62.4°
+without the fold nodes'. Unlike ota_ac, which linearises the schematic OTA at its DC point with
+the bootstrapped gates sagged, this bench finds ss_cold within its row and ff_cold short of it.
+
 ### cm_recover: common-mode recovery
 
 The pair of ota_step with the phases running from the first slot and RST low, so only the SC
