@@ -293,10 +293,11 @@ stand in ``signoff/pending`` under the row or key named in the last column.
      - serious
      - ota_pm and cmfb_pm come from a DC-linearised AC run in which a bootstrapped switch is
        nearly off.
-     - Open: loop gains from the state a transient leaves. With the β switches held on (a
-       measurement outside the project's benches) the drawn OTA still misses 60° at ss_cold, so
-       the miss is also the OTA's.
-     - ``ota_pm`` in ``signoff/pending``; listed as ``cmfb_pm_bench``
+     - In part: ota_loop reads both loops on the drawn OTA about a held slot; it found 56.0° at
+       ff_cold from the boost and level-shift wiring, mended by redrawing the OTA (65.7° worst).
+       The locked rows still read ota_ac.
+     - ``signoff/vn_loop.toml`` (ota_loop_pm, cmfb_loop_pm); ``ota_pm`` in ``signoff/pending``;
+       listed as ``cmfb_pm_bench``
    * - DR-33
      - serious
      - The OTA benches drive phases from ideal sources with 0.2 ns edges and load the outputs with

@@ -132,7 +132,8 @@ def main():
     print(f"{name} = {abs(errors[worst_code]) / 1e3:.3f}")
     print(f"notch_worst_code = {worst_code}")
     print(f"notch_code55_khz = {errors[55] / 1e3:.3f}")
-    print(f"spur_dbfs = {spur:.2f}")
+    # three decimals, so that a spur a few thousandths of a dB past the limit is not rounded onto it
+    print(f"spur_dbfs = {spur:.3f}")
     for line in ota_runs.node_lines(blocks["supply"]["nodes"]):
         print(line)
     print(f"gain_db_zero = {float(first.ota.gain_db(0.0)):.2f}")

@@ -37,7 +37,8 @@ Every figure below names the run that made it and says whether it comes from the
 an extracted layout or the model. All four leaves of a path are drawn (`doc/layout.md`):
 vn_comp, vn_capbank, vn_sc and vn_ota. Every bench that holds a comparator, a bank or a
 path's switches simulates their extracted netlists; the OTA's schematic is still simulated in
-the modulator's benches, because ota_ac cannot take the drawn OTA yet (`signoff/pending`).
+the modulator's benches, because ota_ac cannot take the drawn OTA yet (`signoff/pending`), but
+`signoff/vn_loop.toml` reads the drawn OTA's loops in the whole modulator about a held slot.
 Each drawn leaf has its own configuration, and `signoff run` of each finds no DRC error,
 matches LVS and meets its own row on the extracted netlist at every corner:
 
@@ -49,8 +50,8 @@ matches LVS and meets its own row on the extracted netlist at every corner:
 | `signoff/vn_sc.toml` | worst switch time constant on its bank capacitor | ≤ 6.3 ns | 6.12 ns (ss_cold, BI1's reset) | 1.06 ns |
 
 These come from the `.ci/run` of 2026-12-21, which also gives each a SIGNOFF PASS, but for the
-vn_ota row, which is from `signoff run signoff/vn_ota.toml` of 2026-12-22 on this revision's
-OTA bias (SIGNOFF PASS).
+vn_ota row, which is from `signoff run signoff/vn_ota.toml` of 2026-12-23 on this revision's
+OTA bias and drawing (SIGNOFF PASS; the same figures as on the drawing before).
 
 The vn_sc configuration also plants a layout fault (a sampler PMOS well on VDDD in place of its
 pin side, `tests/faults/sampler_well_on_vddd.patch`), which LVS catches. The drawn bank is
@@ -117,25 +118,26 @@ switches and comparator at the corner and sample: the charges of every valid cod
 (`vouch_notch/charges.py`), and the OTA's transfer, the pair's settling, its noise and supply
 coupling (`vouch_notch/ota_runs.py`). A plain run measures all 56 codes, a mismatch sample codes
 0, 32 and 55; a run takes about 2.5 minutes of one core. Figures from
-`signoff sim signoff/vouch_notch.toml model --corner X` (model; block runs on the extracted
-bank, switches and comparator and the OTA's schematic). The plain runs are of 2026-12-22, on
-the OTA bias of this revision (reference cascodes, rppd headroom; `doc/failures.md`), made with
-the scratch crossing configuration of `doc/corners.md`, which holds the locked corners and
-changes no deck; the mismatch samples are from the `.ci/run` of 9d3aa42 (2026-12-22), on the
-same bias, where at tt sample 9 the supply-coupling block run stopped in its operating point,
-so the tt figures are of 9 samples:
+`signoff sim signoff/vouch_notch.toml model --corner X --samples 10`, 2026-12-23 (model;
+block runs on the extracted bank, switches and comparator and the OTA's schematic, on the OTA
+bias of this revision: reference cascodes, rppd headroom; `doc/failures.md`), plain and with 10
+fixed-seed mismatch samples:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| sndr, worst of 10 samples | ≥ 70 dB | 67.07 (9) | 65.86 | 67.71 | 67.55 |
-| sndr, plain run | ≥ 70 dB | 69.33 | 67.72 | 69.88 | 69.69 |
-| notch, worst of 56 codes (code 55), plain run | ≤ 5 kHz | 2.77 | 10.80 | 2.78 | 1.24 |
-| spur, worst of 10 samples | ≤ -70 dBFS | -75.78 (9) | -70.46 | -64.49 | -68.20 |
-| spur, plain run | ≤ -70 dBFS | -83.90 | -74.88 | -80.73 | -86.07 |
+| sndr, worst of 10 samples | ≥ 70 dB | 66.98 | 65.26 | 67.44 | 67.22 |
+| sndr, plain run | ≥ 70 dB | 69.27 | 67.25 | 70.16 | 69.62 |
+| notch, worst of 56 codes (code 55), plain run | ≤ 5 kHz | 2.77 | 10.78 | 2.78 | 1.24 |
+| spur, worst of 10 samples | ≤ -70 dBFS | -75.79 | -69.997 | -73.23 | -79.14 |
+| spur, plain run | ≤ -70 dBFS | -84.30 | -74.81 | -79.53 | -85.58 |
 | OTA gain at rest, plain run | | 79.5 dB | 71.9 dB | 80.2 dB | 84.8 dB |
 | active settling share, plain run | | 52 ppm | 632 ppm | 101 ppm | 0.4 ppm |
 
-On the earlier bias the plain runs gave 69.18, 67.08, 69.88 and 69.43 dB and a notch of 3.91,
+Until this revision the block runs of the OTA pair started its CMFB refresh capacitors at
+levels that leakage set, and their first-phase kick was read as supply coupling: the samples
+then gave 67.07 (tt, 9 samples: sample 9's supply run stopped in its operating point), 65.86,
+67.71 and 67.55 dB and -75.78, -70.46, -64.49 and -68.20 dBFS (`.ci/run` of 9d3aa42), and the
+plain runs 69.33, 67.72, 69.88 and 69.69 dB (`doc/failures.md`). On the earlier bias the plain runs gave 69.18, 67.08, 69.88 and 69.43 dB and a notch of 3.91,
 12.38, 2.35 and 2.61 kHz, and the samples' worst SNDR and spur were 66.55, 65.47, 53.02 and
 67.20 dB and -72.46, -69.34, -29.24 and -73.40 dBFS.
 
@@ -146,11 +148,12 @@ SNDR, and is an estimate; the plain run's `noise_active_uv` (the output-referred
 is 334.4 µV at tt on this bias and 339.2 µV on the earlier one. The notch moves most at code 55, where the OTA's gain at ss_hot (71.9 dB at rest)
 and the pair's 632 ppm settling share shrink β. The spur is the largest
 line that a 20 mVpp tone on both supplies puts in the band, at f0 + 1 kHz, fs/4 - f0 + 1 kHz
-and fs/4 + f0 + 1 kHz, at codes 0, 32 and 55; it comes from mismatch, which gives up to 4e-3
-V/V of VDDA coupling into an OTA's step. In two of the ten ss_cold samples of the earlier bias
+and fs/4 + f0 + 1 kHz, at codes 0, 32 and 55; it comes from VDDA coupling into an OTA's
+step, 1.7 to 2.0 mV/V at ss_hot without mismatch and 3.78 mV/V in one ss_hot sample; the model
+bench prints each OTA node's coupling (`vdda_node_*`). In two of the ten ss_cold samples of the earlier bias
 one OTA's transfer folded about 0.5 V from rest (`doc/failures.md`): those gave the 53.02 dB and
-the -29.24 dBFS; on this bias no ss_cold sample folds, and the spur misses at ss_cold and
-ff_cold (-64.49 and -68.20 dBFS).
+the -29.24 dBFS; on this bias no ss_cold sample folds, and the spur misses at ss_hot only,
+by a few thousandths of a dB (-69.997 dBFS, sample 10).
 The fault planted in the β decode (bits 3 and 4 crossed in the drawn bank) moves the model's
 notch at tt from 2.77 kHz to 403.87 kHz (plain runs, 2026-12-22). The curves are in `doc/datasheet.md`.
 
@@ -201,9 +204,14 @@ paths share: the correcting OTA settles its DAC step while it drives the active 
 array, and the extracted bank's wiring on BB (0.78 pF) and X (0.33 pF) makes it 13 ns where
 the schematic bank gives 9.6 ns (76.6 ns to the band; scratch runs of the bench). ota_pm at
 ss_cold is read by an AC run with the β switches nearly off (a bootstrapped gate sits at
-0.93 V at the DC operating point instead of about 1.5 V), but the miss is the OTA's: on the
-earlier bias the drawn OTA failed 60° there also with the β switches held on as in a slot, in a
-loop measurement made outside the project's benches (`doc/failures.md`). The offset is now read on the OTA alone
+0.93 V at the DC operating point instead of about 1.5 V). With the β switches held on as in a
+slot, `signoff/vn_loop.toml` reads the drawn OTA's differential loop at 76.47°, 81.29°, 69.80°
+and 65.71° and its CMFB loop at 92.56°, 90.40°, 83.74° and 92.93° (tt, ss_hot, ss_cold,
+ff_cold; worst of the active and correcting OTA at codes 0 and 55; `signoff sim
+signoff/vn_loop.toml ota_loop`, 2026-12-23, extracted OTA, switches, bank and comparator). On
+the OTA as drawn before this revision it read 56.02° at ff_cold: the wiring of its level-shift
+nodes beside the CMFB's refresh capacitors and of its boost amplifiers cost the margin, and the
+OTA was redrawn for it (`doc/design.md`, ota_loop; `doc/failures.md`). The offset is now read on the OTA alone
 (`benches/ota_dc.sp`), since the reset no longer puts the OTA in unity gain. The start-up bench
 finds path A first after every reset at every corner, with non-overlap gaps of 1.24 ns
 (ff_cold) to 2.81 ns.
@@ -259,7 +267,7 @@ off. SIGNOFF OPEN means that everything that failed is on the list of open items
 | `spice/` | one hand-written subcircuit a block: vn_ota, vn_comp, vn_capbank, vn_sc, vn_phasegen; the parents vn_path and vouch_notch |
 | `benches/` | ngspice decks: ota_step, ota_ac, ota_gain, ota_dc, cm_recover, mismatch, startup, comp, capbank, sc_switch; the logic's Icarus benches |
 | `layout/` | gdstk scripts: the kit's layers, rules and primitives, mirrored rows, the drawn leaves |
-| `vouch_notch/` | Python: the model and its block runs, the ideal loop, the demodulation, the whole-circuit and self-test benches, the logic and flow benches |
+| `vouch_notch/` | Python: the model and its block runs, the ideal loop, the demodulation, the whole-circuit, held-slot loop and self-test benches, the logic and flow benches |
 | `rtl/` | SystemVerilog of the logic, one module a file |
 | `flow/` | the OpenROAD flow script and its configuration |
 | `sizing/` | gm/ID tables from ngspice sweeps and the scripts that size the OTA and the comparator |

@@ -87,12 +87,11 @@ Each run is named by its command and date. The OTA's bias changed on 2026-12-22 
 cascodes, rppd headroom; `doc/failures.md`); a figure of 2026-12-21 is of the bias before it
 and was not run again before this revision's `.ci/run`, and says so.
 
-- Run M: `signoff sim signoff/vouch_notch.toml model --corner tt,ss_hot,ss_cold,ff_cold`: the
-  model, with block runs on the extracted bank, switches and comparator and the OTA's schematic.
-  The plain runs are of 2026-12-22 (made with the scratch crossing configuration of
-  `doc/corners.md`, which holds the locked corners and changes no deck); the 10 fixed-seed
-  mismatch samples at each corner are from the `.ci/run` of 9d3aa42 (2026-12-22), where tt
-  sample 9 gave no value (its supply-coupling block run stopped in its operating point).
+- Run M: `signoff sim signoff/vouch_notch.toml model --corner X --samples 10`, 2026-12-23:
+  the model, with block runs on the extracted bank, switches and comparator and the OTA's
+  schematic, plain and with 10 fixed-seed mismatch samples at each corner; the pair runs start
+  the OTAs' refresh capacitors as a slot leaves them (`doc/failures.md`, supply coupling read
+  from the pair runs' start).
 - Run T: `signoff sim signoff/vouch_notch.toml tran --corner X`: the whole circuit, 628
   MOSFETs, extracted bank, switches and comparator, the OTA and the phase generator as
   schematics; from the `.ci/run` of 9d3aa42 (2026-12-22).
@@ -100,26 +99,27 @@ and was not run again before this revision's `.ci/run`, and says so.
   2026-12-22, from the scratch crossing configuration of `doc/corners.md`; the `.ci/run` of
   9d3aa42 gave the same figures, and the offset's mismatch samples and the start-up bench.
 - Run L: `signoff sim signoff/vouch_notch.toml logic` and `... flow`, 2026-12-21.
-- Run H: `signoff run signoff/vn_loop.toml`, 2026-12-23: the whole modulator with the
-  extracted OTA, switches, bank and comparator, held in an A-active slot after 16 slots; each
+- Run H: `signoff sim signoff/vn_loop.toml ota_loop --corner X`, 2026-12-23, the OTA as
+  redrawn with its level-shift and boost wiring cut: the whole modulator with the extracted OTA,
+  switches, bank and comparator, held in an A-active slot after 16 slots; each
   OTA's loops by double injection about that state, worst of the active and correcting OTA at
   codes 0 and 55 (`doc/design.md`, ota_loop).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source | run |
 |---|---|---|---|---|---|---|---|
-| SNDR, worst of 10 samples | ≥ 70 dB | 67.07 (9 samples) | 65.86 | 67.71 | 67.55 | model | M |
-| SNDR, no mismatch | ≥ 70 dB | 69.33 | 67.72 | 69.88 | 69.69 | model | M |
-| notch error, worst of 56 codes | ≤ 5 kHz | 2.77 | 10.80 | 2.78 | 1.24 | model, extracted ratios | M |
-| supply spur, worst of 10 samples | ≤ -70 dBFS | -75.78 (9 samples) | -70.46 | -64.49 | -68.20 | model | M |
-| supply spur, no mismatch | ≤ -70 dBFS | -83.90 | -74.88 | -80.73 | -86.07 | model | M |
+| SNDR, worst of 10 samples | ≥ 70 dB | 66.98 | 65.26 | 67.44 | 67.22 | model | M |
+| SNDR, no mismatch | ≥ 70 dB | 69.27 | 67.25 | 70.16 | 69.62 | model | M |
+| notch error, worst of 56 codes | ≤ 5 kHz | 2.77 | 10.78 | 2.78 | 1.24 | model, extracted ratios | M |
+| supply spur, worst of 10 samples | ≤ -70 dBFS | -75.79 | -69.997 | -73.23 | -79.14 | model | M |
+| supply spur, no mismatch | ≤ -70 dBFS | -84.30 | -74.81 | -79.53 | -85.58 | model | M |
 | tone at fs/8, -6 dBFS in | -6.52 to -5.52 dBFS | -6.005 | -6.019 | -6.029 | -5.999 | transistors | T |
 | agreement with the model | ≤ 0.5 dB | 0.021 | 0.031 | 0.011 | 0.019 | transistors and model | T |
 | power | ≤ 0.8 mW (tt) | 0.615 | 0.546 | 0.528 | 0.684 | transistors | T |
 | OTA settling, 0.4 V to 0.05% | ≤ 90 ns | 97.4 | 128.3 | 103.4 | 73.3 | schematic OTA, extracted switches and bank | B |
 | OTA phase margin | ≥ 60° | 81.6 | 73.6 | 54.5 | 79.9 | schematic OTA (AC at the operating point) | B |
 | CMFB phase margin | ≥ 45° | 88.7 | 86.9 | 76.4 | 89.5 | schematic OTA (AC at the operating point) | B |
-| OTA loop margin in a held slot | ≥ 60° | 69.17 | 76.00 | 65.63 | 56.02 | drawn OTA, switches, bank and comparator | H |
-| CMFB loop margin in a held slot | ≥ 45° | 94.53 | 92.04 | 85.61 | 95.52 | drawn OTA, switches, bank and comparator | H |
+| OTA loop margin in a held slot | ≥ 60° | 76.47 | 81.29 | 69.80 | 65.71 | drawn OTA, switches, bank and comparator | H |
+| CMFB loop margin in a held slot | ≥ 45° | 92.56 | 90.40 | 83.74 | 92.93 | drawn OTA, switches, bank and comparator | H |
 | OTA offset, worst of 10 samples | ≤ 5 mV | 1.34 | 1.51 | 1.55 | 1.21 | schematic OTA | B |
 | slots to common mode | ≤ 4 | 7 | 7 | 5 | 7 | schematic OTA | B |
 | start-up order errors | 0 | 0 | 0 | 0 | 0 | schematic phase generator | B |
@@ -127,13 +127,14 @@ and was not run again before this revision's `.ci/run`, and says so.
 The logic's bench finds no failed check and no unknown output after reset; the stock OpenROAD
 flow routes it with no violation and a worst slack of 0.448 ns at the slow and 0.186 ns at the
 fast corner, both hold, with the 5% derate (run L). The 78 dB SNDR and -85 dBFS spur stretch
-rows are not met (best 69.88 dB and -86.07 dBFS in the plain runs of 2026-12-22; the spur
-stretch holds in the plain run at ff_cold only).
+rows are not met (best 70.16 dB and -85.58 dBFS in the plain runs of run M; the spur stretch
+holds in the plain run at ff_cold only).
 
 The SNDR is set by the OTA's sampled noise, an estimate: on the earlier bias, without noise the
 model gave 75.3 dB at tt. In two of the ten ss_cold samples of the earlier bias one OTA's
 transfer folded about 0.5 V from rest, which gave 53.02 dB and -29.24 dBFS; on this bias no
-sample folds, and the worst spur is -64.49 dBFS at ss_cold.
+sample folds, and the worst spur is -69.997 dBFS at ss_hot, a few thousandths of a dB past
+its row.
 
 ## Curves
 
@@ -166,7 +167,7 @@ The four drawn leaves of one path as placed, before a path cell joins them.
 | IBIAS | 10 µA, 5 µA to each OTA | |
 | X (OTA inputs, top plates) | at VREFP, 0.85 V | design |
 | OTA outputs, common mode | VCM | design |
-| one OTA's supply current | 234.2 µA at tt, 249.6 µA at ff_cold at 1.32 V and 85 °C (worst of the corners at both ends of the supply and temperature ranges) | extracted OTA, `signoff run signoff/vn_ota.toml`, 2026-12-22 |
+| one OTA's supply current | 234.2 µA at tt, 249.6 µA at ff_cold at 1.32 V and 85 °C (worst of the corners at both ends of the supply and temperature ranges) | extracted OTA, `signoff run signoff/vn_ota.toml`, 2026-12-23 (the OTA as redrawn; the same figures as on 2026-12-22) |
 | OTA gain at rest | 79.5 dB tt, 71.9 ss_hot, 80.2 ss_cold, 84.8 ff_cold | schematic OTA, run M |
 | OTA gain, lowest over ±0.6 V | 72.6 dB tt, 39.8 ss_hot, 74.9 ss_cold, 76.7 ff_cold (2026-12-21, earlier bias) | schematic OTA, `ota_params` bench |
 | OTA gain, lowest over the output swing | 68.8 dB tt, 56.6 ss_hot, the bench stops at ss_cold, 67.4 ff_cold | schematic OTA, `ota_gain` bench, 2026-12-22 (`doc/corners.md`) |
@@ -177,7 +178,7 @@ The four drawn leaves of one path as placed, before a path cell joins them.
 
 | cell | size | area |
 |---|---|---|
-| vn_ota | 59.8 µm × 164.5 µm | 9838 µm² |
+| vn_ota | 49.0 µm × 186.5 µm | 9148 µm² |
 | vn_comp | 14.6 µm × 38.7 µm | 566 µm² |
 | vn_sc | 101.0 µm × 130.0 µm | 13130 µm² |
 | vn_capbank | 488.3 µm × 254.7 µm | 0.124 mm² |
@@ -202,14 +203,12 @@ would take (open item).
 Every row not met and every part not built stands in `signoff/pending` with its reason and best
 figure. In short:
 
-- SNDR (65.86 dB worst, ss_hot; tt sample 9 gave no value), notch at ss_hot (10.80 kHz),
-  supply spur (-64.49 dBFS worst, ss_cold): the OTA's noise, its gain and headroom over the
-  swing at 1.08 V, and its PSRR.
-- OTA settling (128.3 ns), phase margin at ss_cold (54.5° from the AC run; on the earlier bias
-  the drawn OTA failed 60° there also with the β switches held on as in a slot, in a loop
-  measurement made outside the project's benches), common-mode recovery (7 slots).
-- The drawn OTA's loop margin in a held slot at ff_cold (56.02°, active OTA, code 0; run H): the
-  extracted wiring on the gain-boost and level-shift nets costs it.
+- SNDR (65.26 dB worst, ss_hot), notch at ss_hot (10.78 kHz), supply spur at ss_hot
+  (-69.997 dBFS, sample 10): the OTA's noise, its gain and headroom over the swing at 1.08 V,
+  and its PSRR at the slow, hot corner.
+- OTA settling (128.3 ns), phase margin at ss_cold in the DC-linearised AC run (54.5°; with the
+  β switches held on as in a slot the drawn OTA holds 60° at every corner, 65.71° worst at
+  ff_cold, run H), common-mode recovery (7 slots).
 - The path is not drawn as one cell, and the bank is 0.124 mm², about three times a compact
   array; the OTA is simulated as a schematic in the modulator's benches.
 - The planted β-decode fault cannot be caught by the notch row while that row misses at ss_hot

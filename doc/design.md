@@ -267,21 +267,27 @@ formula, and the margin is 180° plus T's unwrapped phase where |T| first falls 
 to 3 GHz, 20 points a decade). Stopping at slot 32 instead of 16 moves the active OTA's margin at
 ff_cold, code 0, by 0.03°, a 250 ns hold instead of 400 ns by 0.15° (scratch runs, 2026-12-23).
 
-`signoff run signoff/vn_loop.toml`, 2026-12-23 (about 240 s of one thread a corner):
+`signoff sim signoff/vn_loop.toml ota_loop --corner X`, 2026-12-23, on the OTA as redrawn with
+its level-shift and boost wiring cut (`doc/layout.md`; about 240 s of one thread a corner):
 
 | corner | A active, code 0 | A active, code 55 | B correcting, worst code | CMFB, worst case |
 |---|---|---|---|---|
-| tt | 69.17° at 57.6 MHz | 98.2° | 96.7° | 94.5° |
-| ss_hot | 76.00° at 45.1 MHz | 102.1° | 99.7° | 92.0° |
-| ss_cold | 65.63° at 66.9 MHz | 87.2° | 96.2° | 85.6° |
-| ff_cold | 56.02° at 73.4 MHz | 89.5° | 92.5° | 95.5° |
+| tt | 76.47° at 60.1 MHz | 102.6° | 99.1° | 92.6° |
+| ss_hot | 81.29° at 46.9 MHz | 105.4° | 101.7° | 90.4° |
+| ss_cold | 69.80° at 74.7 MHz | 92.2° | 100.2° | 83.7° |
+| ff_cold | 65.71° at 78.8 MHz | 97.9° | 96.0° | 92.9° |
 
-At ff_cold the active OTA misses 60° (`signoff/pending`). In AC runs of the same held state with
-parts of the extracted OTA's wiring capacitance left out (scratch runs, 2026-12-23) it reads
-70.6° without any of it, 69.3° without that on the boost amplifiers' and level shifts' nets,
-64.3° without the level shifts' alone, 57.5° without the boost amplifiers' alone and 62.4°
-without the fold nodes'. Unlike ota_ac, which linearises the schematic OTA at its DC point with
-the bootstrapped gates sagged, this bench finds ss_cold within its row and ff_cold short of it.
+On the drawing before that cut the active OTA read 69.17°, 76.00°, 65.63° and 56.02° (ff_cold,
+at 73.4 MHz, a miss; `signoff run signoff/vn_loop.toml`, 2026-12-23). AC runs of the same held
+state at ff_cold with parts of that drawing's extracted wiring capacitance left out read 70.6°
+without any of it, 69.3° without that on the boost amplifiers' and level shifts' nets, 64.3°
+without the level shifts' alone, 57.5° without the boost amplifiers' alone and 62.4° without
+the fold nodes' (scratch runs, 2026-12-23): the level-shift nodes SHP and SHN ran beside the
+CMFB's refresh-capacitor bottoms B1P and B1N (10.9 fF each), which with 7.8 fF to VSS took about 27%
+of the fold node's swing off the boost amplifiers' inputs behind the 51 fF bypass. The redrawn
+OTA keeps them apart (7.7 fF in all on SHP) and shortens the boost nets (`doc/failures.md`).
+Unlike ota_ac, which linearises the schematic OTA at its DC point with the bootstrapped gates
+sagged, this bench finds every corner within its rows.
 
 ### cm_recover: common-mode recovery
 

@@ -174,9 +174,27 @@ the charges of C_F and of the switched-capacitor CMFB held at their slot values,
 the active OTA short of 60° at ss_cold, code 0, whatever the held gate level; every other case
 at the four corners holds there, the CMFB loops too. The same measurement with the OTA's
 schematic gives a wider margin at tt than with the drawn OTA, so the drawn OTA's wiring costs
-margin that ota_ac, which takes only the schematic, does not see. Fix: open; the margin at
-ss_cold has to come from the OTA itself, with its layout, and ota_ac has to measure the loop
-as in a slot on the extracted OTA.
+margin that ota_ac, which takes only the schematic, does not see. Fix, in part: the held-slot
+bench `signoff/vn_loop.toml` (ota_loop) now measures the loops as in a slot on the extracted
+OTA; on this revision's bias and drawing it reads 69.80° at ss_cold and 65.71° at ff_cold, its
+worst (next note). The locked ota_pm row still reads ota_ac and misses at ss_cold
+(`signoff/pending`).
+
+### Phase margin at ff_cold: the drawn OTA's level-shift and boost wiring
+The bias change of 2026-12-22 came with a redrawn OTA, and the held-slot bench found its
+active OTA at 56.02° at ff_cold, code 0 (crossover 73.4 MHz; `signoff run
+signoff/vn_loop.toml`, 2026-12-23), where the earlier bias and its drawing had given 71.9° in a
+measurement of the same kind outside the project's benches. Cause: the level-shift nodes SHP and SHN ran 63 µm beside the
+CMFB's refresh-capacitor bottoms B1P and B1N (10.9 fF each, 25.5 fF in all on SHP), so the
+51 fF bypass from the fold node delivered only about three quarters of its swing to the PMOS
+boost amplifier; the boost nets carried 14.5 to 27 fF each (AN1 ran 54 µm between the CMFB and
+IBG spines). AC runs of the held state with parts of that wiring left out read 64.3° without the
+level shifts' and 69.3° without the level shifts' and boost nets' capacitance. Fix: the OTA was
+redrawn (`layout/vn_ota.py`): each boost amplifier stands just below its cascode, the level
+shift in one row, the CMFB alone at the top rows; SHP carries 7.7 fF and no coupling to a
+refresh net, the boost nets 5.3 to 7.7 fF. The active OTA then reads 76.47°, 81.29°, 69.80° and
+65.71° (tt, ss_hot, ss_cold, ff_cold; `signoff sim signoff/vn_loop.toml ota_loop`,
+2026-12-23); `signoff run signoff/vn_ota.toml` still passes with the same supply currents.
 
 ### OTA output common mode through reset
 With the CMFB node held at VBREF in reset, the outputs sat where the current balance put them:
@@ -296,10 +314,11 @@ the outputs at the upper rail takes 7 slots at tt and ff_cold against 6 and 5; o
 at ss_cold is 103.4 ns against 99.0; and the lowest gain over the swing at tt and ff_cold is
 68.8 and 67.4 dB against 70.2 and 72.0. Two runs on this bias stop in their transient operating
 point ("timestep too small"): cm_recover's start with the CMFB node low and the outputs high at
-sf, 1.32 V, -20 °C, and the supply-coupling block run (`ota_supply_vdda_up.sp`) of mismatch
-sample 9 at tt in the `.ci/run` of 9d3aa42, so the sndr and spur rows read 9 samples there; not
-traced yet. The same run's mismatch samples no longer fold at ss_cold (67.71 dB worst against
-53.02), but its worst spur at ff_cold, -68.20 dBFS, now misses -70 dBFS (-73.40 before).
+sf, 1.32 V, -20 °C (not traced yet), and the supply-coupling block run (`ota_supply_vdda_up.sp`)
+of mismatch sample 9 at tt in the `.ci/run` of 9d3aa42, which came from the pair runs' start
+(note "Supply coupling read from the pair runs' start"). The same run's mismatch samples no
+longer fold at ss_cold (67.71 dB worst against 53.02); its worst spur at ff_cold, -68.20 dBFS
+(-73.40 before), came from the same start, and reads -79.14 dBFS with the start defined.
 
 ## Comparator
 
