@@ -290,11 +290,17 @@ def test_pwl_corners_in_whole_picoseconds():
     assert text == "pwl(0p 0\n+ 3000p {vddd}\n+ 125200p 0)"
 
 
+def ota_netlists(folder):
+    """A schematic OTA netlist with its two halves, and a flat extracted one."""
+    schematic = folder / "schematic.spice"
+    schematic.write_text(".subckt vn_ota VDDA\n.ends\n.subckt vn_ota_core VDDA\n.ends\n.subckt vn_ota_cmfb VDDA\n.ends\n")
+    extracted = folder / "extracted.spice"
+    extracted.write_text(".subckt vn_ota VDDA\nX1 xcore_pb xcmfb_t1p VDDA\n.ends\n")
+    return schematic, extracted
+
+
 def test_ota_probes_schematic_and_extracted_names(tmp_path):
-    schematic = tmp_path / "schematic.spice"
-    schematic.write_text(".subckt vn_ota VDDA\n.ends\n.subckt vn_ota_core VDDA\n.ends\n")
-    extracted = tmp_path / "extracted.spice"
-    extracted.write_text(".subckt vn_ota VDDA\nX1 xcore_pb VDDA\n.ends\n")
+    schematic, extracted = ota_netlists(tmp_path)
     names = ota_runs.ota_probes(schematic)
     assert names[("A", "pb")] == "xoa.xcore.pb"
     assert names[("B", "cmfb")] == "xob.cmfb"
@@ -317,10 +323,7 @@ def test_node_lines_in_millivolts_a_volt():
 
 
 def test_refresh_levels_name_every_plate_of_both_otas(tmp_path):
-    schematic = tmp_path / "schematic.spice"
-    schematic.write_text(".subckt vn_ota_cmfb VDDA\n.ends\n")
-    extracted = tmp_path / "extracted.spice"
-    extracted.write_text(".subckt vn_ota VDDA\nX1 xcmfb_t1p VDDA\n.ends\n")
+    schematic, extracted = ota_netlists(tmp_path)
     line = ota_runs.refresh_levels(schematic)
     assert line.startswith(".ic ")
     assert "v(xoa.xcmfb.t1p)=0.55" in line and "v(xob.xcmfb.b2n)=0.25" in line

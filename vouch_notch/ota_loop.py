@@ -27,14 +27,14 @@ reset (doc/failures.md).
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from .tran import CLOCK_DELAY, FIRST_EDGE, RELEASE, SLOT, pin_source
+from .ota_runs import run_deck
+from .tran import CLOCK_DELAY, DUT, FIRST_EDGE, RELEASE, SLOT, SUPPLIES, pin_source
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = (0, 55)
@@ -208,20 +208,7 @@ def circuit(header, cells, top, code, clock, reset, probes=""):
 .include "{cells}"
 .include "{top}"
 
-* SUPPLIES AND REFERENCES
-VDDA VDDA_s 0 {{vdd}}
-RDDA VDDA_s VDDA 1
-VDDD VDDD_s 0 {{vddd}}
-RDDD VDDD_s VDDD 1
-RSS VSS 0 1
-VCM VCM_s 0 0.55
-RCM VCM_s VCM 50
-VRP VREFP_s 0 0.85
-RRP VREFP_s VREFP 50
-VRN VREFN_s 0 0.25
-RRN VREFN_s VREFN 50
-IB 0 IBIAS 10u
-RB IBIAS 0 1meg
+{SUPPLIES}
 
 * CLOCK, RESET AND STATIC PINS
 VCLK CLK_s 0 {clock}
@@ -240,10 +227,7 @@ VIN INN_s 0 0.55
 RIN INN_s INN 1k
 CIN INN 0 2p
 
-XDUT VDDA VDDD VSS INP INN VREFP VREFN VCM IBIAS CLK RSTN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
-+ TEST CHOP DITHA DITHB DOUTA DOUTB vouch_notch
-CLA DOUTA 0 5f
-CLB DOUTB 0 5f
+{DUT}
 
 {probes}"""
 
@@ -443,20 +427,6 @@ def log_problems(log):
     return problems
 
 
-def run_ngspice(folder, name, text):
-    """Write NAME.sp, run ngspice there, raise on any failure; return the log."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log_file:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
-    log = log_path.read_text(errors="replace")
-    problems = log_problems(log)
-    if done.returncode != 0 or problems:
-        raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}): {problems[:3]}; see {log_path}")
-    return log
-
-
 # LOOP GAIN
 def tian(v1, i1, v2, i2):
     """Loop gain from a voltage injection (v1, i1) and a current injection (v2, i2) at one break."""
@@ -604,7 +574,7 @@ def measure_code(folder, header, netlists, code, vddd):
     cells, top, split_cells, split_top = netlists
     folder.mkdir(parents=True, exist_ok=True)
     held = folder / "held.raw"
-    run_ngspice(folder, "tran", tran_deck(header, cells, top, code, held))
+    run_deck(folder, "tran", tran_deck(header, cells, top, code, held), log_problems)
     window = read_raw(held)
     stop = stop_time()
     if window["time"][1][-1] < stop * 0.999:
@@ -621,7 +591,7 @@ def measure_code(folder, header, netlists, code, vddd):
         figures[f"cmfb_v_{ROLE[path]}_c{code}"] = voltages[f"{prefix}.xota.{SINK_NET}"]
         figures[f"beta_gate_v_{ROLE[path]}_c{code}"] = min(voltages[f"{prefix}.xsw.{switch}_g"] for switch in CLOSED[path])
 
-    run_ngspice(folder, "ac", ac_deck(header, split_cells, split_top, code, voltages, folder))
+    run_deck(folder, "ac", ac_deck(header, split_cells, split_top, code, voltages, folder), log_problems)
     error, current, busiest, busiest_current = check_op(read_raw(folder / "op.raw"), voltages)
     figures[f"op_err_mv_c{code}"] = error * 1e3
     figures[f"pin_na_c{code}"] = current * 1e9

@@ -25,8 +25,9 @@ SAMPLE = CLOCK_RISE           # the comparator's sample, about 1 ns after the CL
 
 
 # NGSPICE
-def run_deck(folder, name, text):
-    """Write NAME.sp in folder, run ngspice on it and return its log; raise on any failure."""
+def run_deck(folder, name, text, problems_of=None):
+    """Write NAME.sp in folder, run ngspice on it and return its log; raise on any failure, or on
+    any line that problems_of (default log_problems) finds in the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -35,7 +36,7 @@ def run_deck(folder, name, text):
     with open(log_path, "w") as log_file:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
     log = log_path.read_text(errors="replace")
-    problems = log_problems(log)
+    problems = (problems_of or log_problems)(log)
     if done.returncode != 0 or problems:
         raise RuntimeError(f"ngspice failed on {deck} (exit {done.returncode}): {problems[:3]}; see {log_path}")
     return log
@@ -431,8 +432,7 @@ REFRESH_BOTTOM = 0.25         # near VBREF, which sits at 0.24 to 0.29 V in the 
 def refresh_levels(netlist):
     """.ic line of both OTAs' SC CMFB refresh capacitors (tops T1P..T2N, bottoms B1P..B2N),
     named as ota_probes names the OTAs' nodes."""
-    text = Path(netlist).read_text(errors="replace").lower()
-    joiner = "." if ".subckt vn_ota_cmfb" in text else "_"
+    joiner = ota_joiner(netlist)
     levels = []
     for instance in ("xoa", "xob"):
         for plate, level in (("t", REFRESH_TOP), ("b", REFRESH_BOTTOM)):
@@ -586,11 +586,16 @@ CORE_NODES = ("ibg", "pb", "pbc", "r1", "vrefp", "vrefps", "nbc", "vrefn", "r2",
 OTA_NODES = ("vbref", "cmfb")
 
 
-def ota_probes(netlist):
-    """{(path, node): ngspice name} of the OTAs' probed nodes. The schematic OTA keeps its
-    halves as subcircuits (xoa.xcore.pb); an extracted one is flat (xoa.xcore_pb)."""
+def ota_joiner(netlist):
+    """How a node of an OTA half is named under the OTA's instance: the schematic OTA keeps its
+    halves as subcircuits (xoa.xcore.pb), an extracted one is flat (xoa.xcore_pb)."""
     text = Path(netlist).read_text(errors="replace").lower()
-    joiner = "." if ".subckt vn_ota_core" in text else "_"
+    return "." if ".subckt vn_ota_core" in text else "_"
+
+
+def ota_probes(netlist):
+    """{(path, node): ngspice name} of the OTAs' probed nodes (ota_joiner)."""
+    joiner = ota_joiner(netlist)
     names = {}
     for path in ("A", "B"):
         instance = f"xo{path.lower()}"

@@ -61,6 +61,28 @@ def pin_source(pin, levels):
     return f"V{pin} {pin}_s 0 {source}\nR{pin} {pin}_s {pin} 50"
 
 
+# The supplies and references through their sources' resistance, and the modulator with its
+# output loads, as every whole-circuit deck has them (also vouch_notch/ota_loop.py)
+SUPPLIES = """* SUPPLIES AND REFERENCES
+VDDA VDDA_s 0 {vdd}
+RDDA VDDA_s VDDA 1
+VDDD VDDD_s 0 {vddd}
+RDDD VDDD_s VDDD 1
+RSS VSS 0 1
+VCM VCM_s 0 0.55
+RCM VCM_s VCM 50
+VRP VREFP_s 0 0.85
+RRP VREFP_s VREFP 50
+VRN VREFN_s 0 0.25
+RRN VREFN_s VREFN 50
+IB 0 IBIAS 10u
+RB IBIAS 0 1meg"""
+DUT = """XDUT VDDA VDDD VSS INP INN VREFP VREFN VCM IBIAS CLK RSTN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++ TEST CHOP DITHA DITHB DOUTA DOUTB vouch_notch
+CLA DOUTA 0 5f
+CLB DOUTB 0 5f"""
+
+
 def deck(header, netlist, output, stop, code=CODE, tone=True, pins=None, title="tone at fs/8"):
     """The whole circuit from reset; pins gives TEST, CHOP, DITHA and DITHB (static levels or a
     level a CLK edge), all low where not given."""
@@ -79,20 +101,7 @@ def deck(header, netlist, output, stop, code=CODE, tone=True, pins=None, title="
 * The 1 Gohm shunt leaks about 0.55 nA from a 0.55 V node, 34 uV a slot on C_F
 .option method=trap reltol=1e-3 chgtol=1e-15 rshunt=1e9 klu
 
-* SUPPLIES AND REFERENCES
-VDDA VDDA_s 0 {{vdd}}
-RDDA VDDA_s VDDA 1
-VDDD VDDD_s 0 {{vddd}}
-RDDD VDDD_s VDDD 1
-RSS VSS 0 1
-VCM VCM_s 0 0.55
-RCM VCM_s VCM 50
-VRP VREFP_s 0 0.85
-RRP VREFP_s VREFP 50
-VRN VREFN_s 0 0.25
-RRN VREFN_s VREFN 50
-IB 0 IBIAS 10u
-RB IBIAS 0 1meg
+{SUPPLIES}
 
 * CLOCK, RESET AND STATIC PINS
 * 0.2 ns steps through 50 ohm into 2 pF of pad give about 0.3 ns edges. Every corner is
@@ -114,10 +123,7 @@ VIN INN_s 0 sin(0.55 {amplitude} {TONE_HZ} 0 0 {TONE_PHASE_DEG + 180})
 RIN INN_s INN 1k
 CIN INN 0 2p
 
-XDUT VDDA VDDD VSS INP INN VREFP VREFN VCM IBIAS CLK RSTN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
-+ TEST CHOP DITHA DITHB DOUTA DOUTB vouch_notch
-CLA DOUTA 0 5f
-CLB DOUTB 0 5f
+{DUT}
 
 .control
 set num_threads=1
