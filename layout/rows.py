@@ -271,9 +271,12 @@ def _slots(wanted, pitch, free=None, apart=(), reach=None):
     channel that the name's spines span, two spines share a place when their channels do
     not meet, and apart keeps free only the stretch of the neighbouring places that its
     channels span."""
-    taken, placed = [], {}
-    kept = set()          # places next to a spine of apart
-    held = {}             # with reach: place -> [(first, last, of apart)]
+    if reach is None:
+        # every spine spans the same stretch, so no two share a place
+        def reach(name):
+            return (0, 0)
+    placed = {}
+    held = {}             # place -> [(first, last, of apart)]
 
     def meets(a, b):
         return a[0] <= b[1] and b[0] <= a[1]
@@ -281,12 +284,6 @@ def _slots(wanted, pitch, free=None, apart=(), reach=None):
     def open_for(name, candidate):
         if candidate < 0:
             return False
-        if reach is None:
-            if candidate in taken:
-                return False
-            if name in apart:
-                return candidate > 0 and candidate - 1 not in taken and candidate + 1 not in taken
-            return candidate not in kept
         span = reach(name)
         if any(meets(span, other[:2]) for other in held.get(candidate, [])):
             return False
@@ -310,11 +307,7 @@ def _slots(wanted, pitch, free=None, apart=(), reach=None):
             break
         else:
             raise ValueError(f"no place for the spine of {name}")
-        taken.append(candidate)
-        if reach is not None:
-            held.setdefault(candidate, []).append(reach(name) + (name in apart,))
-        if name in apart:
-            kept.update((candidate - 1, candidate + 1))
+        held.setdefault(candidate, []).append(reach(name) + (name in apart,))
         placed[name] = snap(pitch / 2 + candidate * pitch)
     return placed
 
